@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Offset before calibration, and the calibration result"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, pass_offset,  # noqa: E402
+                            read_wrdata, rising_edges, sample, sar_passes)
+
+CLOCK_PERIOD = 10e-9
+LO_PERIOD = 1 / 9.5e6
+NAMES = ["outp", "outn", "t0", "t1", "t2", "t3", "t4", "q", "clk", "rst_n", "ready", "vdd"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["offset", "cal"])
+    bench = parser.parse_args().bench
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    waves = read_wrdata(os.path.join(folder, f"{bench}.txt"), NAMES)
+    time = waves["time"]
+    half = 0.5 * float(np.median(waves["vdd"]))
+    differential = waves["outp"] - waves["outn"]
+
+    # find the release and the clock edges after it
+    releases = rising_edges(time, waves["rst_n"], half)
+    if releases.size != 1:
+        raise MeasureError(f"expected one release of rst_n, found {releases.size}")
+    release = releases[0]
+    edges = rising_edges(time, waves["clk"], half)
+    first_cycle = int(np.ceil((release + 1e-9) / CLOCK_PERIOD))
+    last_cycle = int((time[-1] - 5e-9) // CLOCK_PERIOD)
+
+    # trim code during each cycle, read late in phase 1
+    cycles = np.arange(last_cycle + 1)
+    codes = cycle_codes(time, [waves[f"t{bit}"] for bit in range(5)], half, cycles * CLOCK_PERIOD + 4e-9)
+    trials = calibration_trials(codes, first_cycle, last_cycle)
+
+    # the last trial of pass 2 shows no code change when the rounded mean equals its code;
+    # it then settles as long as the trial before it (the last three trials of a pass are equal)
+    if bench == "cal" and len(trials) == 9:
+        length = trials[8][1] - trials[7][1]
+        trials.append((int(codes[trials[8][1] + 1]), trials[8][1] + length))
+
+    # each decision was taken on the strobe of the last cycle of its trial, held until the next edge
+    levels = sample(time, differential, [k * CLOCK_PERIOD + 2e-9 for _, k in trials])
+    decisions = (sample(time, waves["q"], [(k + 1) * CLOCK_PERIOD - 1e-9 for _, k in trials]) > half).astype(int)
+    trial_codes = [code for code, _ in trials]
+    for (code, k), level, decision in zip(trials, levels, decisions):
+        print(f"trial at cycle {k}: code {code}, output {level * 1e3:.3f} mV, decided {'high' if decision else 'low'}",
+              file=sys.stderr)
+
+    # pass 1 gives the offset before calibration
+    if len(trials) < 5:
+        raise MeasureError(f"only {len(trials)} trials after the release")
+    first = sar_passes(trial_codes[:5], decisions[:5])[0]
+    total, threshold, lower, upper = pass_offset(levels[:5], decisions[:5], levels[0])
+    print(f"level16_mv = {levels[0] * 1e3:.4f}")
+    print(f"threshold_mv = {threshold * 1e3:.4f}")
+    print(f"bracket_mv = {(upper - lower) * 1e3:.4f}")
+    print(f"code1 = {first[2]}")
+    label = "total_mv" if bench == "offset" else "pre_offset_mv"
+    print(f"{label} = {total * 1e3:.4f}")
+    if bench == "offset":
+        return
+
+    # pass 2 runs with the chopper swapped, so its decisions count inverted
+    if len(trials) < 10:
+        raise MeasureError(f"only {len(trials)} trials, two passes need 10")
+    second = sar_passes(trial_codes[5:10], 1 - decisions[5:10])[0]
+    print(f"code2 = {second[2]}")
+
+    # cycles from release to ready
+    readies = rising_edges(time, waves["ready"], half)
+    if readies.size != 1:
+        raise MeasureError(f"expected one rise of ready, found {readies.size}")
+    ready = readies[0]
+    print(f"cycles = {int(np.sum((edges > release) & (edges < ready)))}")
+
+    # the final code must be the rounded mean of the two passes
+    final = int(cycle_codes(time, [waves[f"t{bit}"] for bit in range(5)], half, [ready + 5e-9])[0])
+    print(f"code_final = {final}")
+    if final != (first[2] + second[2] + 1) >> 1:
+        raise MeasureError(f"final code {final} is not the rounded mean of {first[2]} and {second[2]}")
+
+    # residual: mean over two LO periods, 20 cycles after ready, with the word running
+    start = (np.ceil(ready / CLOCK_PERIOD) + 20) * CLOCK_PERIOD
+    stop = start + 2 * LO_PERIOD
+    if stop > time[-1]:
+        raise MeasureError("the run ends before the residual window closes")
+    grid = np.linspace(start, stop, 4001)
+    residual = np.trapezoid(sample(time, differential, grid), grid) / (stop - start)
+    print(f"residual_mv = {residual * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"calibration_post: {error}", file=sys.stderr)
+        sys.exit(1)

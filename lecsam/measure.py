@@ -1,0 +1,220 @@
+"""LECSAM measurements"""
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class MeasureError(Exception):
+    """A waveform or figure that cannot be measured"""
+
+
+# Waveform files
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors into a dict of arrays.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read waveform file {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns and some rows, "
+                           f"found {data.shape[1]} columns and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-numeric values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+def sample(time, values, instants):
+    """Values at the given instants, linearly interpolated; every instant must lie inside the record."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(f"sample instants {instants.min():.4g} to {instants.max():.4g} s "
+                           f"lie outside the record {time[0]:.4g} to {time[-1]:.4g} s")
+    return np.interp(instants, time, values)
+
+
+def rising_edges(time, values, threshold):
+    """Instants where values cross threshold upwards, interpolated"""
+    above = values >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+# Tones
+
+def tone(samples, periods):
+    """Amplitude and phase (cosine reference) of the tone with exactly `periods` periods in the record"""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if periods < 1 or 2 * periods >= count:
+        raise MeasureError(f"{periods} periods cannot be resolved from {count} samples")
+    phase = 2 * np.pi * periods * np.arange(count) / count
+    in_phase = 2 / count * np.sum(samples * np.cos(phase))
+    quadrature = 2 / count * np.sum(samples * np.sin(phase))
+    return float(np.hypot(in_phase, quadrature)), float(np.arctan2(-quadrature, in_phase))
+
+
+def gain_db(output_amplitude, input_amplitude):
+    if output_amplitude <= 0 or input_amplitude <= 0:
+        raise MeasureError("gain of a zero amplitude")
+    return float(20 * np.log10(output_amplitude / input_amplitude))
+
+
+# Settling
+
+def settle_fit(samples, alternating=False):
+    """Final value of a sampled first-order settling v[k] = final + step * pole**k.
+
+    With alternating set, a term ripple * (-1)**k is fitted as well (the calibration word
+    alternates every cycle). Returns (final, pole).
+    """
+    samples = np.asarray(samples, dtype=float)
+    needed = 5 if alternating else 4
+    if samples.size < needed:
+        raise MeasureError(f"settling fit needs {needed} samples, got {samples.size}")
+    k = np.arange(samples.size)
+    sign = (-1.0) ** k
+
+    def residual(p):
+        model = p[0] + p[1] * p[2] ** k
+        if alternating:
+            model = model + p[3] * sign
+        return model - samples
+
+    start = [samples[-1], samples[0] - samples[-1], 0.75] + ([0.0] if alternating else [])
+    low = [-np.inf, -np.inf, 0.0] + ([-np.inf] if alternating else [])
+    high = [np.inf, np.inf, 0.99] + ([np.inf] if alternating else [])
+    fit = least_squares(residual, start, bounds=(low, high), x_scale="jac")
+    if not fit.success:
+        raise MeasureError(f"settling fit failed: {fit.message}")
+    return float(fit.x[0]), float(fit.x[2])
+
+
+# Static codes
+
+def weight_line(weights):
+    """Least-squares gain g of the line g*(2A - 15)/15 through the 16 code weights.
+
+    Returns (g, deviations in % of the full scale 2g, worst deviation in % with its sign kept).
+    """
+    weights = np.asarray(weights, dtype=float)
+    if weights.size != 16:
+        raise MeasureError(f"16 code weights expected, got {weights.size}")
+    ideal = (2 * np.arange(16) - 15) / 15
+    g = float(np.dot(weights, ideal) / np.dot(ideal, ideal))
+    if g <= 0:
+        raise MeasureError(f"weight line has no positive gain (g = {g:.4g})")
+    deviation = 100 * (weights - g * ideal) / (2 * g)
+    worst = deviation[np.argmax(np.abs(deviation))]
+    return g, deviation, float(worst)
+
+
+# Offset from a successive-approximation pass
+
+def threshold_bracket(levels, decisions):
+    """Comparator threshold from trial levels and decisions.
+
+    levels: settled differential output (V) at each trial code; decisions: 1 where the
+    comparator found the output too high. Returns (threshold, lower level, upper level):
+    the threshold lies midway between the highest level decided low and the lowest level
+    decided high. Fails when the trials do not bracket the threshold, since the offset is then
+    only known to lie beyond the trim range.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.size == 0 or levels.size != decisions.size:
+        raise MeasureError("trial levels and decisions must be non-empty and of equal length")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    low = levels[decisions == 0]
+    high = levels[decisions == 1]
+    if low.size == 0 or high.size == 0:
+        side = "high" if low.size == 0 else "low"
+        raise MeasureError(f"every trial was decided {side}: the trial codes do not bracket "
+                           "the comparator threshold")
+    lower, upper = float(low.max()), float(high.min())
+    if lower > upper:
+        raise MeasureError(f"decisions are not monotonic in the output level "
+                           f"({lower * 1e3:.3f} mV decided low, {upper * 1e3:.3f} mV decided high)")
+    return 0.5 * (lower + upper), lower, upper
+
+
+def offset_total(level_code16, threshold):
+    """Mixer output offset at code 16 plus comparator input offset.
+
+    The comparator flips where the output equals minus its input offset, so the sum is the
+    level at code 16 less the threshold.
+    """
+    return float(level_code16 - threshold)
+
+
+def sar_passes(codes, decisions):
+    """Split a trim code sequence into passes of five trials starting at code 16.
+
+    codes: trim code in force during each trial; decisions: the decision read after it.
+    Returns a list of (trial codes, decisions, result) per pass, where the result is the
+    last trial with its bit cleared when decided high.
+    """
+    codes = [int(c) for c in codes]
+    if len(codes) % 5 or len(codes) != len(decisions):
+        raise MeasureError(f"{len(codes)} trials do not make whole passes of five")
+    passes = []
+    for start in range(0, len(codes), 5):
+        trial = codes[start:start + 5]
+        decided = [int(d) for d in decisions[start:start + 5]]
+        if trial[0] != 16:
+            raise MeasureError(f"pass starts at code {trial[0]}, not 16")
+        code = 16
+        for bit, (c, d) in enumerate(zip(trial, decided)):
+            if c != code:
+                raise MeasureError(f"trial {bit + 1} of a pass is code {c}, expected {code}")
+            weight = 16 >> bit
+            if d:
+                code -= weight
+            if bit < 4:
+                code += weight >> 1
+        passes.append((trial, decided, code))
+    return passes
+
+
+# Calibration waveforms
+
+def cycle_codes(time, bits, threshold, instants):
+    """Trim code at each instant from the five trim lines (bits[0] is the LSB)"""
+    if len(bits) != 5:
+        raise MeasureError(f"five trim lines expected, got {len(bits)}")
+    code = np.zeros(len(instants), dtype=int)
+    for weight, line in enumerate(bits):
+        code += (sample(time, line, instants) > threshold).astype(int) << weight
+    return code
+
+
+def calibration_trials(codes, first_cycle, last_cycle):
+    """Trials of the trim search between two cycles.
+
+    codes[k] is the trim code in force during cycle k. A trial is a run of cycles at one code
+    that ends where the code changes; the decision that ended it was read at the rising clock
+    edge opening the next cycle. Returns (code, last cycle of the trial) pairs.
+    """
+    trials = []
+    for k in range(first_cycle + 1, last_cycle + 1):
+        if codes[k] != codes[k - 1]:
+            trials.append((int(codes[k - 1]), k - 1))
+    return trials
+
+
+def pass_offset(levels, decisions, level_code16):
+    """Offset before calibration from the first pass: (total, threshold, lower, upper) in volts"""
+    threshold, lower, upper = threshold_bracket(levels, decisions)
+    return offset_total(level_code16, threshold), threshold, lower, upper

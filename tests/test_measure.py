@@ -1,0 +1,180 @@
+"""Measurement code tests"""
+
+import numpy as np
+import pytest
+
+from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, gain_db, offset_total,
+                            pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
+                            threshold_bracket, tone, weight_line)
+
+
+# tone extraction
+
+def test_tone_amplitude_and_phase():
+    k = np.arange(200)
+    samples = 0.031 * np.cos(2 * np.pi * k / 200 + 0.7) + 0.004
+    amplitude, phase = tone(samples, 1)
+    assert amplitude == pytest.approx(0.031, rel=1e-9)
+    assert phase == pytest.approx(0.7, abs=1e-9)
+
+
+def test_tone_ignores_other_whole_periods():
+    k = np.arange(200)
+    samples = 0.02 * np.sin(2 * np.pi * k / 200) + 0.5 * np.sin(2 * np.pi * 3 * k / 200)
+    assert tone(samples, 1)[0] == pytest.approx(0.02, rel=1e-9)
+    assert tone(samples, 3)[0] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_tone_rejects_unresolvable_periods():
+    with pytest.raises(MeasureError):
+        tone(np.zeros(10), 5)
+
+
+def test_gain_db():
+    assert gain_db(0.1, 0.2) == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(MeasureError):
+        gain_db(0.0, 0.2)
+
+
+# settling fit
+
+def test_settle_fit_final_value():
+    k = np.arange(10)
+    samples = -0.0123 + 0.05 * 0.74 ** k
+    final, pole = settle_fit(samples)
+    assert final == pytest.approx(-0.0123, abs=1e-7)
+    assert pole == pytest.approx(0.74, abs=1e-5)
+
+
+def test_settle_fit_with_alternating_ripple():
+    k = np.arange(14)
+    samples = 0.002 - 0.009 * 0.75 ** k + 0.0003 * (-1.0) ** k
+    final, _ = settle_fit(samples, alternating=True)
+    assert final == pytest.approx(0.002, abs=1e-7)
+
+
+def test_settle_fit_needs_samples():
+    with pytest.raises(MeasureError):
+        settle_fit([0.1, 0.2, 0.3])
+
+
+# static codes
+
+def test_weight_line_ideal():
+    ideal = 0.93 * (2 * np.arange(16) - 15) / 15
+    gain, deviation, worst = weight_line(ideal)
+    assert gain == pytest.approx(0.93)
+    assert np.max(np.abs(deviation)) < 1e-9
+    assert abs(worst) < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [(3, 11), (11, 3)])
+def test_weight_line_picks_largest_deviation_in_either_order(first, second):
+    weights = (2 * np.arange(16) - 15) / 15
+    weights[first] += 0.01
+    weights[second] -= 0.03
+    _, deviation, worst = weight_line(weights)
+    ideal = (2 * np.arange(16) - 15) / 15
+    gain = np.linalg.lstsq(ideal[:, None], weights, rcond=None)[0][0]
+    assert worst < 0
+    assert worst == pytest.approx(deviation[second])
+    assert worst == pytest.approx(100 * (weights[second] - gain * ideal[second]) / (2 * gain))
+
+
+def test_weight_line_rejects_wrong_count_and_sign():
+    with pytest.raises(MeasureError):
+        weight_line(np.ones(15))
+    with pytest.raises(MeasureError):
+        weight_line(-(2 * np.arange(16) - 15) / 15)
+
+
+# offset readout
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_bracket(order):
+    levels = np.array([0.0005, -0.0085, -0.0040, -0.0018, -0.0029])[::order]
+    decisions = np.array([1, 0, 0, 1, 0])[::order]
+    threshold, lower, upper = threshold_bracket(levels, decisions)
+    assert lower == pytest.approx(-0.0029)
+    assert upper == pytest.approx(-0.0018)
+    assert threshold == pytest.approx(-0.00235)
+
+
+def test_threshold_bracket_fails_without_bracket():
+    with pytest.raises(MeasureError, match="bracket"):
+        threshold_bracket([0.001, -0.008, -0.012, -0.014, -0.015], [1, 1, 1, 1, 1])
+
+
+def test_threshold_bracket_fails_when_not_monotonic():
+    with pytest.raises(MeasureError, match="monotonic"):
+        threshold_bracket([0.004, -0.002], [0, 1])
+
+
+def test_offset_total_sign():
+    # comparator flips at -3 mV, so its offset is +3 mV; mixer shows +5 mV at code 16
+    assert offset_total(0.005, -0.003) == pytest.approx(0.008)
+    total, threshold, _, _ = pass_offset([0.005, -0.004, 0.0005, -0.0017, -0.0006],
+                                         [1, 0, 1, 0, 1], 0.005)
+    assert threshold == pytest.approx(-0.00115)
+    assert total == pytest.approx(0.00615)
+
+
+def test_sar_passes_results():
+    # pass 1: 16 high, 8 low, 12 low, 14 high, 13 low gives 13
+    codes = [16, 8, 12, 14, 13, 16, 24, 20, 18, 19]
+    decisions = [1, 0, 0, 1, 0, 0, 1, 1, 0, 1]
+    (_, _, first), (_, _, second) = sar_passes(codes, decisions)
+    assert first == 13
+    assert second == 18
+
+
+def test_sar_passes_rejects_a_broken_sequence():
+    with pytest.raises(MeasureError):
+        sar_passes([16, 8, 12, 14, 15], [1, 0, 0, 1, 0])
+    with pytest.raises(MeasureError):
+        sar_passes([16, 8, 12, 14], [1, 0, 0, 1])
+
+
+def test_calibration_trials_and_codes():
+    codes = [16] * 6 + [8] * 4 + [12] * 3
+    assert calibration_trials(codes, 1, len(codes) - 1) == [(16, 5), (8, 9)]
+    time = np.linspace(0, 3, 301)
+    bits = [np.where(time < 1.5, 0.0, 1.2) if b == 1 else np.full(time.size, 1.2 if b == 4 else 0.0)
+            for b in range(5)]
+    assert list(cycle_codes(time, bits, 0.6, [1.0, 2.0])) == [16, 18]
+
+
+# waveform files
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "run.txt"
+    time = np.linspace(0, 1e-9, 5)
+    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]))
+    waves = read_wrdata(path, ["a", "b"])
+    assert waves["b"][-1] == pytest.approx(3e-9)
+    assert sample(waves["time"], waves["a"], [0.5e-9])[0] == pytest.approx(1e-9)
+
+
+def test_read_wrdata_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt", ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1e-9 abc\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(garbled, ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(short, ["a"])
+
+
+def test_sample_outside_record():
+    with pytest.raises(MeasureError):
+        sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+
+
+def test_rising_edges():
+    time = np.linspace(0, 4, 401)
+    square = np.where((time % 2) < 1, 0.0, 1.0)
+    edges = rising_edges(time, square, 0.5)
+    assert edges == pytest.approx([1.0, 3.0], abs=0.006)
