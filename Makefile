@@ -6,9 +6,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlist logic clean
+.PHONY: all build netlist logic gain mos-count test clean
 
-all: netlist logic
+# build everything and run the typical-corner gain bench with its spectrum plot
+all: build gain
+
+build: netlist logic
 
 netlist: $(NETLISTS)
 
@@ -25,6 +28,26 @@ logic: build/logic/lecsam_cal.vvp
 build/logic/lecsam_cal.vvp: rtl/lecsam_cal.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s lecsam_cal -o $@ $<
+
+# typical-corner gain bench and its output spectrum
+gain: build
+	signoff sim signoff/lecsam.toml gain --corner tt
+	python3 benches/plot_spectrum.py build/signoff/lecsam.sim.gain/spec/gain/tt/gain.txt doc/gain_spectrum.png
+
+# MOS count of every block and of the whole circuit
+mos-count: build
+	python3 benches/mos_count.py $(NETLISTS) spice/lecsam_logic.spice
+
+# unit tests, logic tests, then sign-off of every configuration
+test: build
+	python3 -m pytest -q tests
+	bash tests/logic/run_cal_tb.sh
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  start=$$(date +%s); \
+	  signoff run $$config; status=$$?; \
+	  echo "configuration $$config took $$(( ($$(date +%s) - start + 30) / 60 )) minutes"; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 clean:
 	rm -rf build

@@ -218,3 +218,18 @@ def pass_offset(levels, decisions, level_code16):
     """Offset before calibration from the first pass: (total, threshold, lower, upper) in volts"""
     threshold, lower, upper = threshold_bracket(levels, decisions)
     return offset_total(level_code16, threshold), threshold, lower, upper
+
+
+# Trim DAC
+
+def dac_steps(levels):
+    """Mean step, every step and the worst DNL in steps of an ascending code sweep"""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 3:
+        raise MeasureError(f"a DAC sweep needs at least 3 levels, got {levels.size}")
+    steps = np.diff(levels)
+    mean = (levels[-1] - levels[0]) / (levels.size - 1)
+    if mean <= 0:
+        raise MeasureError("the DAC levels do not rise with the code")
+    dnl = steps / mean - 1
+    return float(mean), steps, float(dnl[np.argmax(np.abs(dnl))])

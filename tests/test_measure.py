@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, gain_db, offset_total,
+from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, dac_steps, gain_db, offset_total,
                             pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
                             threshold_bracket, tone, weight_line)
 
@@ -178,3 +178,20 @@ def test_rising_edges():
     square = np.where((time % 2) < 1, 0.0, 1.0)
     edges = rising_edges(time, square, 0.5)
     assert edges == pytest.approx([1.0, 3.0], abs=0.006)
+
+
+# trim DAC
+
+@pytest.mark.parametrize("code, error", [(5, 0.4), (20, -0.3)])
+def test_dac_steps_worst_dnl(code, error):
+    levels = 1.1e-3 * np.arange(32)
+    levels[code:] += error * 1.1e-3
+    mean, steps, dnl = dac_steps(levels)
+    assert mean == pytest.approx(1.1e-3 * (31 + error) / 31)
+    assert steps.size == 31
+    assert dnl == pytest.approx((1 + error) * 31 / (31 + error) - 1)
+
+
+def test_dac_steps_falling_sweep():
+    with pytest.raises(MeasureError):
+        dac_steps(-np.arange(32.0))

@@ -1,0 +1,63 @@
+* LECSAM trim DAC code sweep
+
+.include build/netlist/lecsam_trim.spice
+.include build/netlist/lecsam_array.spice
+.include build/netlist/lecsam_clkgen.spice
+.include build/netlist/lecsam_inmux.spice
+
+* supplies: vdd feeds the blocks, vddb the bench drivers
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* vcm reference with its source resistance and decoupling
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 100
+cvcm vcm 0 20p
+
+* 100 MHz clock from a bench buffer
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+xclkbuf1 clk_b clk_src vddb 0 sg13g2_inv_1
+xclkbuf2 clk clk_b vddb 0 sg13g2_inv_4
+
+* trim code counting up every 8 cycles from cycle 20, launched 1.5 ns into phase 1
+vt0 t0_src 0 pulse(0 1.2 281.5n 50p 50p 79.95n 160n)
+vt1 t1_src 0 pulse(0 1.2 361.5n 50p 50p 159.95n 320n)
+vt2 t2_src 0 pulse(0 1.2 521.5n 50p 50p 319.95n 640n)
+vt3 t3_src 0 pulse(0 1.2 841.5n 50p 50p 639.95n 1280n)
+vt4 t4_src 0 pulse(0 1.2 1481.5n 50p 50p 1279.95n 2560n)
+xtbuf0a t0_b t0_src vddb 0 sg13g2_inv_1
+xtbuf0b t0 t0_b vddb 0 sg13g2_inv_1
+xtbuf1a t1_b t1_src vddb 0 sg13g2_inv_1
+xtbuf1b t1 t1_b vddb 0 sg13g2_inv_1
+xtbuf2a t2_b t2_src vddb 0 sg13g2_inv_1
+xtbuf2b t2 t2_b vddb 0 sg13g2_inv_1
+xtbuf3a t3_b t3_src vddb 0 sg13g2_inv_2
+xtbuf3b t3 t3_b vddb 0 sg13g2_inv_2
+xtbuf4a t4_b t4_src vddb 0 sg13g2_inv_2
+xtbuf4b t4 t4_b vddb 0 sg13g2_inv_2
+
+* the mixer around the trim, inputs on vcm and the word at 8
+vcal cal 0 {vdd}
+vcompen comp_en 0 0
+vpblow pb_low 0 0
+vpbhigh pb_high 0 {vdd}
+xclkgen clk comp_en phi1 phi1b phi2 phi2b strobeb vdd 0 lecsam_clkgen
+xinmux vcm vcm vcm cal sp sn vdd 0 lecsam_inmux
+xarray sp sn phi1 phi1b phi2b pb_low pb_low pb_low pb_low pb_low pb_low pb_low pb_low
++ pb_high pb_high pb_high pb_high pb_high pb_high pb_high outp outn vdd 0 lecsam_array
+xtrim outp outn vcm phi1 phi2b t0 t1 t2 t3 t4 vdd 0 lecsam_trim
+
+* next stage: chopper and comparator inputs, and the output load
+cchopp outp 0 30f
+cchopn outn 0 30f
+coutp outp 0 0.2p
+coutn outn 0 0.2p
+
+.tran 0.5n 2785n
+.control
+save v(outp) v(outn)
+run
+rusage
+wrdata trim.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through
+it by hand (headroom, range, the logic's sequences, the CPU time of the longest run) and reported
+only faults they could show with a failing case. A second reading of the plan and the
+specification added three cases. The table keeps each finding, its severity, the fix or the
+reason for none, and the bench or run that covers it. The benches are those of
+``signoff/lecsam.toml``, and their figures are in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A trim DAC sized by MIM area alone carries about 1.3 fF a bit of switch parasitics that do
+       not scale, so step 0 to 1 is 1.6 mV and step 15 to 16 is -0.6 mV. Calibration then settles
+       2.3 mV off.
+     - high
+     - Bit k is 2^k repeated LSB plates with switches scaled by 2^k, no dummies, and the LSB is
+       sized from its total top-plate charge.
+     - ``trim`` bench at tt, slow and fast (every level, step, DNL); ``cal_residual``
+   * - 2
+     - A NAND SR latch behind a StrongARM that resets both outputs low is forced to Q = Qb = 1,
+       so every decision reads 1 and calibration does nothing.
+     - high
+     - NOR SR latch, reset to a known state while the comparator is disabled.
+     - ``comparator`` bench at slow and fast (±0.5 mV, strobe in phase 1, read at the next rising
+       clock); ``cal`` bench prints ``code1`` and ``code2``
+   * - 3
+     - A word register on the rising edge of phase 1 races the DDS launch at the fast corner and
+       tears a 0111 to 1000 step about 38 times in 200 cycles.
+     - medium
+     - Register A closes at the falling clock edge, register B opens after phase 1 rises. Both are
+       built as latches on the non-overlapping phases, so no latch pair is ever open at once. The
+       word acts one cycle after launch.
+     - ``gain`` bench launches the word 0.25 ns after the rising clock with real edges, at every
+       corner
+   * - 4
+     - Comparator kickback through chopper gates of unequal on-resistance leaves an offset that
+       the two-pass mean does not cancel, about 1 mV sigma.
+     - medium
+     - Chopper gates sized for R·Cin at most 30 ps at slow.
+     - ``chopper`` bench, 40 draws at slow: half the offset difference of the two chopper states
+       within ±0.3 mV
+   * - 5
+     - The offset before calibration cannot be read in 40 cycles, and a code times the nominal
+       step misreads it by the step error.
+     - medium
+     - The ``offset`` bench is the calibration cut after pass 1 on the same top netlist. Its figure
+       is the output at code 16 less the threshold bracketed by the trial codes' output levels.
+     - ``offset_before_cal``; the ``cal`` bench prints the same figure as ``pre_offset_mv`` for the
+       same seed
+   * - 6
+     - With six cycles of settling a SAR decision still sees 18% of the previous trial step, and
+       the residual reaches -2.02 mV.
+     - high
+     - Settle 16, 14, 12, 12 and 12 cycles before the decisions, about 165 cycles to ready.
+     - ``cal_cycles`` and ``cal_residual``; the engine's own Icarus test checks the schedule
+   * - 7
+     - The CI time left out the faults, the array configuration and the real offset bench.
+     - high
+     - A cost table with every item, faults aimed only at short rows, and the first whole-circuit
+       run timed before sizing.
+     - ``.ci/run`` prints the minutes of each configuration; the README keeps the CPU time of each
+       bench
+   * - 8
+     - The blocks as first described need about 786 MOS.
+     - medium
+     - NOR2 polarity gating and the lighter trim DAC, at most 680 MOS in all.
+     - ``make mos-count``
+   * - 9
+     - An 11 um pitch is needed to reach the top plates; 9.5 um leaves 1.34 um.
+     - high
+     - 11 um pitch, core area budget 0.03 mm².
+     - not built yet: DRC and LVS of the drawn array (listed in ``signoff/pending``)
+   * - 10
+     - Switches near the centre of a 140 um core lie 70 um from an edge tie (LU.b).
+     - medium
+     - Substrate tie rows inside the core.
+     - not built yet: DRC of the drawn array (listed in ``signoff/pending``)
+   * - 11
+     - The sampling time constant is about 0.74 ns at slow, over the first 0.6 ns budget.
+     - low
+     - Budget raised to 0.75 ns; no change of design (0.02 dB).
+     - ``conversion_gain`` at slow
+   * - 12
+     - HR3 of the quantized word depends on the DDS start phase (34.7 dB at phase 0, 33.85 dB at
+       0.3 rad).
+     - low
+     - Benches and model start the word at phase 0 and quote the worst input phase.
+     - not built yet: ``hr3`` and ``hr3_stretch`` come with the model (listed in
+       ``signoff/pending``)
+   * - 13
+     - The specification asks for a script of the project's own for LU.b and the wide-line
+       spacing rules.
+     - noted
+     - None. The sign-off DRC runs the kit's deck, which checks both rules, and the project writes
+       no second check of what its sign-off checks. The README lists this item as not done.
+     - not built yet: DRC of the drawn array
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Calibration with the word forced to 15 trims out an offset sampled on the unit capacitors
+       (w = +1), which averages away while mixing (mean w = 0), so the trim itself becomes the
+       offset. A residual read with the word still at 15 hides it.
+     - high
+     - During calibration the forced word alternates between 8 and 7 every cycle (mean w = 0, as
+       while mixing), and the residual is read with the 9.5 MHz word running, as the mean over two
+       whole LO periods after 20 cycles of settling.
+     - ``cal`` bench (``residual_mv``); the engine's Icarus test checks the alternation
+   * - S2
+     - Conversion gain and static linearity are never simulated with the extracted array, so a
+       layout that slows sampling or couples input to output passes both rows.
+     - high
+     - Once the array is drawn, the gain and codes benches include its extracted netlist in place
+       of the schematic cell.
+     - not built yet: the array layout (listed in ``signoff/pending``)
+   * - S3
+     - At the budget's lowest step (0.88 mV) the trim range is ±13.6 mV. A 16 mV offset saturates
+       the search, and a figure formed from code 16 and the nearest trial code reads 13.2 mV and
+       passes.
+     - medium
+     - The trim step is held between 1.0 and 1.2 mV at every corner by a row of the ``trim``
+       bench, and the offset readout fails when the trial codes do not bracket the threshold.
+     - ``trim`` bench (``trim_step``); ``offset_before_cal``; unit test of the readout
