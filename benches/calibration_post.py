@@ -87,8 +87,8 @@ def main():
     if final != (first[2] + second[2] + 1) >> 1:
         raise MeasureError(f"final code {final} is not the rounded mean of {first[2]} and {second[2]}")
 
-    # residual: mean over two LO periods, 20 cycles after ready, with the word running
-    start = (np.ceil(ready / CLOCK_PERIOD) + 20) * CLOCK_PERIOD
+    # residual: mean over two LO periods, 15 cycles after ready, with the word running
+    start = (np.ceil(ready / CLOCK_PERIOD) + 15) * CLOCK_PERIOD
     stop = start + 2 * LO_PERIOD
     if stop > time[-1]:
         raise MeasureError("the run ends before the residual window closes")

@@ -126,7 +126,7 @@ Second reading
      - high
      - During calibration the forced word alternates between 8 and 7 every cycle (mean w = 0, as
        while mixing), and the residual is read with the 9.5 MHz word running, as the mean over two
-       whole LO periods after 20 cycles of settling.
+       whole LO periods after 15 cycles of settling.
      - ``cal`` bench (``residual_mv``); the engine's Icarus test checks the alternation
    * - S2
      - Conversion gain and static linearity are never simulated with the extracted array, so a
