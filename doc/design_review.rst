@@ -142,4 +142,5 @@ Second reading
      - medium
      - The trim step is held between 1.0 and 1.2 mV at every corner by a row of the ``trim``
        bench, and the offset readout fails when the trial codes do not bracket the threshold.
-     - ``trim`` bench (``trim_step``); ``offset_before_cal``; unit test of the readout
+     - ``trim`` bench (``trim_step``, and ``trim_range`` for at least 15.5 mV each way);
+       ``offset_before_cal``; unit test of the readout

@@ -9,8 +9,10 @@ Cause: ngspice lowers trtol to 1 for the whole circuit as soon as one XSPICE dev
 d_cosim and its bridges, so `trtol=50` in the options had no effect on any bench that holds the
 engine. The same options on the blocks without the engine gave about 1 s a cycle.
 
-Fix: the sign-off settings set the control variable `xtrtol` to 20, which ngspice uses in place
-of 1 for such circuits. This cuts the CPU time by about 1.5 times.
+Fix: the sign-off settings set the control variable `xtrtol`, which ngspice uses in place of 1
+for such circuits. At 20 it cut the CPU time by about 1.5 times, but the comparator then took
+wrong decisions, and the settings now hold 3, about 1.3 times faster than 1 (design note on
+simulator accuracy).
 
 Runs: the gain deck that `signoff sim signoff/lecsam.toml gain --corner tt` wrote, cut to 40
 cycles and run by hand on this machine. The decks are not kept. The first three ran together
@@ -23,12 +25,13 @@ times within a batch only.
 | 1 | xtrtol 50 | 140 | not printed | 0.50 mV | -0.19 mV |
 | 1 | xtrtol 20 | 186 | not printed | 0.14 mV | -0.10 mV |
 | 2 | xtrtol 50 | 96 | 11210 | | |
-| 2 | xtrtol 20 (chosen) | 109 | 13577 | | |
+| 2 | xtrtol 20 (first chosen) | 109 | 13577 | | |
 | 2 | xtrtol 10 | 106 | 15621 | 0.13 mV | -0.06 mV |
 
 The sample errors are those of the 18 output samples of cycles 22 to 39 against the trtol 1 run.
 xtrtol 20 was kept over 50 because the calibration rows resolve offsets of a fraction of a
-millivolt.
+millivolt. The sample errors of this gain deck did not show what the calibration deck later
+did: the comparator's decisions need xtrtol 3 or less (design note on simulator accuracy).
 
 ## What did not help
 
