@@ -46,9 +46,11 @@ def main():
         length = trials[8][1] - trials[7][1]
         trials.append((int(codes[trials[8][1] + 1]), trials[8][1] + length))
 
-    # each decision was taken on the strobe of the last cycle of its trial, held until the next edge
-    levels = sample(time, differential, [k * CLOCK_PERIOD + 2e-9 for _, k in trials])
-    decisions = (sample(time, waves["q"], [(k + 1) * CLOCK_PERIOD - 1e-9 for _, k in trials]) > half).astype(int)
+    # the engine reads each decision at the edge that opens the trial's last cycle, from the
+    # strobe of the cycle before; read the level in that strobe's phase 1 and the latch just
+    # before that edge (in the last cycle the chopper may already have swapped)
+    levels = sample(time, differential, [(k - 1) * CLOCK_PERIOD + 2e-9 for _, k in trials])
+    decisions = (sample(time, waves["q"], [k * CLOCK_PERIOD - 1e-9 for _, k in trials]) > half).astype(int)
     trial_codes = [code for code, _ in trials]
     for (code, k), level, decision in zip(trials, levels, decisions):
         print(f"trial at cycle {k}: code {code}, output {level * 1e3:.3f} mV, decided {'high' if decision else 'low'}",

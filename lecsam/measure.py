@@ -204,8 +204,10 @@ def calibration_trials(codes, first_cycle, last_cycle):
     """Trials of the trim search between two cycles.
 
     codes[k] is the trim code in force during cycle k. A trial is a run of cycles at one code
-    that ends where the code changes; the decision that ended it was read at the rising clock
-    edge opening the next cycle. Returns (code, last cycle of the trial) pairs.
+    that ends where the code changes. The engine reads the decision that ends a trial at the
+    rising clock edge that opens the trial's last cycle, from the strobe of the cycle before,
+    and the new code reaches the trim lines only after phase 1 of the next cycle. Returns
+    (code, last cycle of the trial) pairs.
     """
     trials = []
     for k in range(first_cycle + 1, last_cycle + 1):

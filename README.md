@@ -79,10 +79,14 @@ mixing.
 | chopper | `benches/chopper.sp` | offset_mv in each chopper state, residue_mv |
 | logic | `benches/logic_reset.sh` | unknown_outputs after reset in Icarus |
 
-The residual of the cal bench is read with the 9.5 MHz word running, as the mean over two whole
-LO periods that start 15 cycles after ready. The offset bench fails when the trial codes do not
-bracket the comparator's threshold. The design review's findings and the runs that cover them
-are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes`.
+Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
+2e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the
+circuit) and a 1e12 ohm shunt on every node. Looser truncation made the comparator take wrong
+decisions (design note on simulator accuracy). The residual of the cal bench is read with the 9.5
+MHz word running, as the mean over two whole LO periods that start 15 cycles after ready. The
+offset bench fails when the trial codes do not bracket the comparator's threshold. The design
+review's findings and the runs that cover them are in `doc/design_review.rst`, and each design
+failure met so far has a note in `doc/notes`.
 
 CPU_TABLE
 
