@@ -60,13 +60,22 @@ def main():
     if len(trials) < 5:
         raise MeasureError(f"only {len(trials)} trials after the release")
     first = sar_passes(trial_codes[:5], decisions[:5])[0]
-    total, threshold, lower, upper = pass_offset(levels[:5], decisions[:5], levels[0])
     print(f"level16_mv = {levels[0] * 1e3:.4f}")
-    print(f"threshold_mv = {threshold * 1e3:.4f}")
-    print(f"bracket_mv = {(upper - lower) * 1e3:.4f}")
     print(f"code1 = {first[2]}")
-    label = "total_mv" if bench == "offset" else "pre_offset_mv"
-    print(f"{label} = {total * 1e3:.4f}")
+    try:
+        total, threshold, lower, upper = pass_offset(levels[:5], decisions[:5], levels[0])
+    except MeasureError as error:
+        # the offset row needs the bracket (an unbracketed search would read a saturated
+        # offset as in range); the cal bench prints pre_offset_mv for reference only and
+        # goes on to judge the calibration itself
+        if bench == "offset":
+            raise
+        print(f"calibration_post: no pre_offset_mv: {error}", file=sys.stderr)
+    else:
+        print(f"threshold_mv = {threshold * 1e3:.4f}")
+        print(f"bracket_mv = {(upper - lower) * 1e3:.4f}")
+        label = "total_mv" if bench == "offset" else "pre_offset_mv"
+        print(f"{label} = {total * 1e3:.4f}")
     if bench == "offset":
         return
 

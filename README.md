@@ -80,7 +80,7 @@ mixing.
 | logic | `benches/logic_reset.sh` | unknown_outputs after reset in Icarus |
 
 Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
-2e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the
+1e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the
 circuit) and a 1e12 ohm shunt on every node. Looser truncation made the comparator take wrong
 decisions (design note on simulator accuracy). The residual of the cal bench is read with the 9.5
 MHz word running, as the mean over two whole LO periods that start 15 cycles after ready. The
@@ -105,6 +105,9 @@ Each item below also stands in `signoff/pending`, which CI prints.
   and the project writes no second check of a rule that its sign-off checks.
 - The crossing runs of each block's shortest bench, the noise estimate from .noise, and the
   datasheet.
-- CI time. The whole circuit costs about 2.5 s of CPU a clock cycle against the 1 s of the cost
-  table, so CI takes about three hours on 8 cores instead of less than 100 minutes. The note on
-  simulator speed in `doc/notes` lists what was tried.
+- The comparator's offset at the fast corner. Through the chopper it has a sigma of 5.5 mV over
+  33 of 40 draws, and 7 draws lie beyond ±12 mV, against the 3 mV sigma of the offset budget.
+  The row `comparator_offset_sigma` holds slow only (2.33 mV there), as the design review asked,
+  and must take fast once the comparator is resized (design note on the comparator offset at
+  fast).
+- CI time. CI_TIME_TEXT

@@ -23,6 +23,16 @@ every node went past that point.
 Fix: `trtol=3` and `xtrtol=3` in the sign-off settings, and `rshunt=1e12` (about 1 pA at the
 output common mode, against 4.5 pF held on each output: a time constant of seconds).
 
+Second stop: with these settings and reltol 2e-3, the CI run of the calibration bench at tt,
+draw 13, stopped with "Timestep too small" at 1.3711 us, in pass 2, just as the decoder's
+polarity line of unit 8 switched (the word alternates between 8 and 7 every cycle). At that
+moment the inner nodes of several series stacks in the array and the decoder sat up to 0.17 V
+beyond the rails, held by their junctions alone. The same deck ran through with reltol 1e-3
+(ngspice's own value) and with xtrtol 1, each run to 1.4 us by hand. The settings now hold
+reltol 1e-3, which costs about 1.2 times the CPU of 2e-3. Whether it carries every draw is
+not known until the next whole CI run; a stop that comes back calls for a look at those stacks
+rather than another tolerance.
+
 Runs: the decks that `signoff sim signoff/lecsam.toml cal --corner tt --samples 0` and
 `... trim --corner fast --samples 0` wrote, run by hand with the settings below; eleven to
 fifteen simulations shared eight cores, so compare CPU times within the table only.
