@@ -28,7 +28,9 @@ draw 13, stopped with "Timestep too small" at 1.3711 us, in pass 2, just as the 
 polarity line of unit 8 switched (the word alternates between 8 and 7 every cycle). At that
 moment the inner nodes of several series stacks in the array and the decoder sat up to 0.17 V
 beyond the rails, held by their junctions alone. The same deck ran through with reltol 1e-3
-(ngspice's own value) and with xtrtol 1, each run to 1.4 us by hand. The settings now hold
+(ngspice's own value) and with xtrtol 1, each run to 1.4 us by hand; the whole deck of draw 13
+with reltol 1e-3, run by hand to its end, gives code1 19, code2 11, final code 15, 168 cycles
+and a residual of -0.4482 mV (656 s of CPU beside the CI run). The settings now hold
 reltol 1e-3, which costs about 1.2 times the CPU of 2e-3. Whether it carries every draw is
 not known until the next whole CI run; a stop that comes back calls for a look at those stacks
 rather than another tolerance.
