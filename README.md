@@ -28,7 +28,45 @@ Every figure below is from the schematic netlists (no layout is drawn yet), simu
 transistors with the kit's models by the sign-off command's bench runs named in the last column.
 Runs without a sample number are the nominal circuit, with no mismatch.
 
-RESULTS_TABLE
+The figures come from one CI run (`.ci/run` in a fresh clone with an empty HOME) of the commit
+"Read each calibration trial in the cycle whose strobe the engine used" on 2026-12-24, on the
+schematic netlists, with reltol 2e-3 (the settings now keep 1e-3, see below). That run ended
+SIGNOFF FAIL: 4 of its 120 calibration runs gave no value (three stopped with "Timestep too
+small", one could not read its pre-calibration offset). All four were rerun by hand with the
+present settings and scripts and are listed under the table.
+
+| Row | Limit | Figure | Bench and runs |
+|---|---|---|---|
+| mixing_typical | at least -10 dB at tt | -6.376 dB | gain, tt |
+| conversion_gain | at least -10 dB | -6.376 dB tt, -6.545 dB slow, -6.365 dB fast | gain, tt, slow, fast |
+| static_linearity | at most 1.5 %FS | 0.0065 % tt, 0.2108 % slow, 0.0044 % fast | codes, tt, slow, fast |
+| power | at most 1.0 mW at tt | 0.1585 mW | gain, tt |
+| offset_before_cal | within ±14 mV | -3.91 to +5.04 mV at -40 C, -5.03 to +9.08 mV at 85 C | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
+| cal_cycles | at most 300 | 168 in each of 116 draws | cal, draws 1 to 40 at tt, slow and fast |
+| cal_residual | within ±2 mV | -0.588 to +0.501 mV over 116 draws | cal, as above |
+| cal_residual_stretch | within ±1 mV | as cal_residual | cal, as above |
+| logic_reset | 0 outputs | 0 | logic (Icarus) |
+| trim_step | 1.0 to 1.2 mV | 1.0810 tt, 1.0907 slow, 1.0828 fast | trim, tt, slow, fast |
+| trim_monotonic | at least 0.5 mV | 1.0082 mV (tt, the least) | trim |
+| trim_dnl | at most 0.5 LSB | 0.0690 LSB (slow, the worst) | trim |
+| trim_range | at least 15.5 mV | 16.755 mV (tt, the least) | trim |
+| comparator_decisions | 0 wrong at ±0.5 mV | 0 at slow and fast (delay 1586 ps and 651 ps) | comparator, slow, fast |
+| chopper_residue | within ±0.3 mV | -0.074 to +0.075 mV | chopper, draws 1 to 40 at slow |
+| comparator_offset_sigma | sigma at most 3 mV | 2.30 mV | chopper, draws 1 to 40 at slow |
+| hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | |
+
+The four calibration draws without a value in that run, rerun by hand on the decks it wrote:
+draw 13 at tt and draws 12 and 23 at slow stopped with "Timestep too small"; with reltol 1e-3
+they run through with residuals of -0.448, -0.428 and -0.465 mV and 168 cycles (design note on
+simulator accuracy). Draw 26 at fast saturated both searches (codes 0 and 31: an offset that
+reverses with the chopper of more than 16 mV); the cal script then stopped on the missing
+pre-calibration offset, and the present script, run on the same waveforms, gives final code 16,
+168 cycles and a residual of +0.610 mV (design note on the comparator offset at fast). No whole
+CI run has been made with these changes yet.
+
+Beside the rows, `signoff sim signoff/lecsam.toml chopper --corner fast --samples 40` gives the
+comparator an offset sigma of 5.5 mV over 33 draws at fast, with 7 draws beyond ±12 mV: far
+over the 3 mV of the offset budget (listed below as not done).
 
 ## Using it
 
@@ -88,7 +126,26 @@ offset bench fails when the trial codes do not bracket the comparator's threshol
 review's findings and the runs that cover them are in `doc/design_review.rst`, and each design
 failure met so far has a note in `doc/notes`.
 
-CPU_TABLE
+## Cost
+
+CPU time of each bench in that CI run, where eight runs shared eight cores. ngspice's own
+analysis time; the comparator and chopper benches print none, so their wall time is given.
+
+| Bench | Runs in CI | Time a run | Clock cycles simulated | Circuit |
+|---|---|---|---|---|
+| gain | 3 | 505 s | 231 | whole |
+| codes | 3 | 638 s | 331 | whole |
+| offset | 80 | 256 s | 101 | whole |
+| cal | 120 | 546 s tt, 446 s slow, 447 s fast | 208 | whole |
+| trim | 3 | 286 s | 279 | trim, array, clocks, input mux |
+| chopper | 40 | about 14 s wall | | chopper and comparator |
+| comparator | 2 | about 4 s wall | | comparator |
+| logic | 1 | under 1 s | | engine in Icarus |
+
+One whole-circuit transient at the slow corner with seed 1 (the cal bench, draw 1 at slow in
+that CI run) took 561 s of CPU for 208 clock cycles: 2.7 s a clock cycle, at reltol 2e-3.
+The present reltol of 1e-3 costs about 1.2 times more. The cost table of the architecture
+assumed 1 s a cycle. The spec check of that CI run took 174 minutes.
 
 ## Not done yet
 

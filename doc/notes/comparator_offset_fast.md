@@ -18,6 +18,14 @@ Runs:
   residuals -0.56 mV and -0.53 mV), but a pass saturates at code 0 or 31 once that offset and
   the mixer's exceed the trim range of about ±17 mV, and the calibration then misses.
 
+- The CI run of 2026-12-24 (40 draws of the cal bench at fast, reltol 2e-3): the first pass
+  ended between codes 2 and 26 and the pre-calibration offset read from it lay between
+  -11.3 mV and +14.4 mV over 39 draws. In draw 26 both passes saturated (codes 0 and 31), so
+  the offset that reverses with the chopper exceeded 16 mV there. The calibration still met
+  its row in that draw (final code 16, residual +0.610 mV, read again by hand with the
+  present script), because the mixer's own offset is only about 0.5 mV; a larger mixer offset
+  in such a draw would be trimmed by half the saturation error only.
+
 Cause: not analysed yet. The input pair (10 um / 0.5 um PMOS) was sized by its threshold
 mismatch alone; at fast the pair integrates for a shorter time before the latch takes over, so
 more of the latch's own mismatch (4 um / 0.2 um devices) reaches the input. This is the
