@@ -39,7 +39,7 @@ def main():
     top.set_xlabel("time (us)")
     top.set_ylabel("outp - outn (mV)")
     top.grid(alpha=0.3)
-    bottom.stem(frequency[1:] / 1e6, level[1:], basefmt=" ")
+    bottom.stem(frequency[1:] / 1e6, level[1:], basefmt=" ", bottom=-100)
     bottom.set_xlabel("frequency (MHz)")
     bottom.set_ylabel("level re input (dB)")
     bottom.set_ylim(-100, 0)

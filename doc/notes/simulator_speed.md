@@ -45,5 +45,7 @@ points, 11% more iterations). The static logic run, with the engine replaced by 
 needed as many iterations as the run with d_cosim, so the cost lies in the circuit's own edges
 rather than in the bridges.
 
-CI therefore takes about three hours on 8 cores against the 100 minutes it must stay below. The
-item stands in the list of open items until the circuit or the benches get cheaper.
+The CI run of 2026-12-24 (xtrtol 3, reltol 2e-3) took 184 minutes for the configuration on 8
+cores against the 100 minutes CI must stay below; its whole-circuit runs cost 2.1 to 2.7 s of
+CPU a clock cycle. The item stands in the list of open items until the circuit or the benches
+get cheaper.
