@@ -62,7 +62,11 @@ simulator accuracy). Draw 26 at fast saturated both searches (codes 0 and 31: an
 reverses with the chopper of more than 16 mV); the cal script then stopped on the missing
 pre-calibration offset, and the present script, run on the same waveforms, gives final code 16,
 168 cycles and a residual of +0.610 mV (design note on the comparator offset at fast). No whole
-CI run has been made with these changes yet.
+CI run has been made with these changes yet. With them, the nominal benches at tt run by
+`signoff sim ... --corner tt --samples 0` (seven runs sharing the machine) met every row they
+bear on: gain -6.3739 dB and 0.1584 mW (527 s of CPU), codes 0.0183 % (676 s), offset 0.5135 mV
+(248 s), cal 168 cycles and -0.4921 mV (514 s), trim step 1.0804 mV and DNL 0.0675 LSB, and the
+comparator at fast and the chopper at slow (two draws) as well.
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
