@@ -2,8 +2,9 @@ Chopper and comparator offset
 .include build/netlist/lecsam_comparator.spice
 .include build/netlist/lecsam_chopper.spice
 
-* Restore tight tolerances: at reltol 2e-3 a 0.34 V node is solved to 0.7 mV only,
-* and trtol 50 stalls the step at the strobe edge.
+* Tolerances of this deck's own, set while the sign-off settings held reltol 2e-3 (a 0.34 V
+* node solved to 0.7 mV only) and trtol 50 (the step stalled at the strobe edge). The settings
+* now hold reltol 1e-3 and trtol 3; this deck still overrides them with the lines below.
 .option reltol=1e-4 trtol=7
 
 * supplies
