@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build netlist logic gain mos-count test clean
+.PHONY: all build netlist logic gain mos-count cal-sweep test clean
 
 # build everything and run the typical-corner gain bench with its spectrum plot
 all: build gain
@@ -37,6 +37,13 @@ gain: build
 # MOS count of every block and of the whole circuit
 mos-count: build
 	python3 benches/mos_count.py $(NETLISTS) spice/lecsam_logic.spice
+
+# calibration rows on transistors, 120 draws, too long for CI; a failed corner is recorded too
+cal-sweep: build
+	for corner in tt slow fast; do \
+	  signoff sim benches/cal_sweep.toml cal --corner $$corner --samples 40 --out build/cal_sweep/$$corner; \
+	done
+	python3 benches/cal_sweep_record.py build/cal_sweep doc/cal_sweep.md
 
 # unit tests, logic tests, then sign-off of every configuration
 test: build
