@@ -6,7 +6,8 @@ it by hand (headroom, range, the logic's sequences, the CPU time of the longest 
 only faults they could show with a failing case. A second reading of the plan and the
 specification added three cases. The table keeps each finding, its severity, the fix or the
 reason for none, and the bench or run that covers it. The benches are those of
-``signoff/lecsam.toml``, and their figures are in the README.
+``signoff/lecsam.toml``, except the ``cal`` bench, which is too long for CI and runs from ``make
+cal-sweep`` (``benches/cal_sweep.toml``). Their figures are in the README.
 
 First review
 ------------
@@ -64,14 +65,16 @@ First review
        the residual reaches -2.02 mV.
      - high
      - Settle 16, 14, 12, 12 and 12 cycles before the decisions, about 165 cycles to ready.
-     - ``cal_cycles`` and ``cal_residual``; the engine's own Icarus test checks the schedule
+     - ``cal_cycles`` and ``cal_residual`` (``make cal-sweep``); the engine's own Icarus test
+       checks the schedule
    * - 7
      - The CI time left out the faults, the array configuration and the real offset bench.
      - high
      - A cost table with every item, faults aimed only at short rows, and the first whole-circuit
        run timed before sizing.
      - ``.ci/run`` prints the minutes of each configuration; the README keeps the CPU time of each
-       bench
+       bench. The calibration rows cost 2.4 times the table's figure and left CI for ``make
+       cal-sweep`` (design note on the cost of the calibration rows)
    * - 8
      - The blocks as first described need about 786 MOS.
      - medium
@@ -127,7 +130,8 @@ Second reading
      - During calibration the forced word alternates between 8 and 7 every cycle (mean w = 0, as
        while mixing), and the residual is read with the 9.5 MHz word running, as the mean over two
        whole LO periods after 15 cycles of settling.
-     - ``cal`` bench (``residual_mv``); the engine's Icarus test checks the alternation
+     - ``cal`` bench (``residual_mv``, ``make cal-sweep``); the engine's Icarus test checks the
+       alternation
    * - S2
      - Conversion gain and static linearity are never simulated with the extracted array, so a
        layout that slows sampling or couples input to output passes both rows.

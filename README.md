@@ -90,6 +90,7 @@ SIGNOFF OPEN means that every miss is on the list of open items in `signoff/pend
 | `make` | netlists the leaf cells, compiles the calibration engine, runs the gain bench at tt and plots the output spectrum to `doc/gain_spectrum.png` |
 | `make test` | runs the unit tests of the measurement code, the engine's Icarus testbench and `signoff run` on every configuration in `signoff/` |
 | `make mos-count` | prints the MOS count of each block |
+| `make cal-sweep` | runs the cal bench on 40 draws at tt, slow and fast (about 150 minutes on 8 cores, too long for CI) and writes `doc/cal_sweep.md` |
 
 `.ci/run` installs the Python packages and runs `make test`. To run one bench while you work,
 use `signoff sim signoff/lecsam.toml BENCH --corner tt`.
