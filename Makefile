@@ -40,6 +40,7 @@ mos-count: build
 
 # calibration rows on transistors, 120 draws, too long for CI; a failed corner is recorded too
 cal-sweep: build
+	@mkdir -p build/cal_sweep && git describe --always --dirty > build/cal_sweep/commit
 	for corner in tt slow fast; do \
 	  signoff sim benches/cal_sweep.toml cal --corner $$corner --samples 40 --out build/cal_sweep/$$corner; \
 	done
