@@ -28,50 +28,39 @@ Every figure below is from the schematic netlists (no layout is drawn yet), simu
 transistors with the kit's models by the sign-off command's bench runs named in the last column.
 Runs without a sample number are the nominal circuit, with no mismatch.
 
-The figures come from one CI run (`.ci/run` in a fresh clone with an empty HOME) of the commit
-"Read each calibration trial in the cycle whose strobe the engine used" on 2026-12-24, on the
-schematic netlists, with reltol 2e-3 (the settings now keep 1e-3, see below). That run ended
-SIGNOFF FAIL: 4 of its 120 calibration runs gave no value (three stopped with "Timestep too
-small", one could not read its pre-calibration offset). All four were rerun by hand with the
-present settings and scripts and are listed under the table.
+The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME)
+of the commit "Run the calibration rows' 120 transistor draws from make cal-sweep instead of
+CI" on 2026-12-24. It ended SIGNOFF OPEN: every row that ran met its limit, and what failed is
+on the list of open items. The calibration rows are too long for CI on transistors (design note
+on the cost of the calibration rows), so their figures come from `make cal-sweep`, whose tables
+are kept in `doc/cal_sweep.md`.
 
 | Row | Limit | Figure | Bench and runs |
 |---|---|---|---|
-| mixing_typical | at least -10 dB at tt | -6.376 dB | gain, tt |
-| conversion_gain | at least -10 dB | -6.376 dB tt, -6.545 dB slow, -6.365 dB fast | gain, tt, slow, fast |
-| static_linearity | at most 1.5 %FS | 0.0065 % tt, 0.2108 % slow, 0.0044 % fast | codes, tt, slow, fast |
-| power | at most 1.0 mW at tt | 0.1585 mW | gain, tt |
-| offset_before_cal | within ±14 mV | -3.91 to +5.04 mV at -40 C, -5.03 to +9.08 mV at 85 C | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
-| cal_cycles | at most 300 | 168 in each of 116 draws | cal, draws 1 to 40 at tt, slow and fast |
-| cal_residual | within ±2 mV | -0.588 to +0.501 mV over 116 draws | cal, as above |
-| cal_residual_stretch | within ±1 mV | as cal_residual | cal, as above |
+| mixing_typical | at least -10 dB at tt | -6.374 dB | gain, tt |
+| conversion_gain | at least -10 dB | -6.374 dB tt, -6.546 dB slow, -6.364 dB fast | gain, tt, slow, fast |
+| static_linearity | at most 1.5 %FS | 0.0183 % tt, 0.2166 % slow, 0.0053 % fast | codes, tt, slow, fast |
+| power | at most 1.0 mW at tt | 0.1584 mW | gain, tt |
+| offset_before_cal | within ±14 mV | -3.89 to +5.01 mV at -40 C, -5.03 to +9.06 mV at 85 C | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
+| cal_cycles | at most 300 | CAL_CYCLES | cal (`make cal-sweep`), draws 1 to 40 at tt, slow and fast |
+| cal_residual | within ±2 mV | CAL_RESIDUAL | cal (`make cal-sweep`), as above |
+| cal_residual_stretch | within ±1 mV | as cal_residual | cal (`make cal-sweep`), as above |
 | logic_reset | 0 outputs | 0 | logic (Icarus) |
-| trim_step | 1.0 to 1.2 mV | 1.0810 tt, 1.0907 slow, 1.0828 fast | trim, tt, slow, fast |
-| trim_monotonic | at least 0.5 mV | 1.0082 mV (tt, the least) | trim |
-| trim_dnl | at most 0.5 LSB | 0.0690 LSB (slow, the worst) | trim |
-| trim_range | at least 15.5 mV | 16.755 mV (tt, the least) | trim |
-| comparator_decisions | 0 wrong at ±0.5 mV | 0 at slow and fast (delay 1586 ps and 651 ps) | comparator, slow, fast |
+| trim_step | 1.0 to 1.2 mV | 1.0804 tt, 1.0838 slow, 1.0874 fast | trim, tt, slow, fast |
+| trim_monotonic | at least 0.5 mV | 1.0074 mV (tt, the least) | trim |
+| trim_dnl | at most 0.5 LSB | 0.0678 LSB (slow, the worst) | trim |
+| trim_range | at least 15.5 mV | 16.746 mV (tt, the least) | trim |
+| comparator_decisions | 0 wrong at ±0.5 mV | 0 at slow and fast | comparator, slow, fast |
 | chopper_residue | within ±0.3 mV | -0.074 to +0.075 mV | chopper, draws 1 to 40 at slow |
-| comparator_offset_sigma | sigma at most 3 mV | 2.30 mV | chopper, draws 1 to 40 at slow |
+| comparator_offset_sigma | sigma at most 3 mV | 2.33 mV | chopper, draws 1 to 40 at slow |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | |
 
-The four calibration draws without a value in that run, rerun by hand on the decks it wrote:
-draw 13 at tt and draws 12 and 23 at slow stopped with "Timestep too small"; with reltol 1e-3
-they run through with residuals of -0.448, -0.428 and -0.465 mV and 168 cycles (design note on
-simulator accuracy). Draw 26 at fast saturated both searches (codes 0 and 31: an offset that
-reverses with the chopper of more than 16 mV); the cal script then stopped on the missing
-pre-calibration offset, and the present script, run on the same waveforms, gives final code 16,
-168 cycles and a residual of +0.610 mV (design note on the comparator offset at fast). No whole
-CI run has been made with these changes yet. With them, the nominal benches at tt run by
-`signoff sim ... --corner tt --samples 0` (seven runs sharing the machine) met every row they
-bear on: gain -6.3739 dB and 0.1584 mW (527 s of CPU), codes 0.0183 % (676 s), offset 0.5135 mV
-(248 s), cal 168 cycles and -0.4921 mV (514 s), trim step 1.0804 mV and DNL 0.0675 LSB, and the
-comparator at fast and the chopper at slow (two draws) as well.
+CAL_SWEEP_TEXT
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
 The plot is generated by `benches/plot_spectrum.py` (run by `make`) from the waveform of the
-gain bench at tt of that CI run: the 500 kHz tone at -6.4 dB re the input and the image near
+gain bench at tt of the CI run above: the 500 kHz tone at -6.4 dB re the input and the image near
 19.5 MHz that the quantized word leaves.
 
 Beside the rows, `signoff sim signoff/lecsam.toml chopper --corner fast --samples 40` gives the
@@ -122,7 +111,7 @@ mixing.
 | gain | `benches/gain.sp` | conv_gain_db, power_mw |
 | codes | `benches/codes.sp` | worst_deviation_pct and the weight of each code |
 | offset | `benches/offset.sp` | total_mv, the calibration cut after pass 1 |
-| cal | `benches/cal.sp` | cycles, residual_mv, code1, code2, pre_offset_mv |
+| cal | `benches/cal.sp`, configured in `benches/cal_sweep.toml` | cycles, residual_mv, code1, code2, pre_offset_mv |
 | trim | `benches/trim.sp` | every level of the 32 codes, step_mv, min_step_mv, max_step_mv, dnl_max, range_mv |
 | comparator | `benches/comparator.sp` | wrong_decisions at ±0.5 mV, delay_ps |
 | chopper | `benches/chopper.sp` | offset_mv in each chopper state, residue_mv |
@@ -139,24 +128,29 @@ failure met so far has a note in `doc/notes`.
 
 ## Cost
 
-CPU time of each bench in that CI run, where eight runs shared eight cores. ngspice's own
-analysis time; the comparator and chopper benches print none, so their wall time is given.
+CPU time of each bench in the CI run above, where eight runs shared eight cores: ngspice's own
+analysis time, and the wall time for the comparator and chopper benches, which print none. The
+cal line is from the calibration sweep, which runs outside CI.
 
-| Bench | Runs in CI | Time a run | Clock cycles simulated | Circuit |
+| Bench | Runs | Time a run | Clock cycles simulated | Circuit |
 |---|---|---|---|---|
-| gain | 3 | 505 s | 231 | whole |
-| codes | 3 | 638 s | 331 | whole |
-| offset | 80 | 256 s | 101 | whole |
-| cal | 120 | 546 s tt, 446 s slow, 447 s fast | 208 | whole |
-| trim | 3 | 286 s | 279 | trim, array, clocks, input mux |
-| chopper | 40 | about 14 s wall | | chopper and comparator |
-| comparator | 2 | about 4 s wall | | comparator |
-| logic | 1 | under 1 s | | engine in Icarus |
+| gain | 3 in CI | 767 s tt, 874 s slow, 710 s fast | 231 | whole |
+| codes | 3 in CI | 979 s tt, 1135 s slow, 997 s fast | 331 | whole |
+| offset | 80 in CI | 326 s mean, 427 s the longest | 101 | whole |
+| trim | 3 in CI | 396 to 424 s | 279 | trim, array, clocks, input mux |
+| chopper | 40 in CI | 16 s wall mean | | chopper and comparator |
+| comparator | 2 in CI | 5 s wall | | comparator |
+| logic | 1 in CI | under 1 s | | engine in Icarus |
+| cal | 120 in `make cal-sweep` | CAL_TIME | 208 | whole |
 
-One whole-circuit transient at the slow corner with seed 1 (the cal bench, draw 1 at slow in
-that CI run) took 561 s of CPU for 208 clock cycles: 2.7 s a clock cycle, at reltol 2e-3.
-The present reltol of 1e-3 costs about 1.2 times more. The cost table of the architecture
-assumed 1 s a cycle. The spec check of that CI run took 174 minutes.
+The configuration took 85 minutes in that CI run (spec check 72 minutes, the planted fault 13
+minutes), within the 100 minutes that CI must stay within. Its last 10 minutes shared the
+machine with the calibration sweep, which ran at a lower priority. One whole-circuit transient
+at the slow corner with seed 1 (the cal bench, draw 1 at slow in an earlier CI run, at reltol
+2e-3) took 561 s of CPU for 208 clock cycles, 2.7 s a clock cycle, against the 1 s that the cost
+table of the architecture assumed. The 120 calibration draws would therefore take about 144
+minutes of eight cores, so they run in `make cal-sweep`, outside CI (design note on the cost of
+the calibration rows).
 
 ## Not done yet
 
@@ -178,11 +172,6 @@ Each item below also stands in `signoff/pending`, which CI prints.
   The row `comparator_offset_sigma` holds slow only (2.33 mV there), as the design review asked,
   and must take fast once the comparator is resized (design note on the comparator offset at
   fast).
-- CI time. The configuration took 184 minutes in the CI run above, on 8 cores, against the
-  100 minutes CI must stay within: the whole circuit costs about 2.1 to 2.7 s of CPU a clock
-  cycle with eight runs sharing the machine, against the 1 s of the cost table, and the
-  accuracy that the comparator's decisions need (design notes on simulator speed and accuracy)
-  costs more, not less.
-- A green CI run. The CI run above ended SIGNOFF FAIL on the four calibration draws named
-  under the results. The settings and the cal script were changed and those draws rerun by
-  hand, but no whole CI run has been made since.
+- The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
+  `make cal-sweep`, which is too long for CI. In CI they stand open until the model's
+  calibration bench carries them, as the specification puts calibration records on the model.

@@ -36,3 +36,8 @@ wrote in `doc/cal_sweep.md`. In CI the two rows stand open in the list of open i
 model's calibration bench carries them. The offset bench (80 draws of 101 cycles, about 400
 CPU-minutes) stays in CI, because it is the only run that senses the comparator through the
 chopper on the whole circuit (design review, finding 5).
+
+Run: the CI run of 2026-12-24 on the commit "Run the calibration rows' 120 transistor draws
+from make cal-sweep instead of CI" (`.ci/run` in a fresh clone with an empty HOME) took 85
+minutes for the configuration and ended SIGNOFF OPEN, with the offset bench's 80 draws at
+326 s of CPU each on average.

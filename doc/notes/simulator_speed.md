@@ -47,5 +47,6 @@ rather than in the bridges.
 
 The CI run of 2026-12-24 (xtrtol 3, reltol 2e-3) took 184 minutes for the configuration on 8
 cores against the 100 minutes CI must stay below; its whole-circuit runs cost 2.1 to 2.7 s of
-CPU a clock cycle. The item stands in the list of open items until the circuit or the benches
-get cheaper.
+CPU a clock cycle. The calibration rows, 120 of its whole-circuit runs, have since left CI for
+`make cal-sweep`, and the next CI run took 85 minutes (design note on the cost of the
+calibration rows).
