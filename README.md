@@ -42,8 +42,8 @@ are kept in `doc/cal_sweep.md`.
 | static_linearity | at most 1.5 %FS | 0.0183 % tt, 0.2166 % slow, 0.0053 % fast | codes, tt, slow, fast |
 | power | at most 1.0 mW at tt | 0.1584 mW | gain, tt |
 | offset_before_cal | within ±14 mV | -3.89 to +5.01 mV at -40 C, -5.03 to +9.06 mV at 85 C | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
-| cal_cycles | at most 300 | CAL_CYCLES | cal (`make cal-sweep`), draws 1 to 40 at tt, slow and fast |
-| cal_residual | within ±2 mV | CAL_RESIDUAL | cal (`make cal-sweep`), as above |
+| cal_cycles | at most 300 | 168 in each of 120 draws | cal (`make cal-sweep`), draws 1 to 40 at tt, slow and fast |
+| cal_residual | within ±2 mV | -0.557 to +0.579 mV tt, -0.531 to +0.503 mV slow, -0.589 to +0.611 mV fast | cal (`make cal-sweep`), as above |
 | cal_residual_stretch | within ±1 mV | as cal_residual | cal (`make cal-sweep`), as above |
 | logic_reset | 0 outputs | 0 | logic (Icarus) |
 | trim_step | 1.0 to 1.2 mV | 1.0804 tt, 1.0838 slow, 1.0874 fast | trim, tt, slow, fast |
@@ -55,7 +55,13 @@ are kept in `doc/cal_sweep.md`.
 | comparator_offset_sigma | sigma at most 3 mV | 2.33 mV | chopper, draws 1 to 40 at slow |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | |
 
-CAL_SWEEP_TEXT
+The calibration figures come from `make cal-sweep` on 2026-12-24, on the commit "Note why the
+calibration rows left CI", whose circuit, benches and settings are those of the CI run. All 120
+draws gave a value and met both rows. Draw 26 at fast saturated both searches (codes 0 and 31:
+the comparator's offset there reverses with the chopper by more than 16 mV), so its
+pre-calibration offset is not read, and the mean code 16 leaves +0.611 mV (design note on the
+comparator offset at fast). Draw 13 at tt and draws 12 and 23 at slow, which stopped with
+"Timestep too small" in an earlier CI run at reltol 2e-3, ran through.
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
@@ -141,7 +147,7 @@ cal line is from the calibration sweep, which runs outside CI.
 | chopper | 40 in CI | 16 s wall mean | | chopper and comparator |
 | comparator | 2 in CI | 5 s wall | | comparator |
 | logic | 1 in CI | under 1 s | | engine in Icarus |
-| cal | 120 in `make cal-sweep` | CAL_TIME | 208 | whole |
+| cal | 120 in `make cal-sweep` | 589 s tt, 549 s slow, 552 s fast (means) | 208 | whole |
 
 The configuration took 85 minutes in that CI run (spec check 72 minutes, the planted fault 13
 minutes), within the 100 minutes that CI must stay within. Its last 10 minutes shared the
