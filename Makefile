@@ -39,13 +39,15 @@ mos-count: build
 	python3 benches/mos_count.py $(NETLISTS) spice/lecsam_logic.spice
 
 # calibration rows on transistors, 120 draws, too long for CI; a failed corner is recorded too
+CAL_CORNERS := tt slow fast
+
 cal-sweep: build
 	@mkdir -p build/cal_sweep && git describe --always --dirty > build/cal_sweep/commit
-	for corner in tt slow fast; do \
+	for corner in $(CAL_CORNERS); do \
 	  signoff sim benches/cal_sweep.toml cal --corner $$corner --samples 40 --out build/cal_sweep/$$corner \
 	    || echo "signoff sim at $$corner exited with an error; its table is recorded as it stands"; \
 	done
-	python3 benches/cal_sweep_record.py build/cal_sweep doc/cal_sweep.md
+	python3 benches/cal_sweep_record.py build/cal_sweep doc/cal_sweep.md $(CAL_CORNERS)
 
 # unit tests, logic tests, then sign-off of every configuration
 test: build

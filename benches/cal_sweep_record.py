@@ -5,13 +5,11 @@ import datetime
 import pathlib
 import sys
 
-CORNERS = ["tt", "slow", "fast"]
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("sweep", type=pathlib.Path, help="folder with one signoff sim output a corner")
     parser.add_argument("record", type=pathlib.Path)
+    parser.add_argument("corners", nargs="+", help="corners the sweep ran, in the record's order")
     args = parser.parse_args()
 
     # name the commit the sweep started on
@@ -29,7 +27,7 @@ def main():
     ]
 
     # copy each corner's table as signoff wrote it
-    for corner in CORNERS:
+    for corner in args.corners:
         table = args.sweep / corner / "spec" / "table.md"
         if not table.is_file():
             sys.exit(f"cal_sweep_record: no table for {corner}: {table}")
