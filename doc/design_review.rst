@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through
-it by hand (headroom, range, the logic's sequences, the CPU time of the longest run) and reported
+it by calculation (headroom, range, the logic's sequences, the CPU time of the longest run) and reported
 only faults they could show with a failing case. A second reading of the plan and the
 specification added three cases. The table keeps each finding, its severity, the fix or the
 reason for none, and the bench or run that covers it. The benches are those of

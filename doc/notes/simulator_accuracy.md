@@ -28,18 +28,18 @@ draw 13, stopped with "Timestep too small" at 1.3711 us, in pass 2, just as the 
 polarity line of unit 8 switched (the word alternates between 8 and 7 every cycle). At that
 moment the inner nodes of several series stacks in the array and the decoder sat up to 0.17 V
 beyond the rails, held by their junctions alone. The same deck ran through with reltol 1e-3
-(ngspice's own value) and with xtrtol 1, each run to 1.4 us by hand; the whole deck of draw 13
-with reltol 1e-3, run by hand to its end, gives code1 19, code2 11, final code 15, 168 cycles
+(ngspice's own value) and with xtrtol 1, each run to 1.4 us with `ngspice -b` in its run folder; the whole deck of draw 13
+with reltol 1e-3, run with `ngspice -b` to its end, gives code1 19, code2 11, final code 15, 168 cycles
 and a residual of -0.4482 mV (656 s of CPU beside the CI run). The same CI run stopped two
 more draws in the same way, at slow: draw 12 at 1.672 us and draw 23 at 0.462 us. Their whole
-decks with reltol 1e-3, run by hand, went through: draw 12 gives codes 11 and 19, final 15 and
+decks with reltol 1e-3, run with `ngspice -b`, went through: draw 12 gives codes 11 and 19, final 15 and
 a residual of -0.4278 mV; draw 23 gives codes 17 and 13, final 15 and -0.4652 mV. The settings now hold
 reltol 1e-3, which costs about 1.2 times the CPU of 2e-3. Whether it carries every draw is
 not known until the next whole CI run; a stop that comes back calls for a look at those stacks
 rather than another tolerance.
 
 Runs: the decks that `signoff sim signoff/lecsam.toml cal --corner tt --samples 0` and
-`... trim --corner fast --samples 0` wrote, run by hand with the settings below; eleven to
+`... trim --corner fast --samples 0` wrote, run with `ngspice -b` in their run folders with the settings below; eleven to
 fifteen simulations shared eight cores, so compare CPU times within the table only.
 
 Calibration deck cut to 620 ns, with `rshunt=1e12`. Decisions are the comparator output read

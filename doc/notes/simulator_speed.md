@@ -15,7 +15,7 @@ wrong decisions, and the settings now hold 3, about 1.3 times faster than 1 (des
 simulator accuracy).
 
 Runs: the gain deck that `signoff sim signoff/lecsam.toml gain --corner tt` wrote, cut to 40
-cycles and run by hand on this machine. The decks are not kept. The first three ran together
+cycles and run with `ngspice -b` on this machine. The decks are not kept. The first three ran together
 with eleven simulations on eight cores, the last three together with one other, so compare
 times within a batch only.
 

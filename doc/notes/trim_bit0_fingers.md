@@ -11,7 +11,7 @@ Fix: bit k uses 2^(k+1) fingers of 0.15 um (0.3 um for bit 0, 4.8 um for bit 4),
 plate side, so every plate-side junction and overlap scales exactly with the bit. The DNL fell
 to 0.083 step at tt, 0.078 at slow and 0.089 at fast.
 
-Run: a deck of the trim DAC alone, run by hand at tt with the single-finger variant and with
+Run: a deck of the trim DAC alone, run with `ngspice -b` at tt with the single-finger variant and with
 the final netlist; that deck was replaced by the `trim` bench and is not kept. The `trim` bench
 on the whole trim path (`signoff sim signoff/lecsam.toml trim --corner tt`) reads a DNL of
 0.064 step and a mean step of 1.103 mV. A weight of about 0.025 mV a bit that does not scale with the bit remains, and its
