@@ -11,7 +11,7 @@ from lecsam.measure import MeasureError, read_wrdata, sample, settle_fit, weight
 
 CLOCK_PERIOD = 10e-9
 FIRST_CYCLE = 10
-SEGMENT_CYCLES = 10
+SEGMENT_CYCLES = 6
 INPUT_DIFFERENTIAL = 0.2
 
 
