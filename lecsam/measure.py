@@ -42,6 +42,14 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def window_mean(time, values, start, stop, points=4001):
+    """Time average of a waveform over [start, stop], which must lie inside the record."""
+    if not stop > start:
+        raise MeasureError(f"empty averaging window {start:.4g} to {stop:.4g} s")
+    grid = np.linspace(start, stop, points)
+    return float(np.trapezoid(sample(time, values, grid), grid) / (stop - start))
+
+
 def rising_edges(time, values, threshold):
     """Instants where values cross threshold upwards, interpolated"""
     above = values >= threshold

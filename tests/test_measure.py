@@ -5,7 +5,7 @@ import pytest
 
 from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, dac_steps, gain_db, offset_total,
                             pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
-                            threshold_bracket, tone, weight_line)
+                            threshold_bracket, tone, weight_line, window_mean)
 
 
 # tone extraction
@@ -171,6 +171,22 @@ def test_read_wrdata_missing_or_garbled(tmp_path):
 def test_sample_outside_record():
     with pytest.raises(MeasureError):
         sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+
+
+def test_window_mean_of_a_square_wave():
+    time = np.linspace(0.0, 4.0, 4001)
+    square = np.where((time % 2.0) < 1.0, 3.0, -1.0)
+    assert window_mean(time, square, 0.0, 2.0) == pytest.approx(1.0, abs=2e-3)
+    assert window_mean(time, square, 0.0, 1.0) == pytest.approx(3.0, abs=2e-3)
+    assert window_mean(time, square, 1.0, 2.0) == pytest.approx(-1.0, abs=2e-3)
+
+
+def test_window_mean_rejects_empty_or_outside_windows():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 0.5, 0.5)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 0.5, 1.5)
 
 
 def test_rising_edges():

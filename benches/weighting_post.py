@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Output offset under the calibration word and under the mixing word"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from lecsam.measure import MeasureError, read_wrdata, window_mean  # noqa: E402
+
+CLOCK_PERIOD = 10e-9
+LO_PERIOD = 1 / 9.5e6
+ALTERNATE_WINDOW = (22, 30)
+MIXING_START = 46
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    waves = read_wrdata(os.path.join(folder, "weighting.txt"), ["outp", "outn", "ready", "vdd"])
+    time = waves["time"]
+    differential = waves["outp"] - waves["outn"]
+
+    # words 8 and 7 alternating: whole pairs of cycles
+    start, stop = (cycle * CLOCK_PERIOD for cycle in ALTERNATE_WINDOW)
+    alternate = window_mean(time, differential, start, stop)
+
+    # 9.5 MHz word: two whole LO periods after 15 cycles of settling
+    start = MIXING_START * CLOCK_PERIOD
+    mixing = window_mean(time, differential, start, start + 2 * LO_PERIOD)
+
+    print(f"alternate_mv = {alternate * 1e3:.4f}")
+    print(f"mixing_mv = {mixing * 1e3:.4f}")
+    print(f"error_mv = {(mixing - alternate) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"weighting_post: {error}", file=sys.stderr)
+        sys.exit(1)
