@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build netlist logic gain mos-count cal-sweep test clean
+.PHONY: all build netlist logic gain mos-count cal-sweep crossings weighting test clean
 
 # build everything and run the typical-corner gain bench with its spectrum plot
 all: build gain
@@ -45,9 +45,33 @@ cal-sweep: build
 	@mkdir -p build/cal_sweep && git describe --always --dirty > build/cal_sweep/commit
 	for corner in $(CAL_CORNERS); do \
 	  signoff sim benches/cal_sweep.toml cal --corner $$corner --samples 40 --out build/cal_sweep/$$corner \
+	    > build/cal_sweep/$$corner.log 2>&1 \
 	    || echo "signoff sim at $$corner exited with an error; its table is recorded as it stands"; \
+	  tail -n 4 build/cal_sweep/$$corner.log; \
 	done
-	python3 benches/cal_sweep_record.py build/cal_sweep doc/cal_sweep.md $(CAL_CORNERS)
+	python3 benches/sweep_record.py build/cal_sweep doc/cal_sweep.md $(CAL_CORNERS) \
+	  --title "Calibration sweep on transistors" --target cal-sweep \
+	  --command "signoff sim benches/cal_sweep.toml cal --samples 40 --corner CORNER"
+
+# each block's shortest bench at the corner crossings, no mismatch, outside CI
+CROSSING_CORNERS := slow,fast_low,slow_bcs,fast_wcs
+CROSSING_BENCHES := comparator chopper trim gain
+
+crossings: build
+	@mkdir -p build/crossings && git describe --always --dirty > build/crossings/commit
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1 \
+	    || echo "signoff sim of $$bench exited with an error; its table is recorded as it stands"; \
+	  tail -n 4 build/crossings/$$bench.log; \
+	done
+	python3 benches/sweep_record.py build/crossings doc/crossings.md $(CROSSING_BENCHES) \
+	  --title "Corner crossings" --target crossings \
+	  --command "signoff sim benches/crossings.toml BENCH --corner $(CROSSING_CORNERS) --samples 0"
+
+# offset weighting of the calibration word against the mixing word, 40 draws at tt
+weighting: build
+	signoff sim benches/weighting.toml weighting --corner tt --out build/weighting
 
 # unit tests, logic tests, then sign-off of every configuration
 test: build
