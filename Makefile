@@ -6,12 +6,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build netlist logic gain mos-count cal-sweep test clean
+.PHONY: all build netlist logic layout layout-plot gain mos-count cal-sweep test clean
 
 # build everything and run the typical-corner gain bench with its spectrum plot
 all: build gain
 
-build: netlist logic
+build: netlist logic layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,21 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@echo "netlisting $*"
 	cd xschem && $(XSCHEM) -o ../build/netlist -N $*.spice $*.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is empty or has no subckt"; rm -f $@; exit 1; }
+
+# draw the mixing array in Magic; a Tcl error leaves no GDS behind
+layout: build/layout/lecsam_array.gds
+
+build/layout/lecsam_array.gds: layout/lecsam_array.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "drawing lecsam_array"
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lecsam_array.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# plot of the drawn array for the documentation
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/lecsam_array.gds doc/array_layout.png
 
 # compile the calibration engine for d_cosim
 logic: build/logic/lecsam_cal.vvp

@@ -84,12 +84,13 @@ First review
      - An 11 um pitch is needed to reach the top plates; 9.5 um leaves 1.34 um.
      - high
      - 11 um pitch, core area budget 0.03 mm².
-     - not built yet: DRC and LVS of the drawn array (listed in ``signoff/pending``)
+     - DRC and LVS of the drawn array in ``signoff/lecsam_array.toml`` (design note on the drawn
+       mixing array)
    * - 10
      - Switches near the centre of a 140 um core lie 70 um from an edge tie (LU.b).
      - medium
      - Substrate tie rows inside the core.
-     - not built yet: DRC of the drawn array (listed in ``signoff/pending``)
+     - DRC of the drawn array, whose kit deck checks LU.b (``signoff/lecsam_array.toml``)
    * - 11
      - The sampling time constant is about 0.74 ns at slow, over the first 0.6 ns budget.
      - low
@@ -108,7 +109,7 @@ First review
      - noted
      - None. The sign-off DRC runs the kit's deck, which checks both rules, and the project writes
        no second check of what its sign-off checks. The README lists this item as not done.
-     - not built yet: DRC of the drawn array
+     - DRC of the drawn array with the kit's main and maximal decks (``signoff/lecsam_array.toml``)
 
 Second reading
 --------------
@@ -138,7 +139,8 @@ Second reading
      - high
      - Once the array is drawn, the gain and codes benches include its extracted netlist in place
        of the schematic cell.
-     - not built yet: the array layout (listed in ``signoff/pending``)
+     - every bench of ``signoff/lecsam.toml`` (the array's layout key); ``array_linearity`` on the
+       array alone in ``signoff/lecsam_array.toml``
    * - S3
      - At the budget's lowest step (0.88 mV) the trim range is ±13.6 mV. A 16 mV offset saturates
        the search, and a figure formed from code 16 and the nearest trial code reads 13.2 mV and

@@ -101,6 +101,23 @@ def settle_fit(samples, alternating=False):
     return float(fit.x[0]), float(fit.x[2])
 
 
+def settle_known_pole(samples, pole, previous=None):
+    """Final value of a first-order settling v[k] = pole * v[k-1] + (1 - pole) * final, pole known.
+
+    Every pair of successive samples gives the final value; with previous (the sample before the
+    first one) the first sample gives one too. Returns (mean of the estimates, their spread).
+    """
+    samples = np.asarray(samples, dtype=float)
+    if previous is not None:
+        samples = np.concatenate(([float(previous)], samples))
+    if samples.size < 2:
+        raise MeasureError(f"a settling step needs 2 samples, got {samples.size}")
+    if not 0.0 < pole < 1.0:
+        raise MeasureError(f"settling pole {pole:.4g} lies outside 0 to 1")
+    estimates = (samples[1:] - pole * samples[:-1]) / (1.0 - pole)
+    return float(np.mean(estimates)), float(np.ptp(estimates))
+
+
 # Static codes
 
 def weight_line(weights):

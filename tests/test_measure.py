@@ -5,7 +5,7 @@ import pytest
 
 from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, dac_steps, gain_db, offset_total,
                             pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
-                            threshold_bracket, tone, weight_line)
+                            settle_known_pole, threshold_bracket, tone, weight_line)
 
 
 # tone extraction
@@ -51,6 +51,28 @@ def test_settle_fit_with_alternating_ripple():
     samples = 0.002 - 0.009 * 0.75 ** k + 0.0003 * (-1.0) ** k
     final, _ = settle_fit(samples, alternating=True)
     assert final == pytest.approx(0.002, abs=1e-7)
+
+
+def test_settle_known_pole_final_value():
+    k = np.arange(-1, 2)
+    samples = 0.0421 - 0.0631 * 0.76 ** k
+    final, spread = settle_known_pole(samples[1:], 0.76, previous=samples[0])
+    assert final == pytest.approx(0.0421, abs=1e-9)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settle_known_pole_sign_and_wrong_pole():
+    samples = -0.02 + 0.03 * 0.75 ** np.arange(3)
+    assert settle_known_pole(samples, 0.75)[0] == pytest.approx(-0.02, abs=1e-9)
+    final, spread = settle_known_pole(samples, 0.5)
+    assert abs(final + 0.02) > 1e-3 and spread > 1e-3
+
+
+def test_settle_known_pole_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        settle_known_pole([0.1], 0.75)
+    with pytest.raises(MeasureError):
+        settle_known_pole([0.1, 0.2], 1.0)
 
 
 def test_settle_fit_needs_samples():

@@ -228,12 +228,3 @@ C {lab_pin.sym} 300 2400 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 580 2370 0 0 {name=Cn4 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 580 2340 0 0 {name=l169 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 2400 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {estimated wire loads} 260 2480 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2540 0 0 {name=C20 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 300 2510 0 0 {name=l171 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 300 2570 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {output bus along the units, about 250 um} 330 2550 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 580 2540 0 0 {name=C21 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 580 2510 0 0 {name=l173 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 580 2570 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {matched to C20} 610 2550 0 0 0.15 0.15 {}
