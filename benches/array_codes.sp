@@ -221,9 +221,50 @@ while unit < 16
   let unit = unit + 1
 end
 
-save v(outp) v(outn) v(vdd)
+save v(outp) v(outn) v(vdd) v(phi1) v(phi1b) v(phi2b)
 run
 rusage
 wrdata array_codes.txt v(outp) v(outn) v(vdd)
+
+* phase edges at the array's ports, 10 to 90 %: rises after the clock edge at 400 ns, falls
+* after the one at 405 ns. Coupling from the falling phi1b dips phi2b by 0.11 to 0.15 V in phase 1,
+* so a fall window that opens at 400 ns would catch that dip.
+let edge_low = 0.1 * @vdd[dc]
+let edge_mid = 0.5 * @vdd[dc]
+let edge_high = 0.9 * @vdd[dc]
+meas tran phi1_rise trig v(phi1) val=$&edge_low td=400n rise=1 targ v(phi1) val=$&edge_high td=400n rise=1
+meas tran phi1_fall trig v(phi1) val=$&edge_high td=403n fall=1 targ v(phi1) val=$&edge_low td=403n fall=1
+meas tran phi1b_rise trig v(phi1b) val=$&edge_low td=403n rise=1 targ v(phi1b) val=$&edge_high td=403n rise=1
+meas tran phi1b_fall trig v(phi1b) val=$&edge_high td=400n fall=1 targ v(phi1b) val=$&edge_low td=400n fall=1
+meas tran phi2b_rise trig v(phi2b) val=$&edge_low td=400n rise=1 targ v(phi2b) val=$&edge_high td=400n rise=1
+meas tran phi2b_fall trig v(phi2b) val=$&edge_high td=403n fall=1 targ v(phi2b) val=$&edge_low td=403n fall=1
+
+* non-overlap: sampling off before the share starts, share off before sampling starts
+meas tran sample_to_share trig v(phi1) val=$&edge_low td=403n fall=1 targ v(phi2b) val=$&edge_high td=403n fall=1
+meas tran share_to_sample trig v(phi2b) val=$&edge_low td=400n rise=1 targ v(phi1) val=$&edge_low td=400n rise=1
+
+* lowest phi2b while phi1 is high
+meas tran phase1_start when v(phi1)=$&edge_mid td=400n rise=1
+meas tran phase1_end when v(phi1)=$&edge_mid td=400n fall=1
+meas tran phi2b_phase1_low min v(phi2b) from=$&phase1_start to=$&phase1_end
+
+let phi1_rise_ps = phi1_rise * 1e12
+let phi1_fall_ps = phi1_fall * 1e12
+let phi1b_rise_ps = phi1b_rise * 1e12
+let phi1b_fall_ps = phi1b_fall * 1e12
+let phi2b_rise_ps = phi2b_rise * 1e12
+let phi2b_fall_ps = phi2b_fall * 1e12
+let sample_to_share_ps = sample_to_share * 1e12
+let share_to_sample_ps = share_to_sample * 1e12
+let phi2b_sag_mv = (@vdd[dc] - phi2b_phase1_low) * 1e3
+echo "phi1_rise_ps = $&phi1_rise_ps"
+echo "phi1_fall_ps = $&phi1_fall_ps"
+echo "phi1b_rise_ps = $&phi1b_rise_ps"
+echo "phi1b_fall_ps = $&phi1b_fall_ps"
+echo "phi2b_rise_ps = $&phi2b_rise_ps"
+echo "phi2b_fall_ps = $&phi2b_fall_ps"
+echo "sample_to_share_ps = $&sample_to_share_ps"
+echo "share_to_sample_ps = $&share_to_sample_ps"
+echo "phi2b_sag_mv = $&phi2b_sag_mv"
 .endc
 .end

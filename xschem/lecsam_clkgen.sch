@@ -137,19 +137,19 @@ C {lab_pin.sym} 1160 760 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 820 0 1 {name=l86 sig_type=std_logic lab=strobeb}
 C {lab_pin.sym} 1120 790 0 0 {name=l87 sig_type=std_logic lab=comp_en}
 C {lab_pin.sym} 1160 790 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {estimated wire loads} 260 900 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 300 960 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X}
+T {estimated routes to the blocks} 260 900 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cpara.sym} 300 960 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 300 930 0 0 {name=l89 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 300 990 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {phi1 across the array and trim, about 300 um} 330 970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 580 960 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
+T {phi1 from here to the array's port, trim and decoder, about 100 um (the array's own wiring is in its extraction)} 330 970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 580 960 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 580 930 0 0 {name=l91 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 580 990 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {phi1b, same route} 610 970 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 860 960 0 0 {name=C3 model=cparasitic C=60f spiceprefix=X}
+T {phi1b to the array's port and decoder, same length} 610 970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 860 960 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 860 930 0 0 {name=l93 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 860 990 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {phi2b, same route} 890 970 0 0 0.15 0.15 {}
+T {phi2b to the array's port, trim and decoder, same length} 890 970 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 960 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 1140 930 0 0 {name=l95 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1140 990 0 0 {name=l96 sig_type=std_logic lab=vss}

@@ -24,8 +24,10 @@ mean of the two codes.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), simulated on
-transistors with the kit's models by the sign-off command's bench runs named in the last column.
+Every figure below is from the schematic netlists, simulated on transistors with the kit's
+models by the sign-off command's bench runs named in the last column. The CI run came before the
+mixing array was drawn. Every bench of `signoff/lecsam.toml` now simulates the array's extracted
+netlist, and the drawn array has its own configuration (design note on the drawn mixing array).
 Runs without a sample number are the nominal circuit, with no mismatch.
 
 The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME)
@@ -94,7 +96,7 @@ use `signoff sim signoff/lecsam.toml BENCH --corner tt`.
 
 | Block | Kind | Function | MOS |
 |---|---|---|---|
-| lecsam_array | xschem | 15 units of two 100 fF cap_cmim, sampling TGs with half-size dummies, NOR2 polarity gating, output pair of 45 unit values a side | 330 |
+| lecsam_array | xschem, drawn in Magic | 15 units of two 100 fF cap_cmim, sampling TGs with half-size dummies, NOR2 polarity gating, output pair of 45 unit values a side | 330 |
 | lecsam_trim | xschem | 5-bit binary trim DAC of repeated 1.16 um plates, bit k switched by 2^(k+1) fingers | 80 |
 | lecsam_decoder | xschem | word register on the falling clk edge and after phase 1 rises, thermometer gates, force to 8 or 7 during calibration | 170 |
 | lecsam_clkgen | xschem | NAND non-overlap generator, phase drivers, comparator strobe in phase 1 | 22 |
@@ -122,6 +124,7 @@ mixing.
 | comparator | `benches/comparator.sp` | wrong_decisions at ±0.5 mV, delay_ps |
 | chopper | `benches/chopper.sp` | offset_mv in each chopper state, residue_mv |
 | logic | `benches/logic_reset.sh` | unknown_outputs after reset in Icarus |
+| array_codes | `benches/array_codes.sp`, configured in `signoff/lecsam_array.toml` | worst_deviation_pct of the extracted array alone, the weight of each code |
 
 Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
 1e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the
@@ -166,8 +169,6 @@ Each item below also stands in `signoff/pending`, which CI prints.
   bench around the model and the second circuit fault that must move a figure of the model.
 - Synthesis of the engine to sg13g2_stdcell and the stock OpenROAD flow (flow_route, flow_setup,
   flow_hold), and the logic fault.
-- The drawn array, its DRC, LVS and extraction, the gain and codes benches on the extracted array,
-  and the layout fault.
 - The project's own script for LU.b and the wide-line spacing rules, which the specification
   asks for. It is not written: the sign-off DRC runs the kit's deck, which checks both rules,
   and the project writes no second check of a rule that its sign-off checks.

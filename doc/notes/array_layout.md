@@ -1,0 +1,135 @@
+# Drawn mixing array
+
+The mixing array (`lecsam_array`) is drawn by `layout/lecsam_array.tcl`, a Magic script that
+`make layout` runs into `build/layout/lecsam_array.gds`. Transistors and capacitors come from the
+kit's Magic generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`). Everything else is plain
+boxes: the gate contacts, the Metal2 stubs, the Metal3 tracks, the Metal4 links and spines, the
+TopMetal1 plate taps and the tie rows. `make layout-plot` draws `doc/array_layout.png` from the
+GDS.
+
+![Drawn mixing array](../array_layout.png)
+
+## Floorplan
+
+The 15 units sit on a 4 by 4 grid of tiles. A tile is 22 um wide and 36.7 um tall and holds one
+unit: its two 8.16 um plates (cp on the left, cn on the right) on an 11 um pitch, and below them
+the switch strip. The cn half of the strip is the mirror image of the cp half, so both plates see
+the same switches and the same stubs. The polarity gating (the inverter and both NOR2 gates)
+sits in the middle of the strip.
+
+| Strip, bottom to top | Contents |
+|---|---|
+| substrate tie row | ptap over the whole array width, tied to the vss track |
+| gate channel B | NMOS gate tracks: phi1, phi1b, phi2b, the four pb lines of the row, p, gs, gx |
+| NMOS row | sampling, dummy and share switches, gating NMOS |
+| source and drain channel A | vss, outp, vss shield, outn, vss shield, gs, gx, cp and cn, sp, sn, p, stack nodes, vdd |
+| PMOS row and well tie | sampling and dummy PMOS, gating PMOS, ntap row in the same well |
+| gate channel C | PMOS gate tracks: phi1, phi1b, phi2b, pb, p |
+| plate taps | TopMetal1 tab, TopVia1 on a Metal5 island, Via4 and Metal4 down to cp or cn |
+| capacitor row | the unit plates; their Metal5 bottom plates form one vss band a row |
+
+Units are placed in point-symmetric pairs about the grid centre, in the order of the thermometer
+code, so the centroid of the units that are straight at any word stays near the centre:
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 3 (top) | 8 | 14 | 10 | 6 |
+| 2 | 12 | 4 | 2 | spare |
+| 1 | 15 | 1 | 3 | 11 |
+| 0 (bottom) | 5 | 9 | 13 | 7 |
+
+The spare position holds two dummy plates. A ring of dummy plates surrounds the unit plates: a
+column at each side of every capacitor row, and a row of ten above and below the array. Every
+dummy has both plates on vss. The global nets reach the tracks through Metal4 spines at the left
+edge (vss, sp, sn, phi1, phi1b, phi2b, vdd and outp) and at the right edge (vss and outn). The
+output pair is five 24.6 um plates a side in a column beside its spine, outp on the left and
+outn on the right. The outn track is as long as the outp track, and each has vss on both sides.
+
+Each tile has its own substrate tie row, so every NMOS lies within 10 um of a tie. The well tie
+row of a tile is 15.5 um from the tie row of the tile above.
+
+| Figure | Value |
+|---|---|
+| cell, with spines and output pair | 174.3 um x 168.7 um, 0.0294 mm² |
+| core: units, spare and dummy ring | 110 um x 168.3 um, 0.0185 mm² |
+| devices | 330 MOS, 30 unit plates, 10 output plates, 30 dummy plates |
+| extracted wiring on outp and outn | 222 fF and 220 fF |
+| extracted wiring on phi1, phi1b and phi2b | 260 fF, 355 fF and 317 fF |
+
+## Checks
+
+`signoff run signoff/lecsam_array.toml -j 2` runs DRC (the kit's main and maximal KLayout decks,
+which hold LU.b), LVS against `build/netlist/lecsam_array.spice` and the bench `array_codes` on
+the extracted netlist, at the three corners of the array's limits file. The run of 2026-12-24
+ended SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC | 0 errors |
+| LVS | circuits match uniquely, 386 devices and 129 nets a side |
+| array_linearity, tt | 0.0416 %FS (line gain 0.9635) |
+| array_linearity, slow | 0.3264 %FS (line gain 0.9347) |
+| array_linearity, fast | 0.0415 %FS (line gain 0.9635) |
+| fault array_unit8_share_track | caught at every corner (below) |
+
+The extracted wiring figures in the table above are the sums of the extracted capacitors on each
+net in that run's netlist, to every other net. No mismatch was simulated, since the array's
+limits file asks for none. Neither antenna nor density rules were run (the sign-off command
+leaves them out for this cell).
+
+The estimated wire loads of the schematic (50 fF on each output) are gone, because the
+extraction now gives the wiring and LVS refuses ideal elements.
+
+## The array_codes bench
+
+`benches/array_codes.sp` holds the array with the blocks around it in the top level: the clock
+generator and the input mux in front, the trim DAC at code 16, the chopper and the idle
+comparator behind, and 0.2 pF a side. The polarity lines come from kit inverters. The input is
+±200 mV differential through 200 ohm a side. Codes 0 to 15 run at +200 mV and back at -200 mV,
+two cycles a code. The first code of each sweep runs for eight cycles, and the post script fits
+the settling pole of the output pair there (0.730 at tt). It then takes each two-cycle code's
+final value from that pole, using the sample before the code as well. The two estimates of a
+code differ by at most 0.017 %FS at tt and 0.154 %FS at slow (settle_spread_pct). The bench
+costs 78 clock cycles, 148 s of analysis at tt, 151 s at slow and 136 s at fast.
+
+## Clock phases on the drawn load
+
+The clock generator carried 60 fF on phi1, phi1b and phi2b for a route of about 300 um across the
+array and the trim DAC. The extraction now holds the array's own share of that wiring, which is
+larger than the whole estimate (260 to 355 fF a line, most of it coupling to the neighbouring
+tracks). The clock generator keeps only 20 fF a line, for about 100 um from its drivers to the
+array's ports, the trim DAC and the decoder, so the array's wiring is not counted twice.
+
+`array_codes` prints the phase edges at the array's ports (10 to 90 %) and the two non-overlap
+gaps, from the cycle after 400 ns. The same run gave:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| phi1 rise, fall (ps) | 291, 207 | 311, 269 | 223, 201 |
+| phi1b rise, fall (ps) | 200, 192 | 283, 281 | 155, 153 |
+| phi2b rise, fall (ps) | 262, 236 | 371, 335 | 192, 197 |
+| phi1 low (10 %) to phi2b below 90 % (ps) | 259 | 469 | 129 |
+| phi2b above 10 % to phi1 above 10 % (ps) | 275 | 452 | 188 |
+| phi2b sag while phi1 is high (mV) | 137 | 110 | 149 |
+
+Every edge is under 0.4 ns at slow, against phases of about 4 ns, and both gaps stay open at every
+corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
+phi2b down by up to 0.15 V during phase 1. That leaves phi2b well above the switching point of
+the NOR2 gates that it drives, and the linearity figures above include it. The whole-circuit benches of
+`signoff/lecsam.toml` were not rerun on every corner with the new clock generator load.
+
+## Fault
+
+`tests/faults/array_unit8_share_track.patch` draws the drain of the straight share switch of
+unit 8 (M12) to the outn track instead of outp. Its mirror image then lands on outp, so unit 8
+shares crossed whatever its polarity line says, and every code from 8 up loses two units of
+weight. The sign-off command applies the patch to a copy, rebuilds the layout with `make layout`
+and reruns array_linearity alone on the extracted copy:
+
+| Corner | worst_deviation_pct | Code |
+|---|---|---|
+| tt | 7.050 | 8 |
+| slow | 7.074 | 8 |
+| fast | 7.052 | 8 |
+
+Each is far beyond the 1.5 %FS limit, so the fault is caught at every corner.
