@@ -115,8 +115,20 @@ gaps, from the cycle after 400 ns. The same run gave:
 Every edge is under 0.4 ns at slow, against phases of about 4 ns, and both gaps stay open at every
 corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
 phi2b down by up to 0.15 V during phase 1. That leaves phi2b well above the switching point of
-the NOR2 gates that it drives, and the linearity figures above include it. The whole-circuit benches of
-`signoff/lecsam.toml` were not rerun on every corner with the new clock generator load.
+the NOR2 gates that it drives, and the linearity figures above include it.
+
+Two whole-circuit benches of `signoff/lecsam.toml` were run with the extracted array and the new
+clock generator load, one corner each:
+
+| Command | Figures |
+|---|---|
+| `signoff sim signoff/lecsam.toml gain --corner tt -j 1` | conversion gain -6.345 dB, power 0.330 mW |
+| `signoff sim signoff/lecsam.toml codes --corner slow -j 1` | static_linearity 0.408 %FS |
+
+Both meet their rows. On the schematic array the CI run gave 0.158 mW and 0.217 %FS. The phase
+lines now carry about 0.8 pF more wiring than their old estimates, which is about 0.12 mW at
+1.2 V and 100 MHz, so most of the rise in power comes from the drawn wiring. No other bench or
+corner of the whole circuit was run on the extracted array.
 
 ## Fault
 
