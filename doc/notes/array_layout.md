@@ -74,11 +74,11 @@ ended SIGNOFF PASS:
 
 The extracted wiring figures in the table above are the sums of the extracted capacitors on each
 net in that run's netlist, to every other net. No mismatch was simulated, since the array's
-limits file asks for none. Neither antenna nor density rules were run (the sign-off command
-leaves them out for this cell).
+limits file asks for none. Antenna rules are not run by the sign-off command, and density rules
+were not run because this configuration does not set density = true for the array.
 
 The estimated wire loads of the schematic (50 fF on each output) are gone, because the
-extraction now gives the wiring and LVS refuses ideal elements.
+extraction now gives the wiring.
 
 ## The array_codes bench
 
