@@ -10,10 +10,10 @@
 .include spice/lecsam_logic.spice
 .include spice/lecsam.spice
 
-* DC input of +200 mV and -200 mV differential, six cycles each from cycle 10;
-* the steps land in phase 2, ahead of the next sampling phase
-vinp inp_src 0 pulse({vcm + 0.1} {vcm - 0.1} 157.5n 0.5n 0.5n 59.5n 120n)
-vinn inn_src 0 pulse({vcm - 0.1} {vcm + 0.1} 157.5n 0.5n 0.5n 59.5n 120n)
+* DC input of -200 mV differential in the lead, +200 mV from cycle 10 and -200 mV from
+* cycle 48; the steps land in phase 2, ahead of the next sampling phase
+vinp inp_src 0 pwl(0 {vcm - 0.1} 97.5n {vcm - 0.1} 98n {vcm + 0.1} 477.5n {vcm + 0.1} 478n {vcm - 0.1})
+vinn inn_src 0 pwl(0 {vcm + 0.1} 97.5n {vcm + 0.1} 98n {vcm - 0.1} 477.5n {vcm - 0.1} 478n {vcm + 0.1})
 
 * stored trim 16 loaded at release
 vrst rst_src 0 pwl(0 0 20.2n 0 20.25n 1.2)
@@ -25,15 +25,25 @@ vtrim3 trim_in3 0 0
 vtrim4 trim_in4 0 {vdd}
 
 .control
-* code A for 12 cycles from cycle 10 + 12 A; the word acts one cycle after its launch
-let lo_word = vector(203)
-let lo_word = floor((lo_word - 9) / 12)
-let lo_word = lo_word * (lo_word ge 0) * (lo_word le 15) + 15 * (lo_word gt 15)
+* codes 0 to 15 with the positive input, then 15 to 0 with the negative one: 8 cycles for the
+* first code of each sweep, 2 for the others; the word acts one cycle after its launch
+let lo_word = vector(86)
+let lo_cycle = 0
+while lo_cycle < 86
+  let lo_next = lo_cycle + 1
+  let lo_up = floor((lo_next - 18) / 2) + 1
+  let lo_up = lo_up * (lo_up gt 0)
+  let lo_up = lo_up * (lo_up le 15) + 15 * (lo_up gt 15)
+  let lo_down = 15 - (floor((lo_next - 56) / 2) + 1) * (lo_next ge 56)
+  let lo_down = lo_down * (lo_down gt 0)
+  let lo_word[lo_cycle] = lo_up * (lo_next lt 48) + lo_down * (lo_next ge 48)
+  let lo_cycle = lo_cycle + 1
+end
 .endc
 
 .include benches/harness.spice
 
-.tran 0.5n 2030n
+.tran 0.5n 865n
 .control
 save v(outp) v(outn) v(ready) v(vdd)
 run

@@ -4,44 +4,35 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from lecsam.measure import MeasureError, read_wrdata, sample, settle_fit, weight_line  # noqa: E402
+from lecsam.measure import (MeasureError, read_wrdata, sample, sweep_segments, sweep_weights,  # noqa: E402
+                            weight_line)
 
 CLOCK_PERIOD = 10e-9
-FIRST_CYCLE = 10
-SEGMENT_CYCLES = 6
+SAMPLE_DELAY = 4e-9
 INPUT_DIFFERENTIAL = 0.2
 
-
-def settled(time, differential, first):
-    """Final output of the segment whose first share is in cycle `first`"""
-    cycles = np.arange(first, first + SEGMENT_CYCLES)
-    samples = sample(time, differential, (cycles + 1) * CLOCK_PERIOD + 4e-9)
-    return settle_fit(samples)[0]
+# schedule of benches/codes.sp: ten lead cycles for the stored trim to load, then 8 cycles for
+# the first code of each sweep and 2 for the others
+LEAD_CYCLES = 10
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     waves = read_wrdata(os.path.join(folder, "codes.txt"), ["outp", "outn", "ready", "vdd"])
     time = waves["time"]
-    if sample(time, waves["ready"], [FIRST_CYCLE * CLOCK_PERIOD])[0] < 0.5 * waves["vdd"][-1]:
+    if sample(time, waves["ready"], [LEAD_CYCLES * CLOCK_PERIOD])[0] < 0.5 * waves["vdd"][-1]:
         raise MeasureError("ready is still low when the first code starts")
     differential = waves["outp"] - waves["outn"]
-
-    # each code: a positive then a negative segment
-    weights = []
-    for code in range(16):
-        first = FIRST_CYCLE + 2 * SEGMENT_CYCLES * code
-        positive = settled(time, differential, first)
-        negative = settled(time, differential, first + SEGMENT_CYCLES)
-        weights.append((positive - negative) / (2 * INPUT_DIFFERENTIAL))
+    weights, pole, spread = sweep_weights(time, differential, sweep_segments(LEAD_CYCLES),
+                                          INPUT_DIFFERENTIAL, CLOCK_PERIOD, SAMPLE_DELAY)
 
     gain, deviation, worst = weight_line(weights)
     for code, (weight, error) in enumerate(zip(weights, deviation)):
         print(f"weight_{code} = {weight:.5f}")
         print(f"deviation_{code}_pct = {error:.4f}")
+    print(f"settling_pole = {pole:.4f}")
+    print(f"settle_spread_pct = {100 * spread / (2 * gain * INPUT_DIFFERENTIAL):.4f}")
     print(f"line_gain = {gain:.5f}")
     print(f"worst_deviation_pct = {abs(worst):.4f}")
 

@@ -128,6 +128,53 @@ def settle_known_pole(samples, pole, previous=None):
 
 # Static codes
 
+def sweep_segments(lead_cycles, long_cycles=8, short_cycles=2):
+    """(code, sign, first cycle, cycles) of a static sweep: codes 0 to 15 with the positive
+    input, then 15 to 0 with the negative one; the first code of each sweep is held long."""
+    segments, start = [], lead_cycles
+    for index in range(32):
+        code, sign = (index, 1) if index < 16 else (31 - index, -1)
+        cycles = long_cycles if index in (0, 16) else short_cycles
+        segments.append((code, sign, start, cycles))
+        start += cycles
+    return segments
+
+
+def sweep_weights(time, differential, segments, input_differential, clock_period, sample_delay,
+                  pole_agreement=0.02):
+    """Static code weights from a sweep of sweep_segments.
+
+    The held output is sampled sample_delay after the clock that follows each share. The two
+    long segments give the settling pole (they must agree within pole_agreement) and their own
+    final values; each short segment's final value follows from that pole. Returns (weights,
+    pole, largest spread of the short segments' estimates).
+    """
+    samples = []
+    for _, _, first, cycles in segments:
+        instants = (np.arange(first, first + cycles) + 1) * clock_period + sample_delay
+        samples.append(sample(time, differential, instants))
+    longest = max(segment[3] for segment in segments)
+    fits = {index: settle_fit(samples[index]) for index, segment in enumerate(segments)
+            if segment[3] == longest}
+    poles = [pole for _, pole in fits.values()]
+    if max(poles) - min(poles) > pole_agreement:
+        raise MeasureError(f"the settling poles of the long segments disagree: {poles}")
+    pole = float(np.mean(poles))
+
+    finals, spreads = {}, [0.0]
+    for index, (code, sign, _, _) in enumerate(segments):
+        if index in fits:
+            finals[code, sign] = fits[index][0]
+        else:
+            final, spread = settle_known_pole(samples[index], pole, previous=samples[index - 1][-1])
+            finals[code, sign] = final
+            spreads.append(spread)
+    if len(finals) != 32:
+        raise MeasureError(f"the sweep holds {len(finals)} of the 32 code and sign segments")
+    weights = [(finals[code, 1] - finals[code, -1]) / (2 * input_differential) for code in range(16)]
+    return weights, pole, max(spreads)
+
+
 def weight_line(weights):
     """Least-squares gain g of the line g*(2A - 15)/15 through the 16 code weights.
 

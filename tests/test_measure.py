@@ -5,7 +5,8 @@ import pytest
 
 from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, dac_steps, gain_db, offset_total,
                             pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
-                            settle_known_pole, threshold_bracket, tone, weight_line, window_mean)
+                            settle_known_pole, sweep_segments, sweep_weights, threshold_bracket, tone,
+                            weight_line, window_mean)
 
 
 # tone extraction
@@ -59,6 +60,50 @@ def test_settle_known_pole_final_value():
     final, spread = settle_known_pole(samples[1:], 0.76, previous=samples[0])
     assert final == pytest.approx(0.0421, abs=1e-9)
     assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def synthetic_sweep(weights, poles, lead=3, start=0.05):
+    """Held output of a first-order sweep, one sample a cycle at 4 ns after the next clock"""
+    segments = sweep_segments(lead)
+    level, time, values = start, [], []
+    for cycle in range(lead):
+        time.append((cycle + 1) * 10e-9 + 4e-9)
+        values.append(level)
+    for index, (code, sign, first, cycles) in enumerate(segments):
+        pole = poles[0] if index < 16 else poles[1]
+        for cycle in range(first, first + cycles):
+            level = pole * level + (1 - pole) * sign * 0.2 * weights[code]
+            time.append((cycle + 1) * 10e-9 + 4e-9)
+            values.append(level)
+    return segments, np.array(time), np.array(values)
+
+
+def test_sweep_weights_recovers_each_code():
+    weights = np.linspace(-0.9, 0.9, 16) + 0.003 * np.sin(np.arange(16))
+    segments, time, values = synthetic_sweep(weights, (0.74, 0.74))
+    found, pole, spread = sweep_weights(time, values, segments, 0.2, 10e-9, 4e-9)
+    assert found == pytest.approx(list(weights), abs=1e-6)
+    assert pole == pytest.approx(0.74, abs=1e-4)
+    assert spread < 1e-6
+
+
+def test_sweep_weights_keeps_code_order():
+    weights = np.linspace(0.9, -0.9, 16)
+    segments, time, values = synthetic_sweep(weights, (0.74, 0.74))
+    found = sweep_weights(time, values, segments, 0.2, 10e-9, 4e-9)[0]
+    assert found[0] == pytest.approx(0.9, abs=1e-6) and found[15] == pytest.approx(-0.9, abs=1e-6)
+
+
+def test_sweep_weights_rejects_disagreeing_poles():
+    segments, time, values = synthetic_sweep(np.linspace(-0.9, 0.9, 16), (0.74, 0.6))
+    with pytest.raises(MeasureError):
+        sweep_weights(time, values, segments, 0.2, 10e-9, 4e-9)
+
+
+def test_sweep_weights_rejects_short_record():
+    segments, time, values = synthetic_sweep(np.linspace(-0.9, 0.9, 16), (0.74, 0.74))
+    with pytest.raises(MeasureError):
+        sweep_weights(time[:40], values[:40], segments, 0.2, 10e-9, 4e-9)
 
 
 def test_settle_known_pole_sign_and_wrong_pole():
