@@ -1,88 +1,147 @@
 Comparator decisions at 0.5 mV
-.include build/netlist/lecsam_comparator.spice
+.include build/netlist/lecsam_clkgen.spice
 .include build/netlist/lecsam_chopper.spice
+.include build/netlist/lecsam_comparator.spice
 
-* Tolerances of this deck's own, set while the sign-off settings held reltol 2e-3 (a 0.34 V
-* node solved to 0.7 mV only) and trtol 50 (the step stalled at the strobe edge). The settings
-* now hold reltol 1e-3 and trtol 3; this deck still overrides them with the lines below.
-.option reltol=1e-4 trtol=7
+* supplies: vdd feeds the blocks, vddb the bench drivers
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 
-* supplies
-Vsupply vdd 0 {vdd}
-Vground vss 0 0
+* 100 MHz clock from a bench buffer, with its wires
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+xclkbuf1 clk_b clk_src vddb 0 sg13g2_inv_1
+xclkbuf2 clk clk_b vddb 0 sg13g2_inv_4
+cclkb clk_b 0 2f
+cclk clk 0 7.5f
 
-* clock, strobe low in phase 1, reset before the first strobe
-Vclk clk 0 PULSE(0 {vdd} 0 50p 50p 4.95n 10n)
-Vstrobe strobe_drive 0 PULSE({vdd} 0 0.4n 50p 50p 4.6n 10n)
-Rstrobe strobe_drive strobeb 100
-Vrst rst_drive 0 PWL(0 {vdd} 0.2n {vdd} 0.25n 0)
-Rrst rst_drive rst 100
+* engine outputs through its own inverters: comparator enabled from cycle 1, chopper
+* swapped just after the rising clk of cycle 25, when the engine would swap it
+vcompen comp_en_n 0 pwl(0 {vdd} 9n {vdd} 9.07n 0)
+xinvcompen comp_en comp_en_n vdd 0 sg13g2_inv_1
+xinvcomprst comp_rst comp_en vdd 0 sg13g2_inv_1
+vchop chop_n 0 pwl(0 {vdd} 250.22n {vdd} 250.29n 0)
+xinvchop chop chop_n vdd 0 sg13g2_inv_1
 
-* swap the chopper after strobe 24
-Vchop chop_drive 0 PWL(0 0 245n 0 245.05n {vdd})
-Rchop chop_drive chop 100
+* phases and strobe
+xclkgen clk comp_en phi1 phi1b phi2 phi2b strobeb vdd 0 lecsam_clkgen
 
-* mixer output pair, +-0.5 mV held and alternating
-* Levels are pre-emphasized so that each 4.5 pF node reaches exactly +-0.5 mV at
-* its strobe, although the source steps only 8.4 ns (1.9 tau) before it.
-Vdiff diff 0 PWL(0.000n 0.5000m 2.000n 0.5000m 2.050n 0.5000m 12.000n 0.5000m
-+ 12.050n 0.5000m 22.000n 0.5000m 22.050n 0.5000m 32.000n 0.5000m 32.050n 0.5000m
-+ 42.000n 0.5000m 42.050n 0.5000m 52.000n 0.5000m 52.050n -0.6817m 62.000n -0.6817m
-+ 62.050n -0.4902m 72.000n -0.4902m 72.050n -0.5005m 82.000n -0.5005m 82.050n -0.5000m
-+ 92.000n -0.5000m 92.050n -0.5000m 102.000n -0.5000m 102.050n -0.5000m 112.000n -0.5000m
-+ 112.050n 0.6817m 122.000n 0.6817m 122.050n -0.6915m 132.000n -0.6915m 132.050n 0.6920m
-+ 142.000n 0.6920m 142.050n -0.6920m 152.000n -0.6920m 152.050n 0.6920m 162.000n 0.6920m
-+ 162.050n -0.6920m 172.000n -0.6920m 172.050n 0.6920m 182.000n 0.6920m 182.050n -0.6920m
-+ 192.000n -0.6920m 192.050n 0.6920m 202.000n 0.6920m 202.050n -0.6920m 212.000n -0.6920m
-+ 212.050n 0.6920m 222.000n 0.6920m 222.050n -0.6920m 232.000n -0.6920m 232.050n 0.6920m
-+ 242.000n 0.6920m 242.050n 0.4897m 252.000n 0.4897m 252.050n 0.5006m 262.000n 0.5006m
-+ 262.050n 0.5000m 272.000n 0.5000m 272.050n 0.5000m 282.000n 0.5000m 282.050n 0.5000m
-+ 292.000n 0.5000m 292.050n 0.5000m 302.000n 0.5000m 302.050n 0.5000m 312.000n 0.5000m
-+ 312.050n 0.5000m 322.000n 0.5000m 322.050n 0.5000m 332.000n 0.5000m 332.050n -0.6817m
-+ 342.000n -0.6817m 342.050n -0.4902m 352.000n -0.4902m 352.050n -0.5005m
-+ 362.000n -0.5005m 362.050n -0.5000m 372.000n -0.5000m 372.050n -0.5000m
-+ 382.000n -0.5000m 382.050n -0.5000m 392.000n -0.5000m 392.050n 0.6817m 402.000n 0.6817m
-+ 402.050n -0.6915m 412.000n -0.6915m 412.050n 0.6920m 422.000n 0.6920m 422.050n -0.6920m
-+ 432.000n -0.6920m 432.050n 0.6920m 442.000n 0.6920m 442.050n -0.6920m 452.000n -0.6920m
-+ 452.050n 0.6920m 462.000n 0.6920m 462.050n -0.6920m 472.000n -0.6920m 472.050n 0.6920m
-+ 482.000n 0.6920m 482.050n -0.6920m 492.000n -0.6920m 492.050n 0.6920m 502.000n 0.6920m
-+ 502.050n -0.6920m 512.000n -0.6920m 512.050n 0.6920m)
-Bp srcp 0 V = {vcm - 0.01} + 0.5*v(diff)
-Bn srcn 0 V = {vcm - 0.01} - 0.5*v(diff)
-Rp srcp outp 1k
-Rn srcn outn 1k
-Cp outp 0 4.5p
-Cn outn 0 4.5p
+* rest of the phase loads: array, trim and decoder gates
+cphi1 phi1 0 0.24p
+cphi1b phi1b 0 0.24p
+cphi2 phi2 0 20f
+cphi2b phi2b 0 0.1p
 
-* chopper into the comparator, q loaded by a flop input
-Xchopper outp outn chop inp inn vdd vss lecsam_chopper
-Xcomparator inp inn strobeb rst q vdd vss lecsam_comparator
-Cq q 0 5f
+* wanted level on the sampled pair through 200 ohm per side, set from the control block
+vwanted diff 0 pwl(0 0 1n 0)
+bsrcp srcp 0 v = {vcm - 0.01} + 0.5*v(diff)
+bsrcn srcn 0 v = {vcm - 0.01} - 0.5*v(diff)
+rsrcp srcp inp_s 200
+rsrcn srcn inn_s 200
+
+* sampled charge: 15 units of 100 fF a side, charged in phase 1 and shared in phase 2
+xmsamplepn sp phi1 inp_s 0 sg13_lv_nmos w=4u l=0.13u
+xmsamplepp sp phi1b inp_s vdd sg13_lv_pmos w=4u l=0.13u
+xmsamplenn sn phi1 inn_s 0 sg13_lv_nmos w=4u l=0.13u
+xmsamplenp sn phi1b inn_s vdd sg13_lv_pmos w=4u l=0.13u
+csampledp sp 0 1.5p
+csampledn sn 0 1.5p
+xmsharepn sp phi2 outp 0 sg13_lv_nmos w=4u l=0.13u
+xmsharepp sp phi2b outp vdd sg13_lv_pmos w=4u l=0.13u
+xmsharenn sn phi2 outn 0 sg13_lv_nmos w=4u l=0.13u
+xmsharenp sn phi2b outn vdd sg13_lv_pmos w=4u l=0.13u
+
+* retained pair: 45 units of 100 fF, about 30 fF of trim switches, the array's
+* 50 fF output bus and the 0.2 pF output load
+cretainedp outp 0 4.78p
+cretainedn outn 0 4.78p
+
+* start with the pair at the first input, +0.5 mV
+.ic v(outp)={vcm - 0.01 + 0.25m} v(outn)={vcm - 0.01 - 0.25m}
++ v(sp)={vcm - 0.01 + 0.25m} v(sn)={vcm - 0.01 - 0.25m}
+
+* chopper into the comparator, q into the engine's input bridge over about 50 um of Metal2
+xchopper outp outn chop cp cn vdd 0 lecsam_chopper
+xcomparator cp cn strobeb comp_rst q vdd 0 lecsam_comparator
+xqload q_engine q vdd 0 sg13g2_inv_1
+cqwire q 0 10f
 
 .control
-save v(q) v(outp) v(outn)
-tran 0.5n 530n
-
-* expected sign at the chopper input, chop = 0 for strobes 0-24, 1 from 25;
-* strobes 25-27 let the swap kick on the 4.5 pF nodes settle and are not counted
-compose positive values 1 1 1 1 1 1 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1
-let half = @vsupply[dc]/2
+save v(q) v(outp) v(outn) v(strobeb)
+let half = @vdd[dc]/2
 let period = 10n
-let tstrobe = 0.425n
-let vdiff = v(outp) - v(outn)
+let nstrobes = 52
+
+* sign of the input at strobes 1 to 52 at the chopper input; q follows it until the
+* swap and its complement from strobe 25, and strobes 25 to 27 are not counted
+compose positive values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0
+let target = (2*positive - 1)*0.5m
+
+* wanted level of each cycle for the pair's a of about 0.76: the level sampled in
+* cycle k reaches the pair for strobe k + 1
+let a = 0.76
+let wanted = vector(nstrobes + 1)*0
+let wanted[0] = target[1]
+let k = 1
+while k < nstrobes
+  let wanted[k] = (target[k + 1] - a*target[k])/(1 - a)
+  let k = k + 1
+end
+let inputs = vector(nstrobes + 1)*0
+
+* run, then correct the levels by the inputs seen at the strobes, twice
+let attempt = 0
+while attempt < 3
+  let wave = vector(4*(nstrobes + 1))
+  let k = 0
+  while k le nstrobes
+    let wave[4*k] = k*period + 1n
+    let wave[4*k + 1] = wanted[k]
+    let wave[4*k + 2] = (k + 1)*period + 0.9n
+    let wave[4*k + 3] = wanted[k]
+    let k = k + 1
+  end
+  alter @vwanted[pwl] = wave
+  let tstop = (nstrobes + 1)*period + 5n
+  tran 0.5n $&tstop
+
+  * strobe time within its cycle, from the first strobe
+  meas tran tfirst when v(strobeb)=$&half fall=1
+  let tstrobe = tfirst - period
+
+  * input at each strobe
+  let vdiff = v(outp) - v(outn)
+  let k = 1
+  while k le nstrobes
+    let tk = k*period + tstrobe
+    meas tran vk find vdiff at=$&tk
+    let inputs[k] = vk
+    let k = k + 1
+  end
+  if attempt < 2
+    let error = target - inputs
+    let error[0] = 0
+    let k = 0
+    while k < nstrobes
+      let wanted[k] = wanted[k] + (error[k + 1] - a*error[k])/(1 - a)
+      let k = k + 1
+    end
+    destroy all
+  end
+  let attempt = attempt + 1
+end
+
+* check every strobe, q read before the next rising clk
 let wrong = 0
 let delay = 0
 let margin = 1
+let excess = 0
 let previous_ok = 0
 let previous_expected = 1
-
-* check every strobe, q read at the next rising clk
-let k = 0
-while k < 53
+let k = 1
+while k le nstrobes
   let tread = (k + 1)*period - 0.1n
   let tk = k*period + tstrobe
   meas tran qk find v(q) at=$&tread
-  meas tran vk find vdiff at=$&tk
   let expected = positive[k]
   if k ge 25
     let expected = 1 - expected
@@ -92,13 +151,19 @@ while k < 53
   let ok = decision eq expected
   if (ok eq 0) and (settling eq 0)
     let wrong = wrong + 1
-    echo "strobe $&k: wrong decision, input $&vk V, expected q $&expected"
+    let input_now = inputs[k]
+    echo "strobe $&k: wrong decision, input $&input_now V, expected q $&expected"
   end
 
-  * smallest input of the right sign seen at a strobe
-  let seen = (2*positive[k] - 1)*vk*1000
-  if (seen lt margin) and (settling eq 0)
-    let margin = seen
+  * smallest and largest input of the right sign seen at a strobe
+  let seen = (2*positive[k] - 1)*inputs[k]*1000
+  if settling eq 0
+    if seen lt margin
+      let margin = seen
+    end
+    if seen gt excess
+      let excess = seen
+    end
   end
 
   * delay where q had to change
@@ -118,6 +183,8 @@ let delay_ps = delay*1e12
 echo "wrong_decisions = $&wrong"
 echo "delay_ps = $&delay_ps"
 echo "input_min_mv = $&margin"
+echo "input_max_mv = $&excess"
+rusage
 quit
 .endc
 .end

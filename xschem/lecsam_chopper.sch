@@ -77,3 +77,28 @@ C {lab_pin.sym} 1320 170 0 1 {name=l44 sig_type=std_logic lab=chopb}
 C {lab_pin.sym} 1320 230 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 200 0 0 {name=l47 sig_type=std_logic lab=chop}
+T {estimated wire loads, Metal1 at 0.15 fF/um} -40 350 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cpara.sym} 0 450 0 0 {name=C1 model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 0 420 0 0 {name=l100 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 0 480 0 0 {name=l101 sig_type=std_logic lab=vss}
+T {output pair over four switches, 30 um} 30 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 280 450 0 0 {name=C2 model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 280 420 0 0 {name=l102 sig_type=std_logic lab=in}
+C {lab_pin.sym} 280 480 0 0 {name=l103 sig_type=std_logic lab=vss}
+T {matches C1} 310 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 560 450 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 420 0 0 {name=l104 sig_type=std_logic lab=op}
+C {lab_pin.sym} 560 480 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {to the comparator inputs, 20 um} 590 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 840 450 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 840 420 0 0 {name=l106 sig_type=std_logic lab=on}
+C {lab_pin.sym} 840 480 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {matches C3} 870 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 560 0 0 {name=C5 model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 0 530 0 0 {name=l108 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 0 590 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {chop from the logic over the gates, 30 um} 30 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 280 560 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 280 530 0 0 {name=l110 sig_type=std_logic lab=chopb}
+C {lab_pin.sym} 280 590 0 0 {name=l111 sig_type=std_logic lab=vss}
+T {inverter to four gates, 20 um} 310 570 0 0 0.15 0.15 {}

@@ -23,14 +23,14 @@ C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=strobeb}
-T {tail switch, decision in 0.7 to 1.6 ns} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 150 0 0 {name=M2 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail switch: at fast the pair, not the tail, sets the current} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 150 0 0 {name=M2 l=0.5u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 120 0 1 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -130 180 0 1 {name=l13 sig_type=std_logic lab=da}
 C {lab_pin.sym} -130 150 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -170 150 0 0 {name=l15 sig_type=std_logic lab=inp}
-T {5 um2 pair: offset sigma about 2 mV} -90 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 150 0 0 {name=M3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {15 um2 and W/L 60: low overdrive at fast gives the gain that holds the latch's mismatch down, and the decision at slow still takes under 3 ns} -90 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 150 0 0 {name=M3 l=0.5u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 120 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 170 180 0 1 {name=l17 sig_type=std_logic lab=db}
 C {lab_pin.sym} 170 150 0 1 {name=l18 sig_type=std_logic lab=vdd}
@@ -41,20 +41,20 @@ C {lab_pin.sym} -130 270 0 1 {name=l20 sig_type=std_logic lab=da}
 C {lab_pin.sym} -130 330 0 1 {name=l21 sig_type=std_logic lab=outa}
 C {lab_pin.sym} -130 300 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -170 300 0 0 {name=l23 sig_type=std_logic lab=outb}
-T {wide and long: latch offset, and output node large against the SR latch load} -90 290 0 0 0.2 0.2 {}
+T {output node large against the SR latch load, mismatch referred by about 0.31 at fast} -90 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 300 0 0 {name=M5 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 270 0 1 {name=l24 sig_type=std_logic lab=db}
 C {lab_pin.sym} 170 330 0 1 {name=l25 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 170 300 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 130 300 0 0 {name=l27 sig_type=std_logic lab=outa}
 T {matches M4} 210 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 450 0 0 {name=M6 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 450 0 0 {name=M6 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 420 0 1 {name=l28 sig_type=std_logic lab=outa}
 C {lab_pin.sym} -130 480 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -130 450 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -170 450 0 0 {name=l31 sig_type=std_logic lab=outb}
-T {wide and long: latch offset} -90 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 450 0 0 {name=M7 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3 um long: latch mismatch, referred to the input by about 0.22 at fast} -90 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 450 0 0 {name=M7 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 420 0 1 {name=l32 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 170 480 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 450 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -152,3 +152,48 @@ C {lab_pin.sym} 1220 580 0 1 {name=l97 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 550 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 550 0 0 {name=l99 sig_type=std_logic lab=outb}
 T {matches M22 for outb} 1260 540 0 0 0.2 0.2 {}
+T {estimated wire loads, Metal1 at 0.15 fF/um} -40 700 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l200 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 0 830 0 0 {name=l201 sig_type=std_logic lab=vss}
+T {inp to the pair gate, 10 um} 30 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 280 800 0 0 {name=C2 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 280 770 0 0 {name=l202 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 280 830 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {matches C1} 310 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 560 800 0 0 {name=C3 model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 560 770 0 0 {name=l204 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 560 830 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {tail along both 30 um pair sources, 30 um} 590 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 840 800 0 0 {name=C4 model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 840 770 0 0 {name=l206 sig_type=std_logic lab=strobeb}
+C {lab_pin.sym} 840 830 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {strobeb over the tail and reset gates, 30 um} 870 810 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 910 0 0 {name=C5 model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 0 880 0 0 {name=l208 sig_type=std_logic lab=da}
+C {lab_pin.sym} 0 940 0 0 {name=l209 sig_type=std_logic lab=vss}
+T {along the pair drain to the latch source, 30 um} 30 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 280 910 0 0 {name=C6 model=cparasitic C=4.5f spiceprefix=X}
+C {lab_pin.sym} 280 880 0 0 {name=l210 sig_type=std_logic lab=db}
+C {lab_pin.sym} 280 940 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {matches C5} 310 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 560 910 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 880 0 0 {name=l212 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 560 940 0 0 {name=l213 sig_type=std_logic lab=vss}
+T {latch cross-over, resets and SR inputs, 20 um} 590 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 840 910 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 840 880 0 0 {name=l214 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 840 940 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {matches C7} 870 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1020 0 0 {name=C9 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 0 990 0 0 {name=l216 sig_type=std_logic lab=q}
+C {lab_pin.sym} 0 1050 0 0 {name=l217 sig_type=std_logic lab=vss}
+T {SR latch to the port, 10 um} 30 1030 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 280 1020 0 0 {name=C10 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 280 990 0 0 {name=l218 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 280 1050 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {matches C9} 310 1030 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 560 1020 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 560 990 0 0 {name=l220 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 560 1050 0 0 {name=l221 sig_type=std_logic lab=vss}
+T {rst to two SR gates, 7 um} 590 1030 0 0 0.15 0.15 {}
