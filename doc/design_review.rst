@@ -34,8 +34,9 @@ First review
        so every decision reads 1 and calibration does nothing.
      - high
      - NOR SR latch, reset to a known state while the comparator is disabled.
-     - ``comparator`` bench at slow and fast (±0.5 mV, strobe in phase 1, read at the next rising
-       clock); ``cal`` bench prints ``code1`` and ``code2``
+     - ``comparator`` bench at tt, slow and fast (±0.5 mV on the retained output pair, strobe from
+       the clock generator, read before the next rising clock); ``cal`` bench prints ``code1`` and
+       ``code2``
    * - 3
      - A word register on the rising edge of phase 1 races the DDS launch at the fast corner and
        tears a 0111 to 1000 step about 38 times in 200 cycles.
@@ -50,8 +51,8 @@ First review
        the two-pass mean does not cancel, about 1 mV sigma.
      - medium
      - Chopper gates sized for R·Cin at most 30 ps at slow.
-     - ``chopper`` bench, 40 draws at slow: half the offset difference of the two chopper states
-       within ±0.3 mV
+     - ``chopper`` bench, 40 draws at tt, slow and fast: half the offset difference of the two
+       chopper states within ±0.3 mV, with the kickback kept on the retained output pair
    * - 5
      - The offset before calibration cannot be read in 40 cycles, and a code times the nominal
        step misreads it by the step error.

@@ -1,35 +1,122 @@
 # Comparator offset far over budget at the fast corner
 
 The architecture's offset budget gives the comparator an input offset of sigma 3 mV, with 40
-draws inside ±9 mV. The design review asked for the 40-draw chopper run at slow only, taking
-slow as the comparator's worst corner, and the own row `comparator_offset_sigma` holds slow
-alone. At slow the run gives sigma 2.33 mV. The fast corner is much worse.
+draws inside ±9 mV. The first comparator (input pair 10 um / 0.5 um, latch devices 4 um / 0.2 um,
+tail 4 um / 0.13 um) met it at slow only.
+
+## What was seen
+
+- `signoff sim signoff/lecsam.toml chopper --corner slow --samples 40` gave sigma 2.33 mV.
+- `signoff sim signoff/lecsam.toml chopper --corner fast --samples 40 -j 1`: 33 draws gave offsets
+  from -10.81 mV to +9.08 mV, sigma 5.5 mV. The other 7 found no decision change within the
+  bench's ramp of ±12 mV, so their offsets lay beyond it.
+- The calibration sweep at fast (`make cal-sweep`, doc/cal_sweep.md): draw 26 saturated both
+  searches (codes 0 and 31), an offset that reverses with the chopper of more than 16 mV. A draw
+  with a 17 mV comparator offset and a 2 mV mixer offset would leave about 2.5 mV after
+  calibration.
+
+These runs used the earlier benches, which drove the output pair through 1 kohm from ideal
+sources and held tolerances of their own (reltol 1e-4, trtol 7).
+
+## Cause
+
+At fast the input pair sees 0.98 V of gate drive from the 0.34 V common mode, and the 4 um tail
+lets it run at a large overdrive. Its gm/Id is low, so the pair builds little differential on
+da and db before the latch devices take over, and their mismatch reaches the input almost
+unattenuated. A low overdrive also leaves the pair's own current-factor mismatch (2 nm of length
+on 0.5 um) as a voltage.
+
+Two kinds of run showed it, both on the earlier sizes at fast:
+
+| Run | Result |
+|---|---|
+| Chopper bench, 20 draws, mismatch on the input pair alone | sigma 2.80 mV |
+| Chopper bench, 20 draws, mismatch on the NMOS latch pair alone | sigma 4.83 mV |
+| Chopper bench, 13 draws, mismatch on the PMOS latch pair alone | sigma 3.84 mV |
+| Threshold shift for 10 mV in series with one latch gate, nominal | 5.9 mV (PMOS), 7.8 mV (NMOS) |
+
+The mismatch was switched off device by device with the kit's `mm_ok=0` instance parameter in a
+copy of the netlist. The threshold shifts come from a deck of the comparator alone with ideal
+strobe and inputs, bisecting the input in 11 steps. Neither the decks nor the netlist copies are
+kept. The kit's threshold mismatch for the NMOS latch (3.9 mV um per device, 0.8 um2) is 6.2 mV
+for the pair, so a gain of 0.78 ahead of the latch leaves about 4.8 mV at the input, as the
+draws show.
+
+## Fix
+
+The input pair is 30 um / 0.5 um (W/L 60, 15 um2), and the NMOS latch devices are 0.3 um long.
+The tail and the PMOS latch keep their sizes. A wider pair at the same tail current works at a
+lower overdrive, which raises the gain ahead of the latch and shrinks the current-factor term.
+
+Every step was checked with the threshold-shift deck at fast and the decision delay at slow for
+0.5 mV, then with the benches. The referral is the threshold shift over the gate offset, for the
+PMOS and NMOS latch pairs. Wire loads were added to the comparator before the last three rows.
+
+| Pair W/L (um) | NMOS latch L | Referral at fast | Delay at slow | Outcome |
+|---|---|---|---|---|
+| 10 / 0.5 | 0.2 um | 0.59, 0.78 | 1.74 ns | the design seen above |
+| 20 / 0.5 | 0.2 um | 0.48, 0.51 | 1.83 ns | gain too low |
+| 40 / 0.5 | 0.3 um | 0.25, 0.17 | 3.25 ns | `comparator` bench at slow: 4 wrong decisions, delay 3680 ps |
+| 28 / 0.35 | 0.3 um | 0.31, 0.23 | 2.37 ns | `comparator` bench at slow: 0 wrong, 2672 ps |
+| 30 / 0.5 | 0.3 um | 0.31, 0.22 | 2.59 ns | kept, see the runs below |
+
+A smaller tail gives more gain too (20 / 0.5 with a 1 um tail: 0.30 and 0.29) but slows the
+decision at slow as much as the wider pair. Longer PMOS latch devices (0.3 um) raised the NMOS
+referral to 0.31 and were not kept. The delay is limited because the strobe lasts only phase 1
+and the engine reads q at the next rising clock.
+
+The larger pair kicks more charge onto the output pair, which keeps it (a = 0.75), so the
+chopper residue and the decisions are judged on benches that keep it too.
+
+## Runs that show the fix
+
+Both benches now drive the comparator as the circuit does: the output pair holds 4.78 pF a side
+and takes 1.5 pF of sampled charge each phase 2, the clock generator makes the strobe from a
+kit-cell clock buffer, q drives an sg13g2_inv_1 over 10 fF of wire, and the sign-off settings
+apply. The figures below are from those benches.
 
 Runs:
 
-- `signoff sim signoff/lecsam.toml chopper --corner fast --samples 40 -j 1` (trtol 3 settings,
-  bench tolerances reltol 1e-4 and trtol 7 of its own): 33 draws give offsets from -10.81 mV to
-  +9.08 mV, sigma 5.5 mV. The other 7 draws found no decision change within the bench's coarse
-  ramp of ±12 mV, so their offsets lie beyond ±12 mV, and the true sigma is larger still. The
-  chopper residue of the 33 stays within ±0.1 mV.
-- `signoff sim signoff/lecsam.toml cal --corner fast --samples 2` on the whole circuit: the two
-  passes of draw 1 ended at codes 3 and 27 and those of draw 2 at 22 and 8, an offset that
-  reverses with the chopper of about 12.9 mV and 7.7 mV. The chopper cancels it (final code 15,
-  residuals -0.56 mV and -0.53 mV), but a pass saturates at code 0 or 31 once that offset and
-  the mixer's exceed the trim range of about ±17 mV, and the calibration then misses.
+- `signoff sim signoff/lecsam.toml comparator --corner tt,slow,fast -j 2 --out build/cmp_comparator`
+- `signoff sim signoff/lecsam.toml chopper --corner tt,slow,fast --samples 40 -j 2 --out build/cmp_chopper`
 
-- The CI run of 2026-12-24 (40 draws of the cal bench at fast, reltol 2e-3): the first pass
-  ended between codes 2 and 26 and the pre-calibration offset read from it lay between
-  -11.3 mV and +14.4 mV over 39 draws. In draw 26 both passes saturated (codes 0 and 31), so
-  the offset that reverses with the chopper exceeded 16 mV there. The calibration still met
-  its row in that draw (final code 16, residual +0.610 mV, read again by hand with the
-  present script), because the mixer's own offset is only about 0.5 mV; a larger mixer offset
-  in such a draw would be trimmed by half the saturation error only.
+| Corner | Offset sigma | Worst draw | Residue | Wrong decisions | Decision delay |
+|---|---|---|---|---|---|
+| tt | 1.31 mV (39 draws) | +2.67 mV | -0.112 to +0.061 mV | 0 | 1546 ps |
+| slow | 0.98 mV (40 draws) | +2.38 mV | -0.290 to +0.246 mV | 0 | 2824 ps |
+| fast | 2.25 mV (39 draws) | -4.50 mV | -0.100 to +0.072 mV | 0 | 1076 ps |
 
-Cause: not analysed yet. The input pair (10 um / 0.5 um PMOS) was sized by its threshold
-mismatch alone; at fast the pair integrates for a shorter time before the latch takes over, so
-more of the latch's own mismatch (4 um / 0.2 um devices) reaches the input. This is the
-likeliest reason and has not been checked by a run.
+The sigma is that of the draws that ran to their end. Every draw lies inside ±9 mV, so the offset
+budget is met in the draws that gave a value.
 
-Fix: none yet. The open item comparator_offset_fast in the list of open items keeps it, and
-the row `comparator_offset_sigma` must take the fast corner once the comparator is resized.
+The two chopper rows are not yet met, because two draws stopped. In draw 17 at tt (pass 1, at
+291.3 ns) and draw 5 at fast (pass 2, at 91.0 ns) the transient stopped with a time step too small
+at node clk_b, so sign-off reports both rows as not measured at tt and fast. Each stop falls about
+1 ns after a rising clock, while the latch resolves. The same stop was seen in draw 32 at tt with
+a chopper bench that precharged the pair through switches instead of an `.ic` (that bench was not
+kept). Each of the three decks ran to its end with ngspice (`ngspice -b run.sp` in a copy of the
+draw's sign-off run folder) once M22 and M23 were deleted from the comparator's netlist, and gave
+residues of +0.004 mV (tt, draw 17), -0.005 mV (fast, draw 5) and +0.018 mV (tt, draw 32). These
+two devices, drain tied to source on q and qb, are the likely cause. Removing them changes the
+latch's hysteresis, so the 40-draw runs must be repeated before the change is made.
+
+The residue at slow has little margin, and part of it comes from the bench. Draw 7 at slow gives
+-0.290 mV. The same deck with the fine ramps over 4 mV in 64 cycles instead of 2 mV in 32 gives
++0.075 mV (`ngspice -b run.sp` in a copy of the draw's run folder), and the threshold of pass 1
+moves from -1.237 mV to -1.046 mV. The comparator's decision thus depends on the ramp's history
+by about 0.2 mV at slow.
+
+## CPU time
+
+Each bench runs on one thread. ngspice's analysis time restarts at the `reset` between the
+chopper bench's three passes, so its run log reports the last pass only, about a third of the
+draw. The elapsed time is given for that bench. At fast the sums cover the 39 draws that printed
+their times (draw 5 stopped before it could).
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `comparator` (analysis time) | 46 s | 55 s | 40 s |
+| `chopper`, 40 draws (elapsed) | 1361 s | 1266 s | 1242 s |
+| `chopper`, 40 draws (analysis time in the logs) | 416 s | 401 s | 394 s |
+
+A draw of the chopper bench costs about 32 s, and its three corners about 65 CPU-minutes.
