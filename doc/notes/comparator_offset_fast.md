@@ -99,6 +99,8 @@ draw's sign-off run folder) once M22 and M23 were deleted from the comparator's 
 residues of +0.004 mV (tt, draw 17), -0.005 mV (fast, draw 5) and +0.018 mV (tt, draw 32). These
 two devices, drain tied to source on q and qb, are the likely cause. Removing them changes the
 latch's hysteresis, so the 40-draw runs must be repeated before the change is made.
+Without them the `comparator` decks of the run above (`ngspice -b run.sp` in copies of its
+folders) still make no wrong decision, with delays of 1532, 2840 and 1058 ps at tt, slow and fast.
 
 The residue at slow has little margin, and part of it comes from the bench. Draw 7 at slow gives
 -0.290 mV. The same deck with the fine ramps over 4 mV in 64 cycles instead of 2 mV in 32 gives
