@@ -11,20 +11,37 @@ module lecsam_cal (
   output logic [4:0] trim_n,
   output logic       chop_n,
   output logic       comp_en_n,
+  output logic       comp_rst_n,
   output logic       cal_n,
   output logic       force8_n,
   output logic       force7_n,
-  output logic       ready
+  output logic       ready_n
 );
 
   localparam logic [4:0] MID_CODE = 5'd16;
+  localparam logic [4:0] TOP_CODE = 5'd31;
 
-  // Cycles from one decision edge to the next, less one. The first decision
-  // of pass 1 comes 40 edges after the engine starts (24 of wait, 16 of
-  // settling); every later step allows one extra edge because a new code
-  // reaches the trim lines only at the phi1 edge of the following cycle.
-  localparam logic [5:0] FIRST_DELAY   = 6'd38;
-  localparam logic [5:0] RESTART_DELAY = 6'd16;
+  // Shares of the output pair between a trim change and the strobe that
+  // judges it, for a settling error below 0.08 step with a = 0.75 (design
+  // note on the settling schedule). The first trial settles from the state at
+  // release, the first trial of pass 2 from the jump back to code 16 and the
+  // chopper swap, and every later trial from the previous trial code.
+  localparam int FIRST_SHARES   = 16;
+  localparam int PASS1_SHARES_8 = 17;
+  localparam int PASS1_SHARES_4 = 14;
+  localparam int PASS1_SHARES_2 = 12;
+  localparam int PASS1_SHARES_1 = 9;
+  localparam int PASS2_SHARES_16 = 19;
+  localparam int PASS2_SHARES_8  = 17;
+  localparam int PASS2_SHARES_4  = 15;
+  localparam int PASS2_SHARES_2  = 12;
+  localparam int PASS2_SHARES_1  = 11;
+
+  // A code set at a decision edge is shared from the next cycle on, and the
+  // strobe in the cycle before the next decision edge sees one share fewer
+  // than the cycles between, so the timer runs one past the shares. The first
+  // trial also counts the two shares during the reset synchroniser and START.
+  localparam logic [5:0] FIRST_DELAY = 6'(FIRST_SHARES - 2);
 
   typedef enum logic [1:0] {START, SEARCH, RELEASE, DONE} state_t;
 
@@ -38,10 +55,9 @@ module lecsam_cal (
   logic [5:0] timer;
   logic [4:0] code;
   logic [4:0] code1;
-  logic [4:0] code2;
   logic [4:0] trim_stage;
   logic [4:0] trim;
-  logic       cal, chop, comp_en, force8, force7;
+  logic       cal, chop, comp_en, comp_rst, force8, force7, ready;
 
   // Synchronise the reset release
   always_ff @(posedge clk or negedge rst_n)
@@ -56,39 +72,48 @@ module lecsam_cal (
 
   assign gclk = clk & clk_enable;
 
-  // Decide the trial bit and settle times
+  // Decide the trial bit, the next wait and the final code
   logic       clear_bit;
   logic [4:0] decided;
-  logic [5:0] code_sum;
+  logic [6:0] final_sum;
+  logic [4:0] final_code;
   logic [5:0] step_delay;
+  int         step_shares;
 
-  assign clear_bit = pass2 ? !comp_q : comp_q;
-  assign decided   = clear_bit ? (code & ~trial) : code;
-  assign code_sum  = {1'b0, code1} + {1'b0, decided} + 6'd1;
+  assign clear_bit  = pass2 ? !comp_q : comp_q;
+  assign decided    = clear_bit ? (code & ~trial) : code;
+  assign final_sum  = {2'b00, code1} + {2'b00, decided} + 7'd2;
+  assign final_code = final_sum[6] ? TOP_CODE : final_sum[5:1];
 
-  always_comb
-    case (trial)
-      5'b10000: step_delay = 6'd14;
-      5'b01000: step_delay = 6'd12;
-      default:  step_delay = 6'd12;
+  always_comb begin
+    case ({pass2, trial})
+      {1'b0, 5'b10000}: step_shares = PASS1_SHARES_8;
+      {1'b0, 5'b01000}: step_shares = PASS1_SHARES_4;
+      {1'b0, 5'b00100}: step_shares = PASS1_SHARES_2;
+      {1'b1, 5'b10000}: step_shares = PASS2_SHARES_8;
+      {1'b1, 5'b01000}: step_shares = PASS2_SHARES_4;
+      {1'b1, 5'b00100}: step_shares = PASS2_SHARES_2;
+      {1'b1, 5'b00010}: step_shares = PASS2_SHARES_1;
+      default:          step_shares = PASS1_SHARES_1;
     endcase
+    step_delay = 6'(step_shares + 1);
+  end
 
   // Run the two search passes
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      state   <= START;
-      pass2   <= 1'b0;
-      trial   <= 5'b10000;
-      timer   <= '0;
-      code    <= MID_CODE;
-      code1   <= '0;
-      code2   <= '0;
-      cal     <= 1'b1;
-      chop    <= 1'b0;
-      comp_en <= 1'b0;
-      force8  <= 1'b1;
-      force7  <= 1'b0;
-      ready   <= 1'b0;
+      state    <= START;
+      pass2    <= 1'b0;
+      trial    <= 5'b10000;
+      timer    <= '0;
+      code     <= MID_CODE;
+      code1    <= '0;
+      cal      <= 1'b1;
+      chop     <= 1'b0;
+      comp_rst <= 1'b1;
+      force8   <= 1'b1;
+      force7   <= 1'b0;
+      ready    <= 1'b0;
     end else begin
       case (state)
         START:
@@ -96,11 +121,11 @@ module lecsam_cal (
             code  <= trim_in;
             state <= RELEASE;
           end else begin
-            comp_en <= 1'b1;
-            force8  <= 1'b0;
-            force7  <= 1'b1;
-            timer   <= FIRST_DELAY;
-            state   <= SEARCH;
+            comp_rst <= 1'b0;
+            force8   <= 1'b0;
+            force7   <= 1'b1;
+            timer    <= FIRST_DELAY;
+            state    <= SEARCH;
           end
 
         SEARCH: begin
@@ -118,43 +143,59 @@ module lecsam_cal (
             trial <= 5'b10000;
             pass2 <= 1'b1;
             chop  <= 1'b1;
-            timer <= RESTART_DELAY;
+            timer <= 6'(PASS2_SHARES_16 + 1);
           end else begin
-            code2 <= decided;
-            code  <= code_sum[5:1];
+            code  <= final_code;
             state <= RELEASE;
           end
         end
 
         RELEASE: begin
-          cal     <= 1'b0;
-          chop    <= 1'b0;
-          comp_en <= 1'b0;
-          force8  <= 1'b0;
-          force7  <= 1'b0;
-          ready   <= 1'b1;
-          state   <= DONE;
+          cal      <= 1'b0;
+          chop     <= 1'b0;
+          comp_rst <= 1'b1;
+          force8   <= 1'b0;
+          force7   <= 1'b0;
+          ready    <= 1'b1;
+          state    <= DONE;
         end
 
         default: ;
       endcase
     end
 
+  // Half-step pattern of pass 2: code + 1 in shares 0, 1 and 5 before the
+  // strobe (share j is staged with the timer at j + 2) puts the strobed level
+  // at code + 0.497 step with a = 0.75. Pass 2 then judges the half-step
+  // levels that centre the final rule (design note on the final-code rule).
+  logic half_step;
+
+  assign half_step = pass2 && state == SEARCH && code != TOP_CODE
+                     && (timer == 6'd2 || timer == 6'd3 || timer == 6'd7);
+
   // Stage the code in the share phase
   always_ff @(negedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) trim_stage <= MID_CODE;
-    else             trim_stage <= code;
+    else             trim_stage <= code + {4'd0, half_step};
+
+  // Strobe the comparator only in the cycle before a decision edge; the
+  // enable moves in the share phase, so no strobe is ever cut short
+  always_ff @(negedge gclk or negedge rst_sync_n)
+    if (!rst_sync_n) comp_en <= 1'b0;
+    else             comp_en <= state == SEARCH && timer == 6'd1;
 
   // Move the trim lines only after phi1 rises
   always_ff @(posedge phi1 or negedge rst_sync_n)
     if (!rst_sync_n) trim <= MID_CODE;
     else             trim <= trim_stage;
 
-  assign trim_n    = ~trim;
-  assign chop_n    = ~chop;
-  assign comp_en_n = ~comp_en;
-  assign cal_n     = ~cal;
-  assign force8_n  = ~force8;
-  assign force7_n  = ~force7;
+  assign trim_n     = ~trim;
+  assign chop_n     = ~chop;
+  assign comp_en_n  = ~comp_en;
+  assign comp_rst_n = ~comp_rst;
+  assign cal_n      = ~cal;
+  assign force8_n   = ~force8;
+  assign force7_n   = ~force7;
+  assign ready_n    = ~ready;
 
 endmodule

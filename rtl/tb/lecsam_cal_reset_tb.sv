@@ -6,16 +6,16 @@ module lecsam_cal_reset_tb;
   logic       clk, phi1, rst_n, cal_mode, comp_q;
   logic [4:0] trim_in;
   logic [4:0] trim_n;
-  logic       chop_n, comp_en_n, cal_n, force8_n, force7_n, ready;
+  logic       chop_n, comp_en_n, comp_rst_n, cal_n, force8_n, force7_n, ready_n;
 
   lecsam_cal dut (.*);
 
-  wire [10:0] outputs = {trim_n, chop_n, comp_en_n, cal_n, force8_n, force7_n, ready};
-  logic [10:0] unknown = '0;
+  wire [11:0] outputs = {trim_n, chop_n, comp_en_n, comp_rst_n, cal_n, force8_n, force7_n, ready_n};
+  logic [11:0] unknown = '0;
 
   // Record every output bit that is ever X or Z
   task automatic sample(input string where);
-    for (int i = 0; i < 11; i++)
+    for (int i = 0; i < 12; i++)
       if ($isunknown(outputs[i])) unknown[i] = 1'b1;
     $display("  %s: outputs %b", where, outputs);
   endtask

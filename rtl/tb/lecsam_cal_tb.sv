@@ -7,7 +7,14 @@ module lecsam_cal_tb;
   localparam real PHI1_DELAY  = 0.4;
   localparam real PHI1_WIDTH  = 4.0;
   localparam real SHARE_RATIO = 0.75;
-  localparam int  READY_CYCLES = 168;
+
+  // Settling error allowed at a strobe (0.08 step) plus the half-step
+  // pattern's own error (0.003 step)
+  localparam real SETTLE_BOUND = 0.085;
+
+  // Residual bounds in steps: 0.75 for any comparator offset, 0.5 without one
+  localparam real RESIDUAL_BOUND      = 0.75 + SETTLE_BOUND;
+  localparam real RESIDUAL_BOUND_ZERO = 0.5 + SETTLE_BOUND;
 
   logic       clk = 1'b0;
   logic       phi1 = 1'b0;
@@ -16,16 +23,18 @@ module lecsam_cal_tb;
   logic [4:0] trim_in = '0;
   logic       comp_q = 1'b0;
   logic [4:0] trim_n;
-  logic       chop_n, comp_en_n, cal_n, force8_n, force7_n, ready;
+  logic       chop_n, comp_en_n, comp_rst_n, cal_n, force8_n, force7_n, ready_n;
 
   lecsam_cal dut (.*);
 
-  wire [4:0] trim    = ~trim_n;
-  wire       chop    = ~chop_n;
-  wire       comp_en = ~comp_en_n;
-  wire       cal     = ~cal_n;
-  wire       force8  = ~force8_n;
-  wire       force7  = ~force7_n;
+  wire [4:0] trim     = ~trim_n;
+  wire       chop     = ~chop_n;
+  wire       comp_en  = ~comp_en_n;
+  wire       comp_rst = ~comp_rst_n;
+  wire       cal      = ~cal_n;
+  wire       force8   = ~force8_n;
+  wire       force7   = ~force7_n;
+  wire       ready    = ~ready_n;
 
   int passed = 0;
   int failed = 0;
@@ -50,19 +59,41 @@ module lecsam_cal_tb;
     #(PHI1_WIDTH) phi1 = 1'b0;
   end
 
-  // Mixer output and comparator, in trim steps
+  // Mixer output in trim steps: V = Vm + (code - 16), one share a cycle
   real mixer_offset = 0.0;
   real comp_offset  = 0.0;
   real out_level    = 0.0;
 
   always @(negedge clk)
     out_level = SHARE_RATIO * out_level
-              + (1.0 - SHARE_RATIO) * (mixer_offset + (real'(trim) - 15.5));
+              + (1.0 - SHARE_RATIO) * (mixer_offset + real'(trim) - 16.0);
 
-  always @(posedge phi1 or negedge comp_en)
-    if (!comp_en) comp_q <= 1'b0;
-    else if (chop) comp_q <= (-out_level + comp_offset) > 0.0;
-    else           comp_q <= (out_level + comp_offset) > 0.0;
+  // Comparator: strobed in phi1, offset reversed by the chopper, latch held
+  // until reset
+  int  strobes = 0;
+  real worst_settle = 0.0;
+
+  always @(posedge phi1)
+    if (comp_en) begin
+      strobes++;
+      check_settling();
+      if (chop) comp_q <= (-out_level + comp_offset) > 0.0;
+      else      comp_q <= ( out_level + comp_offset) > 0.0;
+    end
+
+  always @(posedge comp_rst) comp_q <= 1'b0;
+
+  // Level a strobe should see: the trial code, half a step up in pass 2
+  task automatic check_settling();
+    real target, error;
+    target = mixer_offset + real'(dut.code) - 16.0;
+    if (dut.pass2 && dut.code != 5'd31) target += 0.5;
+    error = out_level - target;
+    if (error < 0.0) error = -error;
+    if (error > worst_settle) worst_settle = error;
+    if (error > SETTLE_BOUND)
+      check(1'b0, $sformatf("settling at strobe %0d: %0.4f step off", strobes, error));
+  endtask
 
   // Trim moves only with phi1 or reset
   int trim_moves_off_phi1 = 0;
@@ -77,7 +108,7 @@ module lecsam_cal_tb;
 
   always @(posedge clk) begin
     #0.1;
-    if (rst_n && comp_en) begin
+    if (rst_n && cal && !comp_rst) begin
       if (force8 == force7 || force8 == last_force8)
         alternation_errors++;
     end
@@ -88,21 +119,35 @@ module lecsam_cal_tb;
   int gated_edges = 0;
   always @(posedge dut.gclk) gated_edges++;
 
-  // Reference SAR result for one pass
-  function automatic int sar_reference(real offset, bit inverted);
+  // Pass results: highest code whose level keeps the bit, 0 when none
+  function automatic int pass1_code(real vm, real vc);
     int code = 0;
-    for (int c = 0; c < 32; c++) begin
-      real level = offset + (real'(c) - 15.5);
-      if (!inverted ? (level <= 0.0) : (level < 0.0)) code = c;
-    end
+    for (int c = 0; c < 32; c++)
+      if (vm + real'(c) - 16.0 + vc <= 0.0) code = c;
     return code;
+  endfunction
+
+  function automatic int pass2_code(real vm, real vc);
+    int code = 0;
+    for (int c = 0; c < 32; c++)
+      if (vm + real'(c) - 16.0 + (c < 31 ? 0.5 : 0.0) < vc) code = c;
+    return code;
+  endfunction
+
+  // Edges from release to ready, from the engine's schedule
+  function automatic int schedule_cycles();
+    return 3 + dut.FIRST_SHARES
+         + dut.PASS1_SHARES_8 + dut.PASS1_SHARES_4 + dut.PASS1_SHARES_2 + dut.PASS1_SHARES_1
+         + dut.PASS2_SHARES_16
+         + dut.PASS2_SHARES_8 + dut.PASS2_SHARES_4 + dut.PASS2_SHARES_2 + dut.PASS2_SHARES_1
+         + 2 * 9;
   endfunction
 
   task automatic apply_reset();
     rst_n = 1'b0;
     repeat (4) @(posedge clk);
     #1;
-    check(cal && trim == 16 && !chop && !comp_en && !ready && force8 && !force7,
+    check(cal && trim == 16 && !chop && !comp_en && comp_rst && !ready && force8 && !force7,
           "reset values");
   endtask
 
@@ -118,13 +163,20 @@ module lecsam_cal_tb;
     end
   endtask
 
-  task automatic run_calibration(real vm, real vc);
-    int cycles, edges_at_ready;
-    int ref1, ref2, ref_mean;
+  real worst_residual = 0.0;
+  real worst_residual_zero = 0.0;
+  int  calibrations = 0;
+
+  // One calibration; offsets and the release state in trim steps
+  task automatic run_calibration(real vm, real vc, real release_error, bit verbose);
+    int  cycles, edges_at_ready, strobes_at_start;
+    int  low1, high1, low2, high2, final_code;
+    real residual, magnitude;
+    bit  in_range;
     string tag;
 
-    tag = $sformatf("vm=%0.1f vc=%0.1f", vm, vc);
-    $display("calibrating with %s", tag);
+    tag = $sformatf("vm=%0.3f vc=%0.3f", vm, vc);
+    if (verbose) $display("calibrating with %s, release %0.1f step off", tag, release_error);
     mixer_offset = vm;
     comp_offset  = vc;
     cal_mode     = 1'b0;
@@ -132,30 +184,54 @@ module lecsam_cal_tb;
     alternation_errors = 0;
     trim_moves_off_phi1 = 0;
     apply_reset();
-    out_level = mixer_offset + 0.5;
+    out_level = vm + release_error;
+    strobes_at_start = strobes;
 
     release_and_wait(cycles);
     edges_at_ready = gated_edges;
+    calibrations++;
 
-    ref1 = sar_reference(vm + vc, 1'b0);
-    ref2 = sar_reference(vm - vc, 1'b1);
-    ref_mean = (ref1 + ref2 + 1) >> 1;
-    $display("  ready after %0d cycles, code1=%0d code2=%0d trim=%0d (expected %0d %0d %0d)",
-             cycles, dut.code1, dut.code2, trim, ref1, ref2, ref_mean);
-
-    check(cycles == READY_CYCLES, {tag, " ready cycle"});
-    check(dut.code1 == ref1, {tag, " code1"});
-    check(dut.code2 == ref2, {tag, " code2"});
+    // accept either code where the threshold lies within the settling bound
+    low1  = pass1_code(vm, vc - SETTLE_BOUND);
+    high1 = pass1_code(vm, vc + SETTLE_BOUND);
+    low2  = pass2_code(vm, vc - SETTLE_BOUND);
+    high2 = pass2_code(vm, vc + SETTLE_BOUND);
 
     repeat (2) @(posedge clk);
     #1;
-    check(trim == ref_mean, {tag, " final trim"});
-    check(!cal && !chop && !comp_en && !force8 && !force7 && ready, {tag, " released outputs"});
+    final_code = trim;
+    residual   = vm + real'(final_code) - 16.0;
+    magnitude  = residual < 0.0 ? -residual : residual;
+    in_range   = dut.code1 != 0 && dut.code1 != 31 && high2 != 0 && low2 != 31;
+
+    if (verbose)
+      $display("  ready after %0d cycles, code1=%0d code2=%0d final=%0d, residual %0.3f step",
+               cycles, dut.code1, high2 == low2 ? high2 : -1, final_code, residual);
+
+    check(cycles == schedule_cycles(), {tag, " ready cycle"});
+    check(strobes - strobes_at_start == 10, {tag, " ten strobes"});
+    check(dut.code1 >= high1 && dut.code1 <= low1 || dut.code1 >= low1 && dut.code1 <= high1,
+          {tag, " code1"});
+    check(final_code == ((dut.code1 + low2 + 2) >> 1 > 31 ? 31 : (dut.code1 + low2 + 2) >> 1)
+          || final_code == ((dut.code1 + high2 + 2) >> 1 > 31 ? 31 : (dut.code1 + high2 + 2) >> 1),
+          {tag, " final code"});
+    if (in_range) begin
+      if (magnitude > worst_residual) worst_residual = magnitude;
+      check(magnitude <= RESIDUAL_BOUND, {tag, $sformatf(" residual %0.3f step", residual)});
+      if (vc == 0.0) begin
+        if (magnitude > worst_residual_zero) worst_residual_zero = magnitude;
+        check(magnitude <= RESIDUAL_BOUND_ZERO,
+              {tag, $sformatf(" residual %0.3f step without comparator offset", residual)});
+      end
+    end
+    check(!cal && !chop && !comp_en && comp_rst && !force8 && !force7 && ready,
+          {tag, " released outputs"});
     check(alternation_errors == 0, {tag, " 8/7 alternation"});
     check(trim_moves_off_phi1 == 0, {tag, " trim only on phi1"});
 
     repeat (10) @(posedge clk);
     check(gated_edges == edges_at_ready, {tag, " engine clock stopped"});
+    check(strobes - strobes_at_start == 10, {tag, " no strobe after release"});
   endtask
 
   task automatic run_load(logic [4:0] value);
@@ -174,22 +250,48 @@ module lecsam_cal_tb;
     @(posedge phi1);
     #0.1;
     check(trim == value, {tag, " trim"});
-    check(!cal && !chop && !comp_en && !force8 && !force7 && ready, {tag, " released outputs"});
+    check(!cal && !chop && !comp_en && comp_rst && !force8 && !force7 && ready,
+          {tag, " released outputs"});
     check(trim_moves_off_phi1 == 0, {tag, " trim only on phi1"});
   endtask
 
+  real sweep_offsets[7] = '{-3.62, -0.5, -0.23, 0.0, 0.31, 0.5, 2.77};
+
   initial begin
-    // Offsets in trim steps; both passes land half a step from a threshold
-    run_calibration(0.0, 0.0);
-    run_calibration(5.0, 3.0);
-    run_calibration(-7.0, 4.0);
-    run_calibration(12.0, -2.0);
-    run_calibration(-3.0, -6.0);
-    run_calibration(-14.0, 1.0);
+    $display("schedule: %0d cycles from release to ready", schedule_cycles());
+
+    // Output at code 16 just above zero: the code must go to 16, not 15
+    run_calibration(0.05, 0.0, 0.0, 1'b1);
+    check(trim == 16, "vm=0.05 vc=0 ends at code 16");
+    run_calibration(-0.05, 0.0, 0.0, 1'b1);
+    check(trim == 16, "vm=-0.05 vc=0 ends at code 16");
+
+    // Fractional offsets of both signs, release state 6 steps off either way
+    run_calibration(2.3, 0.4, 6.0, 1'b1);
+    run_calibration(-2.3, -0.4, -6.0, 1'b1);
+    run_calibration(4.71, -3.35, -6.0, 1'b1);
+    run_calibration(-4.71, 3.35, 6.0, 1'b1);
+    run_calibration(12.45, 1.6, 6.0, 1'b1);
+    run_calibration(-13.55, -1.6, -6.0, 1'b1);
+    run_calibration(0.45, 0.5, 0.0, 1'b1);
+    run_calibration(-0.45, -0.5, 0.0, 1'b1);
 
     // Offsets beyond the trim range
-    run_calibration(20.0, 1.0);
-    run_calibration(-20.0, -1.0);
+    run_calibration(20.0, 1.0, 0.0, 1'b1);
+    run_calibration(-20.0, -1.0, 0.0, 1'b1);
+
+    // Sweep the mixer offset across the trim range at several comparator offsets
+    $display("sweeping the mixer offset from -14.9 to +14.9 step");
+    foreach (sweep_offsets[index])
+      for (int step = 0; step <= 80; step++)
+        run_calibration(-14.9 + 0.3725 * step, sweep_offsets[index],
+                        (step % 3 - 1) * 6.0, 1'b0);
+    $display("worst residual %0.3f step, %0.3f step without comparator offset",
+             worst_residual, worst_residual_zero);
+    $display("worst settling error at a strobe %0.4f step", worst_settle);
+
+    // The sweep must reach past the half step that one pass can leave
+    check(worst_residual > 0.5, "sweep reaches residuals beyond half a step");
 
     run_load(5'd5);
     run_load(5'd27);
@@ -199,11 +301,12 @@ module lecsam_cal_tb;
     cal_mode = 1'b0;
     apply_reset();
     rst_n = 1'b1;
-    repeat (60) @(posedge clk);
+    repeat (40) @(posedge clk);
     #1;
-    check(comp_en && cal && !ready, "calibrating before reset");
+    check(!comp_rst && cal && !ready, "calibrating before reset");
     apply_reset();
 
+    $display("%0d calibrations", calibrations);
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
   end
