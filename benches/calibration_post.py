@@ -8,12 +8,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, pass_offset,  # noqa: E402
-                            read_wrdata, rising_edges, sample, sar_passes)
+from lecsam.measure import (MeasureError, cycle_codes, final_code, pass_offset, read_wrdata,  # noqa: E402
+                            rising_edges, sample, sar_passes, strobe_cycles, trial_codes)
 
 CLOCK_PERIOD = 10e-9
 LO_PERIOD = 1 / 9.5e6
-NAMES = ["outp", "outn", "t0", "t1", "t2", "t3", "t4", "q", "clk", "rst_n", "ready", "vdd"]
+NAMES = ["outp", "outn", "t0", "t1", "t2", "t3", "t4", "q", "clk", "rst_n", "ready", "vdd", "comp_en"]
 
 
 def main():
@@ -38,28 +38,21 @@ def main():
     # trim code during each cycle, read late in phase 1
     cycles = np.arange(last_cycle + 1)
     codes = cycle_codes(time, [waves[f"t{bit}"] for bit in range(5)], half, cycles * CLOCK_PERIOD + 4e-9)
-    trials = calibration_trials(codes, first_cycle, last_cycle)
 
-    # the last trial of pass 2 shows no code change when the rounded mean equals its code;
-    # it then settles as long as the trial before it (the last three trials of a pass are equal)
-    if bench == "cal" and len(trials) == 9:
-        length = trials[8][1] - trials[7][1]
-        trials.append((int(codes[trials[8][1] + 1]), trials[8][1] + length))
-
-    # the engine reads each decision at the edge that opens the trial's last cycle, from the
-    # strobe of the cycle before; read the level in that strobe's phase 1 and the latch just
-    # before that edge (in the last cycle the chopper may already have swapped)
-    levels = sample(time, differential, [(k - 1) * CLOCK_PERIOD + 2e-9 for _, k in trials])
-    decisions = (sample(time, waves["q"], [k * CLOCK_PERIOD - 1e-9 for _, k in trials]) > half).astype(int)
-    trial_codes = [code for code, _ in trials]
-    for (code, k), level, decision in zip(trials, levels, decisions):
-        print(f"trial at cycle {k}: code {code}, output {level * 1e3:.3f} mV, decided {'high' if decision else 'low'}",
+    # one trial for each strobe: the level in its phase 1, the latch just before the rising edge
+    # at which the engine reads it, and the trial code of the shares before it
+    strobes = strobe_cycles(time, waves["comp_en"], half, np.arange(first_cycle, last_cycle), CLOCK_PERIOD)
+    levels = sample(time, differential, [k * CLOCK_PERIOD + 2e-9 for k in strobes])
+    decisions = (sample(time, waves["q"], [(k + 1) * CLOCK_PERIOD - 1e-9 for k in strobes]) > half).astype(int)
+    trial_code_list = trial_codes(codes, strobes)
+    for k, code, level, decision in zip(strobes, trial_code_list, levels, decisions):
+        print(f"strobe in cycle {k}: code {code}, output {level * 1e3:.3f} mV, decided {'high' if decision else 'low'}",
               file=sys.stderr)
 
     # pass 1 gives the offset before calibration
-    if len(trials) < 5:
-        raise MeasureError(f"only {len(trials)} trials after the release")
-    first = sar_passes(trial_codes[:5], decisions[:5])[0]
+    if len(strobes) < 5:
+        raise MeasureError(f"only {len(strobes)} strobes after the release")
+    first = sar_passes(trial_code_list[:5], decisions[:5])[0]
     print(f"level16_mv = {levels[0] * 1e3:.4f}")
     print(f"code1 = {first[2]}")
     try:
@@ -80,9 +73,9 @@ def main():
         return
 
     # pass 2 runs with the chopper swapped, so its decisions count inverted
-    if len(trials) < 10:
-        raise MeasureError(f"only {len(trials)} trials, two passes need 10")
-    second = sar_passes(trial_codes[5:10], 1 - decisions[5:10])[0]
+    if len(strobes) != 10:
+        raise MeasureError(f"{len(strobes)} strobes, two passes need exactly 10")
+    second = sar_passes(trial_code_list[5:10], 1 - decisions[5:10])[0]
     print(f"code2 = {second[2]}")
 
     # cycles from release to ready
@@ -92,11 +85,11 @@ def main():
     ready = readies[0]
     print(f"cycles = {int(np.sum((edges > release) & (edges < ready)))}")
 
-    # the final code must be the rounded mean of the two passes
+    # the final code must follow the engine's rule from the two passes
     final = int(cycle_codes(time, [waves[f"t{bit}"] for bit in range(5)], half, [ready + 5e-9])[0])
     print(f"code_final = {final}")
-    if final != (first[2] + second[2] + 1) >> 1:
-        raise MeasureError(f"final code {final} is not the rounded mean of {first[2]} and {second[2]}")
+    if final != final_code(first[2], second[2]):
+        raise MeasureError(f"final code {final} does not follow from pass results {first[2]} and {second[2]}")
 
     # residual: mean over two LO periods, 15 cycles after ready, with the word running
     start = (np.ceil(ready / CLOCK_PERIOD) + 15) * CLOCK_PERIOD

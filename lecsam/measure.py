@@ -200,20 +200,45 @@ def cycle_codes(time, bits, threshold, instants):
     return code
 
 
-def calibration_trials(codes, first_cycle, last_cycle):
-    """Trials of the trim search between two cycles.
+def strobe_cycles(time, enable, threshold, cycles, period, delay=2e-9):
+    """Cycles in which the comparator is strobed.
 
-    codes[k] is the trim code in force during cycle k. A trial is a run of cycles at one code
-    that ends where the code changes. The engine reads the decision that ends a trial at the
-    rising clock edge that opens the trial's last cycle, from the strobe of the cycle before,
-    and the new code reaches the trim lines only after phase 1 of the next cycle. Returns
-    (code, last cycle of the trial) pairs.
+    The engine enables the strobe for exactly the phase 1 of each decision cycle and reads the
+    latch at the next rising clock edge. enable is the strobe enable, sampled `delay` into
+    each of the given cycles. Returns the strobed cycles in order.
     """
-    trials = []
-    for k in range(first_cycle + 1, last_cycle + 1):
-        if codes[k] != codes[k - 1]:
-            trials.append((int(codes[k - 1]), k - 1))
-    return trials
+    cycles = np.asarray(cycles, dtype=int)
+    if cycles.size == 0:
+        raise MeasureError("no cycles to look for strobes in")
+    high = sample(time, enable, cycles * period + delay) > threshold
+    return [int(k) for k in cycles[high]]
+
+
+def trial_codes(codes, strobes, shares=5):
+    """Trial code judged by each strobe: the least code of the `shares` cycles before it.
+
+    In pass 2 the engine raises the trim code by one in some of the last shares before a strobe
+    (a half-step level); the code in between is the trial code.
+    """
+    result = []
+    for cycle in strobes:
+        if cycle < shares or cycle > len(codes):
+            raise MeasureError(f"strobe in cycle {cycle} has no {shares} cycles of codes before it")
+        result.append(int(np.min(codes[cycle - shares:cycle])))
+    return result
+
+
+def final_code(code1, code2):
+    """Final trim code of the engine from the two pass results.
+
+    Pass 2 judges levels half a step above its trial codes, so the offset lies within one step
+    centred a quarter step above the mean of the passes; the nearest code is
+    (code1 + code2 + 2) >> 1, held at 31.
+    """
+    for code in (code1, code2):
+        if not 0 <= int(code) <= 31:
+            raise MeasureError(f"pass result {code} is not a 5-bit code")
+    return min((int(code1) + int(code2) + 2) >> 1, 31)
 
 
 def pass_offset(levels, decisions, level_code16):

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from lecsam.measure import (MeasureError, calibration_trials, cycle_codes, dac_steps, gain_db, offset_total,
+from lecsam.measure import (MeasureError, cycle_codes, dac_steps, final_code, gain_db, offset_total,
                             pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
-                            threshold_bracket, tone, weight_line)
+                            strobe_cycles, threshold_bracket, tone, trial_codes, weight_line)
 
 
 # tone extraction
@@ -135,13 +135,50 @@ def test_sar_passes_rejects_a_broken_sequence():
         sar_passes([16, 8, 12, 14], [1, 0, 0, 1])
 
 
-def test_calibration_trials_and_codes():
-    codes = [16] * 6 + [8] * 4 + [12] * 3
-    assert calibration_trials(codes, 1, len(codes) - 1) == [(16, 5), (8, 9)]
+def test_cycle_codes():
     time = np.linspace(0, 3, 301)
     bits = [np.where(time < 1.5, 0.0, 1.2) if b == 1 else np.full(time.size, 1.2 if b == 4 else 0.0)
             for b in range(5)]
     assert list(cycle_codes(time, bits, 0.6, [1.0, 2.0])) == [16, 18]
+
+
+def test_strobe_cycles():
+    # enable high from mid cycle 3 to mid cycle 4 and from mid cycle 7 to mid cycle 8
+    period = 10e-9
+    time = np.arange(0, 120e-9, 0.5e-9)
+    enable = np.where(((time > 35e-9) & (time < 45e-9)) | ((time > 75e-9) & (time < 85e-9)), 1.2, 0.0)
+    assert strobe_cycles(time, enable, 0.6, np.arange(1, 11), period) == [4, 8]
+    assert strobe_cycles(time, enable, 0.6, np.arange(5, 11), period) == [8]
+    with pytest.raises(MeasureError):
+        strobe_cycles(time, enable, 0.6, [], period)
+    with pytest.raises(MeasureError):
+        strobe_cycles(time, enable, 0.6, np.arange(1, 13), period)
+
+
+def test_trial_codes_ignore_the_half_step_pattern():
+    # pass 1 trial at 16, then a pass 2 trial at 12 raised to 13 in shares 0, 1 and 5
+    codes = [16] * 12 + [12] * 8
+    codes[13] = 13
+    codes[17:19] = [13, 13]
+    assert trial_codes(codes, [11, 19]) == [16, 12]
+    with pytest.raises(MeasureError):
+        trial_codes(codes, [3])
+    with pytest.raises(MeasureError):
+        trial_codes(codes, [21])
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (15, 15, 16), (16, 15, 16), (15, 16, 16), (13, 13, 14), (14, 7, 11), (7, 14, 11),
+    (0, 0, 1), (31, 31, 31), (31, 30, 31), (1, 4, 3)])
+def test_final_code(first, second, expected):
+    assert final_code(first, second) == expected
+
+
+def test_final_code_rejects_codes_out_of_range():
+    with pytest.raises(MeasureError):
+        final_code(32, 15)
+    with pytest.raises(MeasureError):
+        final_code(15, -1)
 
 
 # waveform files
