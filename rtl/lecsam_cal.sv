@@ -37,10 +37,10 @@ module lecsam_cal (
   localparam int PASS2_SHARES_2  = 12;
   localparam int PASS2_SHARES_1  = 11;
 
-  // A code set at a decision edge is shared from the next cycle on, and the
-  // strobe in the cycle before the next decision edge sees one share fewer
-  // than the cycles between, so the timer runs one past the shares. The first
-  // trial also counts the two shares during the reset synchroniser and START.
+  // A code set at a decision edge is first shared in the next cycle, and the
+  // strobe before the next decision edge sees the shares up to the cycle
+  // before it, so the timer is loaded with one more than the shares. The first
+  // trial also counts the shares of the two synchroniser cycles.
   localparam logic [5:0] FIRST_DELAY = 6'(FIRST_SHARES - 2);
 
   typedef enum logic [1:0] {START, SEARCH, RELEASE, DONE} state_t;
@@ -178,11 +178,21 @@ module lecsam_cal (
     if (!rst_sync_n) trim_stage <= MID_CODE;
     else             trim_stage <= code + {4'd0, half_step};
 
-  // Strobe the comparator only in the cycle before a decision edge; the
-  // enable moves in the share phase, so no strobe is ever cut short
+  // Strobe the comparator only in the cycle before a decision edge. The
+  // enable rises with clk and falls with it, so it brackets that cycle's
+  // phi1 alone; rising at the falling clk edge instead would race the end of
+  // the previous phi1 and could cut a short strobe there.
+  logic strobe_open, strobe_closed;
+
+  always_ff @(posedge gclk or negedge rst_sync_n)
+    if (!rst_sync_n) strobe_open <= 1'b0;
+    else             strobe_open <= state == SEARCH && timer == 6'd1;
+
   always_ff @(negedge gclk or negedge rst_sync_n)
-    if (!rst_sync_n) comp_en <= 1'b0;
-    else             comp_en <= state == SEARCH && timer == 6'd1;
+    if (!rst_sync_n) strobe_closed <= 1'b0;
+    else             strobe_closed <= strobe_open;
+
+  assign comp_en = strobe_open && !strobe_closed;
 
   // Move the trim lines only after phi1 rises
   always_ff @(posedge phi1 or negedge rst_sync_n)
