@@ -31,7 +31,7 @@ let lo_word = floor(8 + 7.5 * sin(2 * pi * 0.095 * lo_word))
 
 .include benches/harness.spice
 
-.tran 0.5n 2030n
+.tran 0.5n 2130n
 .control
 save v(outp) v(outn) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(xdut.q) v(clk) v(rst_n) v(ready) v(vdd) v(xdut.comp_en)
 run

@@ -26,7 +26,9 @@ module lecsam_cal (
   // note on the settling schedule). The first trial settles from the state at
   // release, the first trial of pass 2 from the jump back to code 16 and the
   // chopper swap, and every later trial from the previous trial code.
-  localparam int FIRST_SHARES   = 16;
+  // The first trial allows for up to 120 steps at release, so a short reset
+  // or the state left by mixing needs no extra wait.
+  localparam int FIRST_SHARES   = 26;
   localparam int PASS1_SHARES_8 = 17;
   localparam int PASS1_SHARES_4 = 14;
   localparam int PASS1_SHARES_2 = 12;

@@ -40,7 +40,7 @@ xwire_trim_in4 trim_in4 vss cparasitic C=10f
 
 * engine, vector ports MSB first
 * The sign-off tool copies the $ROOT path below into each run folder. ngspice
-* itself does not expand it, so a deck run by hand must give the path in full.
+* itself does not expand it, so a deck run outside sign-off must give the path in full.
 aengine [dclk dphi1 drst_n dcal_mode dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 dcomp_q]
 + [dtrim_n4 dtrim_n3 dtrim_n2 dtrim_n1 dtrim_n0 dchop_n dcomp_en_n dcomp_rst_n dcal_n dforce8_n
 + dforce7_n dready_n] logic_engine

@@ -266,13 +266,13 @@ module lecsam_cal_tb;
     run_calibration(-0.05, 0.0, 0.0, 1'b1);
     check(trim == 16, "vm=-0.05 vc=0 ends at code 16");
 
-    // Fractional offsets of both signs, release state 6 steps off either way
+    // Fractional offsets of both signs, release state up to 120 steps off either way
     run_calibration(2.3, 0.4, 6.0, 1'b1);
     run_calibration(-2.3, -0.4, -6.0, 1'b1);
-    run_calibration(4.71, -3.35, -6.0, 1'b1);
-    run_calibration(-4.71, 3.35, 6.0, 1'b1);
-    run_calibration(12.45, 1.6, 6.0, 1'b1);
-    run_calibration(-13.55, -1.6, -6.0, 1'b1);
+    run_calibration(4.71, -3.35, -120.0, 1'b1);
+    run_calibration(-4.71, 3.35, 120.0, 1'b1);
+    run_calibration(12.45, 1.6, 120.0, 1'b1);
+    run_calibration(-13.55, -1.6, -120.0, 1'b1);
     run_calibration(0.45, 0.5, 0.0, 1'b1);
     run_calibration(-0.45, -0.5, 0.0, 1'b1);
 
@@ -285,7 +285,7 @@ module lecsam_cal_tb;
     foreach (sweep_offsets[index])
       for (int step = 0; step <= 80; step++)
         run_calibration(-14.9 + 0.3725 * step, sweep_offsets[index],
-                        (step % 3 - 1) * 6.0, 1'b0);
+                        (step % 3 - 1) * 120.0, 1'b0);
     $display("worst residual %0.3f step, %0.3f step without comparator offset",
              worst_residual, worst_residual_zero);
     $display("worst settling error at a strobe %0.4f step", worst_settle);
