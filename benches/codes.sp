@@ -11,9 +11,10 @@
 .include spice/lecsam.spice
 
 * DC input of -200 mV differential in the lead, +200 mV from cycle 10 and -200 mV from
-* cycle 48; the steps land in phase 2, ahead of the next sampling phase
-vinp inp_src 0 pwl(0 {vcm - 0.1} 97.5n {vcm - 0.1} 98n {vcm + 0.1} 477.5n {vcm + 0.1} 478n {vcm - 0.1})
-vinn inn_src 0 pwl(0 {vcm + 0.1} 97.5n {vcm + 0.1} 98n {vcm - 0.1} 477.5n {vcm - 0.1} 478n {vcm + 0.1})
+* cycle 48. Each step lands 0.5 ns into phase 1 of its first cycle: a step in phase 2 reaches
+* the held outputs through the off sampling switches while the units share.
+vinp inp_src 0 pwl(0 {vcm - 0.1} 100.5n {vcm - 0.1} 100.51n {vcm + 0.1} 480.5n {vcm + 0.1} 480.51n {vcm - 0.1})
+vinn inn_src 0 pwl(0 {vcm + 0.1} 100.5n {vcm + 0.1} 100.51n {vcm - 0.1} 480.5n {vcm - 0.1} 480.51n {vcm + 0.1})
 
 * stored trim 16 loaded at release
 vrst rst_src 0 pwl(0 0 20.2n 0 20.25n 1.2)
