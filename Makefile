@@ -6,7 +6,20 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build netlist logic layout layout-plot gain mos-count cal-sweep crossings weighting test clean
+.PHONY: help all build netlist logic layout layout-plot gain mos-count cal-sweep crossings weighting test clean
+.DEFAULT_GOAL := help
+
+# list the targets
+help:
+	@echo "make build        netlist the leaf cells, compile the engine, draw the array"
+	@echo "make all          build, then the gain bench at tt and its spectrum plot"
+	@echo "make test         unit tests, the engine's testbench and every sign-off configuration (CI)"
+	@echo "make layout-plot  draw doc/array_layout.png from the array's GDS (needs PYTHON_EXE with klayout)"
+	@echo "make mos-count    MOS count of every block"
+	@echo "make crossings    each block's shortest bench at the corner crossings, to doc/crossings.md"
+	@echo "make weighting    offset weighting of the calibration word, 40 draws at tt"
+	@echo "make cal-sweep    calibration rows on 40 draws at tt, slow and fast, to doc/cal_sweep.md"
+	@echo "make clean        remove build/"
 
 # build everything and run the typical-corner gain bench with its spectrum plot
 all: build gain

@@ -3,6 +3,10 @@ Chopper and comparator offset
 .include build/netlist/lecsam_chopper.spice
 .include build/netlist/lecsam_comparator.spice
 
+* charge tolerance ten times tighter than ngspice's own: with 1e-14, about one draw in 50
+* stopped with a time step too small while the latch resolved a small input
+.option chgtol=1e-15
+
 * ramp of the wanted level and chopper state, set from the control block
 .param start = 0
 .param slope = 0
@@ -102,6 +106,7 @@ while pass < 3
   alterparam chopped = $&state
   alterparam start = $&first_level
   alterparam slope = $&ramp
+  rusage
   reset
   let tstop = (ncycles + 2)*period
   tran 0.5n $&tstop

@@ -12,9 +12,13 @@ LOG_NAMES = ("run.log", "command.log")
 
 
 def run_seconds(log):
-    """ngspice's cumulative analysis time in one run log, or None when it printed none"""
+    """ngspice's analysis time in one run log, or None when it printed none.
+
+    ngspice counts the analysis time from the last reset, and every deck prints it once before
+    each reset and once at the end, so the figures add up.
+    """
     values = [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
-    return max(values) if values else None
+    return sum(values) if values else None
 
 
 def bench_of(root, log):

@@ -151,3 +151,89 @@ Second reading
        bench, and the offset readout fails when the trial codes do not bracket the threshold.
      - ``trim`` bench (``trim_step``, and ``trim_range`` for at least 15.5 mV each way);
        ``offset_before_cal``; unit test of the readout
+
+Review of the first cut
+-----------------------
+
+The first whole circuit on transistors was reviewed in the same way, against its runs and its
+sources. Each case below was worked through with the figures of those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator's offset through the chopper has sigma 5.5 mV over 33 of 40 draws at fast,
+       and 7 draws lie beyond ±12 mV. A draw with a 17 mV comparator offset and a 2 mV mixer
+       offset saturates a search and leaves about 2.5 mV, over cal_residual.
+     - high
+     - Input pair 30 um / 0.5 um and NMOS latch devices 0.3 um long, so the pair's gain holds
+       the latch mismatch down (design note on the comparator offset at fast).
+     - ``comparator_offset_sigma``, ``chopper_residue`` and ``comparator_decisions`` at tt, slow
+       and fast, 40 draws of the ``chopper`` bench at each
+   * - R2
+     - Each pass keeps the highest code below the threshold, so the rule (c1 + c2 + 1) >> 1
+       leaves -1 to +0.5 step. With the output at code 16 at +0.05 step and no comparator offset,
+       both passes end at 15 and -1.03 mV remains at tt.
+     - high for the stretch row
+     - Pass 2 judges levels half a step above its trial codes, and the final code is (c1 + c2 +
+       2) >> 1, held at 31. Two passes of whole-step resolution cannot bound the residual below
+       0.75 step once the comparator has an offset. The rule reaches that bound, and ±0.5 step
+       without a comparator offset, plus settling (design note on the final-code rule).
+     - The engine's Icarus testbench tries fractional offsets of both signs and checks each
+       residual; ``cal_residual_stretch`` (``make cal-sweep``)
+   * - R3
+     - The comparator sees one share fewer than stated, and two decisions still see a fifth of a
+       step of the previous trial.
+     - medium
+     - Each wait is the least number of shares n with D x 0.75^n at most 0.08 step after a
+       change of D steps. The first trial allows a start 120 steps off. Ready rises 173 cycles
+       after release (design note on the settling schedule).
+     - The engine's Icarus testbench fails any strobe more than 0.085 step from its settled
+       level; ``cal_cycles``
+   * - R4
+     - The trim DAC, array units, comparator and chopper carry no wire loads. The trim's smallest
+       plate node is about 2.5 fF, and 0.26 fF a plate moves trim_step at fast past 1.2 mV.
+     - medium
+     - Estimated wire loads in the trim DAC, comparator and chopper. The trim plates shrink to
+       the MIM minimum (design note on the trim wire loads). The array's wiring comes from its
+       extraction, and the clock generator keeps only the route to the array.
+     - ``trim`` bench at tt, slow and fast; every whole-circuit bench simulates the extracted
+       array
+   * - R5
+     - The comparator and chopper benches drive 4.5 pF through 1 kohm from ideal sources, which
+       bleeds away the kickback that the circuit keeps on its output pair, and they run with
+       tolerances of their own.
+     - medium
+     - Both benches share sampled charge onto a retained output pair, take the strobe from the
+       clock generator behind a kit clock buffer, load q with a kit inverter and run with the
+       sign-off settings.
+     - ``comparator`` and ``chopper`` benches
+   * - R6
+     - The bridges at q, clk and phi1 are unloaded, and ready comes from an ideal source.
+     - low
+     - Each bridge input is loaded with a kit inverter and its wire, and every engine output,
+       ready too, is driven through a kit cell.
+     - Every whole-circuit bench (``spice/lecsam_logic.spice``)
+   * - R7
+     - During calibration units 1 to 7 share straight, unit 8 alternates and units 9 to 15 share
+       crossed, while the 9.5 MHz word weights them 0.77 down to -0.77. Each unit's sampled
+       offset is weighted differently, about 0.16 of the unit offset sigma.
+     - medium
+     - None in the circuit: no static calibration word can give the units fractional weights.
+       The error is measured and listed: sigma 0.038 mV and mean -0.066 mV over 40 draws at tt
+       (design note on the calibration word's offset weighting).
+     - Own row ``cal_word_error`` of the ``weighting`` bench (``make weighting``, outside CI)
+   * - R8
+     - The README calls the 19.5 MHz component a trace of the quantized word, and says the 8/7
+       word averages out as mixing does. A co-simulation deck runs in no target, and notes say
+       that runs were made by hand.
+     - low
+     - The README names the sum product (10 + 9.5 MHz) and the weighting error. The deck is
+       removed, and every note names the command of its runs.
+     - Reading of the README and the notes

@@ -11,10 +11,11 @@ cpu_report = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cpu_report)
 
 
-def test_run_seconds_takes_the_cumulative_figure(tmp_path):
+def test_run_seconds_adds_the_figures_between_resets(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 12.5\nnoise\nTotal analysis time (seconds) = 40.25\n")
-    assert cpu_report.run_seconds(log) == pytest.approx(40.25)
+    log.write_text("Total analysis time (seconds) = 0\nTotal analysis time (seconds) = 30\n"
+                   "noise\nTotal analysis time (seconds) = 4.5\nTotal analysis time (seconds) = 25\n")
+    assert cpu_report.run_seconds(log) == pytest.approx(59.5)
 
 
 def test_run_seconds_without_rusage(tmp_path):

@@ -75,10 +75,9 @@ and takes 1.5 pF of sampled charge each phase 2, the clock generator makes the s
 kit-cell clock buffer, q drives an sg13g2_inv_1 over 10 fF of wire, and the sign-off settings
 apply. The figures below are from those benches.
 
-Runs:
-
-- `signoff sim signoff/lecsam.toml comparator --corner tt,slow,fast -j 2 --out build/cmp_comparator`
-- `signoff sim signoff/lecsam.toml chopper --corner tt,slow,fast --samples 40 -j 2 --out build/cmp_chopper`
+The first runs of these benches were
+`signoff sim signoff/lecsam.toml comparator --corner tt,slow,fast -j 2` and
+`signoff sim signoff/lecsam.toml chopper --corner tt,slow,fast --samples 40 -j 2`:
 
 | Corner | Offset sigma | Worst draw | Residue | Wrong decisions | Decision delay |
 |---|---|---|---|---|---|
@@ -86,39 +85,53 @@ Runs:
 | slow | 0.98 mV (40 draws) | +2.38 mV | -0.290 to +0.246 mV | 0 | 2824 ps |
 | fast | 2.25 mV (39 draws) | -4.50 mV | -0.100 to +0.072 mV | 0 | 1076 ps |
 
-The sigma is that of the draws that ran to their end. Every draw lies inside ±9 mV, so the offset
-budget is met in the draws that gave a value.
+Two draws stopped there (below). With the chopper bench's charge tolerance tightened,
+`signoff sim signoff/lecsam.toml chopper --corner tt,slow,fast --samples 40 -j 7` ran all 120
+draws on the merged circuit with the extracted array:
 
-The two chopper rows are not yet met, because two draws stopped. In draw 17 at tt (pass 1, at
-291.3 ns) and draw 5 at fast (pass 2, at 91.0 ns) the transient stopped with a time step too small
-at node clk_b, so sign-off reports both rows as not measured at tt and fast. Each stop falls about
-1 ns after a rising clock, while the latch resolves. The same stop was seen in draw 32 at tt with
-a chopper bench that precharged the pair through switches instead of an `.ic` (that bench was not
-kept). Each of the three decks ran to its end with ngspice (`ngspice -b run.sp` in a copy of the
-draw's sign-off run folder) once M22 and M23 were deleted from the comparator's netlist, and gave
-residues of +0.004 mV (tt, draw 17), -0.005 mV (fast, draw 5) and +0.018 mV (tt, draw 32). These
-two devices, drain tied to source on q and qb, are the likely cause. Removing them changes the
-latch's hysteresis, so the 40-draw runs must be repeated before the change is made.
-Without them the `comparator` decks of the run above (`ngspice -b run.sp` in copies of its
-folders) still make no wrong decision, with delays of 1532, 2840 and 1058 ps at tt, slow and fast.
+| Corner | Offset sigma | Worst draw | Residue |
+|---|---|---|---|
+| tt | 1.27 mV | +2.55 mV | -0.040 to +0.030 mV |
+| slow | 0.94 mV | +2.24 mV | -0.024 to +0.045 mV |
+| fast | 2.15 mV | -4.32 mV | -0.100 to +0.087 mV |
 
-The residue at slow has little margin, and part of it comes from the bench. Draw 7 at slow gives
--0.290 mV. The same deck with the fine ramps over 4 mV in 64 cycles instead of 2 mV in 32 gives
-+0.075 mV (`ngspice -b run.sp` in a copy of the draw's run folder), and the threshold of pass 1
-moves from -1.237 mV to -1.046 mV. The comparator's decision thus depends on the ramp's history
-by about 0.2 mV at slow.
+Every draw lies inside ±9 mV and every sigma under 3 mV, so the offset budget holds at all three
+corners. The CI run gives the figures that the README quotes.
+
+### Stopped draws
+
+In that run two draws stopped with a time step too small, draw 17 at tt (pass 1, at 291.3 ns) and
+draw 5 at fast (pass 2, at 91.0 ns), so sign-off reported both chopper rows as not measured at tt
+and fast. Each stop falls about 1.3 ns after a rising clock, while the latch resolves a small
+input, and ngspice names the bench's clock buffer node clk_b. The cause is numerical: Newton's
+iteration loses the latch's regeneration and the step collapses to 6e-22 s.
+
+Each variant below ran a stopped draw's deck from its sign-off run folder with `ngspice -b
+run.sp`, one change at a time:
+
+| Change | Outcome |
+|---|---|
+| M22 and M23 (the devices that balance the SR latch's gate load) removed | tt draw 17 and fast draw 5 ran through, but a full chopper run without them stopped at tt draw 28 and slow draw 20 |
+| clock source edges of 100 ps instead of 50 ps | tt draw 17 and fast draw 5 ran through, but a full run stopped at tt draw 21 |
+| gmin 1e-11 | tt draw 17 ran through, fast draw 5 stopped |
+| itl4 50, or maxord 2 | tt draw 21 stopped |
+| abstol 1e-10, or vntol 1e-5 | tt draw 21 ran through |
+| chgtol 1e-15 | tt draws 17 and 21 and fast draw 5 ran through |
+
+The chopper bench now sets chgtol to 1e-15, ten times tighter than ngspice's own, and keeps every
+other sign-off setting. The tighter tolerance asks for more time points, about 45 s a draw
+instead of 32 s. M22 and M23 stay in the comparator.
+
+The residue at slow had little margin in the first run. Draw 7 at slow gave -0.290 mV, and the
+same deck with the fine ramps over 4 mV in 64 cycles instead of 2 mV in 32 gave +0.075 mV
+(`ngspice -b run.sp` in a copy of the draw's run folder), so the decision depended on the ramp's
+history by about 0.2 mV. With the tighter charge tolerance the worst residue at slow is 0.045 mV,
+so most of that history was the simulator's.
 
 ## CPU time
 
 Each bench runs on one thread. ngspice's analysis time restarts at the `reset` between the
-chopper bench's three passes, so its run log reports the last pass only, about a third of the
-draw. The elapsed time is given for that bench. At fast the sums cover the 39 draws that printed
-their times (draw 5 stopped before it could).
-
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| `comparator` (analysis time) | 46 s | 55 s | 40 s |
-| `chopper`, 40 draws (elapsed) | 1361 s | 1266 s | 1242 s |
-| `chopper`, 40 draws (analysis time in the logs) | 416 s | 401 s | 394 s |
-
-A draw of the chopper bench costs about 32 s, and its three corners about 65 CPU-minutes.
+chopper bench's three passes, so the bench prints it before each reset as well as at the end,
+and `benches/cpu_report.py` adds the figures. In the run of 120 draws above, with seven runs
+sharing the machine, the chopper bench took 1794 s at tt, 2193 s at slow and 1977 s at fast,
+about 45 s a draw. The comparator bench takes under a minute a corner.

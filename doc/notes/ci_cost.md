@@ -1,0 +1,46 @@
+# CI over its CPU budget
+
+CI must finish within 240 CPU-minutes, so that it also passes on a machine with two cores. The
+CI run of the commit "Run the calibration rows' 120 transistor draws from make cal-sweep instead
+of CI" spent about 600 CPU-minutes in its benches, by the analysis times in its logs:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| offset | 80 draws of 101 cycles | 435 |
+| codes, and the planted fault that reruns it | 3 + 3 runs of 331 cycles | 100 |
+| gain | 3 runs of 231 cycles | 40 |
+| trim | 3 | 20 |
+| chopper, comparator, logic | 40 + 2 + 1 | 11 |
+
+Cause: a whole-circuit run costs 2.1 to 2.8 s of CPU a clock cycle (design note on simulator
+speed), and the row offset_before_cal asks for 80 whole-circuit runs of the calibration's first
+pass. Since then the review of the first cut added 80 chopper draws (tt and fast) and the drawn
+array's configuration, and the settling schedule lengthened the first pass.
+
+## Attempts
+
+Every attempt keeps each row, sample and corner, and cuts clock cycles in a bench.
+
+| Attempt | Change | Cycles a run | CPU a run at tt | Run |
+|---|---|---|---|---|
+| 1 | codes bench: six cycles a sign and code instead of ten | 331 to 203 | 979 s to 640 s | `signoff sim signoff/lecsam.toml codes --corner tt -j 1` on the commit "Read each static code from six cycles a sign" |
+| 2 | offset bench: waits derived from the settling bound and strobes only in decision cycles | 101 to 81 | 326 s to 255 to 270 s | `signoff sim signoff/lecsam.toml offset --corner tt --samples 2 -j 2`, engine with a first wait of 16 shares |
+| 3 | codes bench: two cycles a code, read with the settling pole of its two long segments | 203 to 86 | 640 s to 221 s | `signoff sim signoff/lecsam.toml codes --corner tt -j 1` on the commit "Step the codes bench's input in phase 1" |
+
+Attempt 2 did not hold. The first trial of the search must allow a start 120 steps from its
+level, which needs 26 shares instead of 16 (design note on the settling schedule), and the offset
+bench now runs 91 cycles at 288 to 301 s a draw. Every wait of pass 1 is the least that meets the
+settling bound, so no shorter schedule is left.
+
+Attempt 3 keeps the figure within the bench's own spread: static_linearity at tt reads 0.0389 %FS
+from 86 cycles with the extracted array, and the estimates of each two-cycle code agree within
+0.024 %FS. The planted circuit fault reruns the same bench, so it gains as much again.
+
+## Where it stands
+
+CPUFIGURES
+
+The offset bench alone needs about 390 CPU-minutes, more than the whole budget. The gap stays
+open in the list of open items (ci_cpu_budget). Closing it needs a cheaper whole circuit a
+clock cycle (the array's 330 MOS and the decoder's 170 switch at every edge), or a calibration
+model that carries the offset row, as the specification allows for records too long for CI.
