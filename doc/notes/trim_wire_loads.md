@@ -60,3 +60,17 @@ line of the lower bits predicts, so the step from code 15 to 16 (1.467 mV) is th
 of the heavy MSB at fast has not been found. Its gate lines carry the largest wire load and are
 driven by the same NOR gate as every other bit, which is the first thing to examine. The DNL stays
 within the 0.5 LSB of trim_dnl.
+## With the extracted array
+
+The extracted array adds its drawn wiring to the output pair (222 fF and 220 fF in place of the
+50 fF estimates), so every trim level shrinks by the same ratio.
+`signoff sim signoff/lecsam.toml trim --corner tt,slow,fast -j 3`, on the merged circuit with
+the extracted array, met the four trim rows with room at both ends of trim_step:
+
+| Corner | Step | Smallest step | Largest step | DNL | Range |
+|---|---|---|---|---|---|
+| tt | 1.0626 mV | 0.9988 mV | 1.0794 mV | 0.060 LSB | 16.471 mV |
+| slow | 1.0679 mV | 1.0037 mV | 1.0885 mV | 0.060 LSB | 16.552 mV |
+| fast | 1.0613 mV | 1.0056 mV | 1.2014 mV | 0.132 LSB | 16.451 mV |
+
+The heavy MSB at fast remains (the code 15 to 16 step is the largest), at 0.13 LSB of DNL.
