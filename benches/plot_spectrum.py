@@ -44,7 +44,7 @@ def main():
     bottom.set_ylabel("level re input (dB)")
     bottom.set_ylim(-100, 0)
     bottom.grid(alpha=0.3)
-    figure.suptitle("LECSAM output, 10 MHz in, 9.5 MHz word, typical corner (schematic)", fontsize=9)
+    figure.suptitle("LECSAM output, 10 MHz in, 9.5 MHz word, typical corner (extracted array)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     print(f"wrote {target}")
