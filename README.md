@@ -25,10 +25,8 @@ codes into the one that centres the output offset.
 ## Results
 
 The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME)
-of the commit "Tighten the chopper bench's charge tolerance so no draw stops while the latch
-resolves" on 2026-12-24, which ended SIGNOFF OPEN for lecsam and SIGNOFF PASS for lecsam_array. In that run the two
-chopper rows ran at tt alone; their figures at slow and fast come from `signoff sim
-signoff/lecsam.toml chopper --corner tt,slow,fast --samples 40 -j 7` on the same circuit. Every bench of
+of the commit "Hold the chopper's two mismatch rows at tt, slow and fast, and add the trim
+figures with the extracted array" on 2026-12-24, which ended SIGNOFF OPEN for lecsam and SIGNOFF PASS for lecsam_array. Every bench of
 `signoff/lecsam.toml` simulates the mixing array's extracted netlist and the other blocks'
 schematics on transistors with the kit's models; `signoff/lecsam_array.toml` simulates the
 extracted array alone. Runs without a sample number are the nominal circuit, with no mismatch.
@@ -158,20 +156,20 @@ process it started:
 
 | Configuration and bench | Runs | CPU-minutes |
 |---|---|---|
-| lecsam chopper | 40 | 31.6 |
-| lecsam codes | 3 | 13.2 |
-| lecsam comparator | 3 | 2.5 |
-| lecsam fault unit8_polarity_line, codes | 3 | 12.5 |
-| lecsam gain | 3 | 37.8 |
+| lecsam chopper | 120 | 90.1 |
+| lecsam codes | 3 | 13.1 |
+| lecsam comparator | 3 | 2.8 |
+| lecsam fault unit8_polarity_line, codes | 3 | 11.6 |
+| lecsam gain | 3 | 37.2 |
 | lecsam logic | 1 | 0.0 |
-| lecsam offset | 80 | 418.2 |
-| lecsam trim | 3 | 21.0 |
-| lecsam_array array_codes | 3 | 7.1 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.5 |
-| all benches, ngspice analysis time | | 550.3 |
-| whole CI run, every process | | 555.7 |
+| lecsam offset | 80 | 396.6 |
+| lecsam trim | 3 | 22.4 |
+| lecsam_array array_codes | 3 | 7.2 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.3 |
+| all benches, ngspice analysis time | | 588.2 |
+| whole CI run, every process | | 594.3 |
 
-The run took 76 minutes on eight cores.
+The run took 81 minutes on eight cores.
 
 CI must stay within 240 CPU-minutes so that it passes on a machine with two cores. It does not:
 the offset bench's 80 whole-circuit draws alone need about 390 CPU-minutes. Three attempts to cut

@@ -38,23 +38,23 @@ from 86 cycles with the extracted array, and the estimates of each two-cycle cod
 
 ## Where it stands
 
-The CI run of the commit "Tighten the chopper bench's charge tolerance so no draw stops while the
-latch resolves", whose chopper rows ran at tt alone, took 555.7 CPU-minutes in all, 76 minutes on eight cores:
+The CI run of the commit "Hold the chopper's two mismatch rows at tt, slow and fast, and add the trim
+figures with the extracted array" took 594.3 CPU-minutes in all, 81 minutes on eight cores:
 
 | Configuration and bench | Runs | CPU-minutes |
 |---|---|---|
-| lecsam chopper | 40 | 31.6 |
-| lecsam codes | 3 | 13.2 |
-| lecsam comparator | 3 | 2.5 |
-| lecsam fault unit8_polarity_line, codes | 3 | 12.5 |
-| lecsam gain | 3 | 37.8 |
+| lecsam chopper | 120 | 90.1 |
+| lecsam codes | 3 | 13.1 |
+| lecsam comparator | 3 | 2.8 |
+| lecsam fault unit8_polarity_line, codes | 3 | 11.6 |
+| lecsam gain | 3 | 37.2 |
 | lecsam logic | 1 | 0.0 |
-| lecsam offset | 80 | 418.2 |
-| lecsam trim | 3 | 21.0 |
-| lecsam_array array_codes | 3 | 7.1 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.5 |
-| all benches, ngspice analysis time | | 550.3 |
-| whole CI run, every process | | 555.7 |
+| lecsam offset | 80 | 396.6 |
+| lecsam trim | 3 | 22.4 |
+| lecsam_array array_codes | 3 | 7.2 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.3 |
+| all benches, ngspice analysis time | | 588.2 |
+| whole CI run, every process | | 594.3 |
 
 The offset bench alone needs about 390 CPU-minutes, more than the whole budget. The gap stays
 open in the list of open items (ci_cpu_budget). Closing it needs a cheaper whole circuit a
