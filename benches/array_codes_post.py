@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from lecsam.measure import MeasureError, read_wrdata, sweep_segments, sweep_weights, weight_line  # noqa: E402
+from lecsam.measure import MeasureError, read_wrdata, sweep_report, sweep_segments, sweep_weights  # noqa: E402
 
 CLOCK_PERIOD = 10e-9
 SAMPLE_DELAY = 4e-9
@@ -23,14 +23,8 @@ def main():
     weights, pole, spread = sweep_weights(waves["time"], differential, sweep_segments(LEAD_CYCLES),
                                           INPUT_DIFFERENTIAL, CLOCK_PERIOD, SAMPLE_DELAY)
 
-    gain, deviation, worst = weight_line(weights)
-    for code, (weight, error) in enumerate(zip(weights, deviation)):
-        print(f"weight_{code} = {weight:.5f}")
-        print(f"deviation_{code}_pct = {error:.4f}")
-    print(f"settling_pole = {pole:.4f}")
-    print(f"settle_spread_pct = {100 * spread / (2 * gain * INPUT_DIFFERENTIAL):.4f}")
-    print(f"line_gain = {gain:.5f}")
-    print(f"worst_deviation_pct = {abs(worst):.4f}")
+    for line in sweep_report(weights, pole, spread, INPUT_DIFFERENTIAL):
+        print(line)
 
 
 if __name__ == "__main__":

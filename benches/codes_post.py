@@ -5,8 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from lecsam.measure import (MeasureError, read_wrdata, sample, sweep_segments, sweep_weights,  # noqa: E402
-                            weight_line)
+from lecsam.measure import (MeasureError, read_wrdata, sample, sweep_report, sweep_segments,  # noqa: E402
+                            sweep_weights)
 
 CLOCK_PERIOD = 10e-9
 SAMPLE_DELAY = 4e-9
@@ -27,14 +27,8 @@ def main():
     weights, pole, spread = sweep_weights(time, differential, sweep_segments(LEAD_CYCLES),
                                           INPUT_DIFFERENTIAL, CLOCK_PERIOD, SAMPLE_DELAY)
 
-    gain, deviation, worst = weight_line(weights)
-    for code, (weight, error) in enumerate(zip(weights, deviation)):
-        print(f"weight_{code} = {weight:.5f}")
-        print(f"deviation_{code}_pct = {error:.4f}")
-    print(f"settling_pole = {pole:.4f}")
-    print(f"settle_spread_pct = {100 * spread / (2 * gain * INPUT_DIFFERENTIAL):.4f}")
-    print(f"line_gain = {gain:.5f}")
-    print(f"worst_deviation_pct = {abs(worst):.4f}")
+    for line in sweep_report(weights, pole, spread, INPUT_DIFFERENTIAL):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -175,6 +175,20 @@ def sweep_weights(time, differential, segments, input_differential, clock_period
     return weights, pole, max(spreads)
 
 
+def sweep_report(weights, pole, spread, input_differential):
+    """Printed figures of a static sweep, one 'name = value' line each"""
+    gain, deviation, worst = weight_line(weights)
+    lines = []
+    for code, (weight, error) in enumerate(zip(weights, deviation)):
+        lines.append(f"weight_{code} = {weight:.5f}")
+        lines.append(f"deviation_{code}_pct = {error:.4f}")
+    lines.append(f"settling_pole = {pole:.4f}")
+    lines.append(f"settle_spread_pct = {100 * spread / (2 * gain * input_differential):.4f}")
+    lines.append(f"line_gain = {gain:.5f}")
+    lines.append(f"worst_deviation_pct = {abs(worst):.4f}")
+    return lines
+
+
 def weight_line(weights):
     """Least-squares gain g of the line g*(2A - 15)/15 through the 16 code weights.
 
