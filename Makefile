@@ -16,9 +16,9 @@ help:
 	@echo "make test         unit tests, the engine's testbench and every sign-off configuration (CI)"
 	@echo "make layout-plot  draw doc/array_layout.png from the array's GDS (needs PYTHON_EXE with klayout)"
 	@echo "make mos-count    MOS count of every block"
-	@echo "make crossings    each block's shortest bench at the corner crossings, to doc/crossings.md"
+	@echo "make crossings    each block's shortest bench at the corner crossings, to doc/crossings.md (-j4 runs them side by side)"
 	@echo "make weighting    offset weighting of the calibration word, 40 draws at tt"
-	@echo "make cal-sweep    calibration rows on 40 draws at tt, slow and fast, to doc/cal_sweep.md"
+	@echo "make cal-sweep    calibration rows on 40 draws at tt, slow and fast, to doc/cal_sweep.md (-j3 runs the corners side by side)"
 	@echo "make clean        remove build/"
 
 # build everything and run the typical-corner gain bench with its spectrum plot
@@ -66,36 +66,42 @@ gain: build
 mos-count: build
 	python3 benches/mos_count.py $(NETLISTS) spice/lecsam_logic.spice
 
-# calibration rows on transistors, 120 draws, too long for CI; a failed corner is recorded too
-CAL_CORNERS := tt slow fast
+# netlists of the sweeps: signoff/lecsam.toml gives the array its layout
+SWEEP_SOURCE := mixing array's extracted netlist where a bench holds the array, and the other blocks' schematics
 
-cal-sweep: build
-	@mkdir -p build/cal_sweep && git describe --always --dirty > build/cal_sweep/commit
-	for corner in $(CAL_CORNERS); do \
-	  signoff sim benches/cal_sweep.toml cal --corner $$corner --samples 40 --out build/cal_sweep/$$corner \
-	    > build/cal_sweep/$$corner.log 2>&1 \
-	    || echo "signoff sim at $$corner exited with an error; its table is recorded as it stands"; \
-	  tail -n 4 build/cal_sweep/$$corner.log; \
-	done
+# calibration rows on transistors, 120 draws, too long for CI; a failed corner is recorded too.
+# Each corner is its own target, so `make -j3 cal-sweep` runs the three side by side, each
+# on SWEEP_JOBS cores.
+CAL_CORNERS := tt slow fast
+SWEEP_JOBS := 3
+
+cal-sweep: $(CAL_CORNERS:%=cal-sweep-%)
 	python3 benches/sweep_record.py build/cal_sweep doc/cal_sweep.md $(CAL_CORNERS) \
-	  --title "Calibration sweep on transistors" --target cal-sweep \
+	  --title "Calibration sweep on transistors" --target cal-sweep --source "$(SWEEP_SOURCE)" \
 	  --command "signoff sim benches/cal_sweep.toml cal --samples 40 --corner CORNER"
+
+cal-sweep-%: build
+	@mkdir -p build/cal_sweep && git describe --always --dirty > build/cal_sweep/commit
+	signoff sim benches/cal_sweep.toml cal --corner $* --samples 40 -j $(SWEEP_JOBS) --out build/cal_sweep/$* \
+	  > build/cal_sweep/$*.log 2>&1 \
+	  || echo "signoff sim at $* exited with an error; its table is recorded as it stands"
+	tail -n 4 build/cal_sweep/$*.log
 
 # each block's shortest bench at the corner crossings, no mismatch, outside CI
 CROSSING_CORNERS := slow,fast_low,slow_bcs,fast_wcs
 CROSSING_BENCHES := comparator chopper trim gain
 
-crossings: build
-	@mkdir -p build/crossings && git describe --always --dirty > build/crossings/commit
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench \
-	    > build/crossings/$$bench.log 2>&1 \
-	    || echo "signoff sim of $$bench exited with an error; its table is recorded as it stands"; \
-	  tail -n 4 build/crossings/$$bench.log; \
-	done
+crossings: $(CROSSING_BENCHES:%=crossing-%)
 	python3 benches/sweep_record.py build/crossings doc/crossings.md $(CROSSING_BENCHES) \
-	  --title "Corner crossings" --target crossings \
+	  --title "Corner crossings" --target crossings --source "$(SWEEP_SOURCE)" \
 	  --command "signoff sim benches/crossings.toml BENCH --corner $(CROSSING_CORNERS) --samples 0"
+
+crossing-%: build
+	@mkdir -p build/crossings && git describe --always --dirty > build/crossings/commit
+	signoff sim benches/crossings.toml $* --corner $(CROSSING_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1 \
+	  || echo "signoff sim of $* exited with an error; its table is recorded as it stands"
+	tail -n 4 build/crossings/$*.log
 
 # offset weighting of the calibration word against the mixing word, 40 draws at tt
 weighting: build

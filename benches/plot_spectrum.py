@@ -11,11 +11,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from lecsam.measure import read_wrdata, sample  # noqa: E402
-
-CLOCK_PERIOD = 10e-9
-FIRST_CYCLE = 30
-WINDOW_CYCLES = 200
-INPUT_PEAK = 0.2
+# the gain bench's own window and input, so the plot shows what the gain row reads
+from gain_post import CLOCK_PERIOD, FIRST_CYCLE, INPUT_PEAK, WINDOW_CYCLES  # noqa: E402
 
 
 def main():
