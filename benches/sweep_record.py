@@ -44,7 +44,11 @@ def main():
             sys.exit(f"sweep_record: {table} is not a signoff table")
         printed = [line for line in log.read_text().splitlines() if SUMMARY.match(line)]
         print(f"recording {run} from {table} and {log}")
-        lines += ["", f"## {run}", "", text]
+        if len(text.splitlines()) > 2:
+            lines += ["", f"## {run}", "", text]
+        else:
+            # a bench whose rows are all judged over mismatch draws has none at --samples 0
+            lines += ["", f"## {run}", "", "signoff judged no row on these runs; the figures the bench printed follow."]
         if printed:
             lines += ["", "```"] + printed + ["```"]
 
