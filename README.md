@@ -25,8 +25,10 @@ codes into the one that centres the output offset.
 ## Results
 
 The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME)
-of the commit "Hold the chopper's two mismatch rows at tt, slow and fast, and add the trim
-figures with the extracted array" on 2026-12-24, which ended SIGNOFF OPEN for lecsam and SIGNOFF PASS for lecsam_array. Every bench of
+of commit d20dc27, "Run the sweeps' corners and benches as make targets of their own", on
+2026-12-24, which ended SIGNOFF OPEN for lecsam and SIGNOFF PASS for lecsam_array. Every
+figure equals that of the previous CI run, of the commit "Hold the chopper's two mismatch rows at
+tt, slow and fast", since no circuit, deck or engine changed between the two. Every bench of
 `signoff/lecsam.toml` simulates the mixing array's extracted netlist and the other blocks'
 schematics on transistors with the kit's models; `signoff/lecsam_array.toml` simulates the
 extracted array alone. Runs without a sample number are the nominal circuit, with no mismatch.
@@ -97,9 +99,9 @@ signed off. SIGNOFF OPEN means that every miss is on the list of open items in
 | `make weighting` | runs the weighting bench of the calibration word, 40 draws at tt |
 | `make cal-sweep` | runs the cal bench on 40 draws at tt, slow and fast (about 1250 CPU-minutes) and writes `doc/cal_sweep.md` |
 
-`.ci/run` installs the Python packages, runs `make test` and prints the CPU time of each bench
-and of the whole run. To run one bench while you work, use `signoff sim signoff/lecsam.toml
-BENCH --corner tt`.
+`.ci/run` installs the Python packages, runs `make test` and prints ngspice's analysis time of
+each bench and the CPU time of the whole run. To run one bench while you work, use `signoff sim
+signoff/lecsam.toml BENCH --corner tt`.
 
 ## Design
 
@@ -159,11 +161,17 @@ threshold. The design review's findings and the runs that cover them are in
 
 ## Cost
 
-CPU time of each bench in the CI run above, as ngspice's analysis time summed over the runs of a
-bench (`benches/cpu_report.py`), and of the whole run, from the shell's own account of every
-process it started:
+The CI run above took 549.2 CPU-minutes (user and system time of every process it started, from
+the shell's own account) and 143 minutes on eight cores, which it shared with `make cal-sweep`
+at nice 10. The per-bench figures that `.ci/run` prints (`benches/cpu_report.py`) sum ngspice's
+"Total analysis time", which this ngspice counts as elapsed time, not CPU time: an analysis
+pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user and system
+time (`tests/cases/analysis_time.sp`, run as its first lines say). They are CPU time only when nothing else runs, so this run's read about twice the CPU
+(1089.9 minutes in all) and are not quoted. The previous CI run, of the commit "Hold the
+chopper's two mismatch rows at tt, slow and fast", had the machine to itself with at most eight
+runs at once, and its figures show where the CPU goes:
 
-| Configuration and bench | Runs | CPU-minutes |
+| Configuration and bench | Runs | Minutes, previous CI run |
 |---|---|---|
 | lecsam chopper | 120 | 90.1 |
 | lecsam codes | 3 | 13.1 |
@@ -178,12 +186,10 @@ process it started:
 | all benches, ngspice analysis time | | 588.2 |
 | whole CI run, every process | | 594.3 |
 
-The run took 81 minutes on eight cores.
-
 CI must stay within 240 CPU-minutes so that it passes on a machine with two cores. It does not:
 the offset bench's 80 whole-circuit draws alone need about 390 CPU-minutes. Three attempts to cut
 the benches' cycles are recorded in the design note on the CI's CPU budget, and the gap stays on
-the list of open items.
+the list of open items, as does the per-bench report, which must read each run's own CPU time.
 
 ## Not done yet
 
@@ -200,7 +206,8 @@ Each item below also stands in `signoff/pending`, which CI prints.
 - The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
   `make cal-sweep`, which is too long for CI, and the sweep was not rerun after the repairs of
   the review of the first cut.
-- The CPU budget of CI (above).
+- The CPU budget of CI, and a per-bench CPU report that reads CPU time rather than ngspice's
+  elapsed analysis time (above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.98 mV at the tt
   step against its 1 mV. At fast the step from code 15 to 16 is the largest of the trim DAC, and

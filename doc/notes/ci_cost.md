@@ -60,3 +60,23 @@ The offset bench alone needs about 390 CPU-minutes, more than the whole budget. 
 open in the list of open items (ci_cpu_budget). Closing it needs a cheaper whole circuit a
 clock cycle (the array's 330 MOS and the decoder's 170 switch at every edge), or a calibration
 model that carries the offset row, as the specification allows for records too long for CI.
+
+## The per-bench figures are elapsed time
+
+The CI run of commit d20dc27, "Run the sweeps' corners and benches as make targets of their
+own", shared the eight cores with `make cal-sweep` at nice 10 and took 143 minutes. Its whole
+run took 549.2 CPU-minutes by the shell's account, while the per-bench report summed 1089.9
+minutes (offset 774.8, chopper 144.7, gain 70.3, trim 48.2, codes 25.1, the codes fault 11.9,
+comparator 3.8, array_codes 5.8 and its fault 5.3), twice the figures of the previous run for the
+same decks.
+
+Cause: `benches/cpu_report.py` sums ngspice's "Total analysis time", and this ngspice counts it
+as elapsed time. `tests/cases/analysis_time.sp`, run on a core that a busy loop also held,
+printed an analysis time of 102.4 s and an elapsed time of 102.4 s, while `/usr/bin/time` gave
+32.5 s user and 18.8 s system. On a machine that runs nothing else the two agree, which is why the
+previous runs' tables held.
+
+Fix, not made yet: each deck prints its own process's user and system time at its end (for
+instance from /proc through ngspice's shell command), and the report sums that. Until then the
+whole-run figure from the shell is the CPU figure, and the open item ci_cpu_budget says so.
+
