@@ -266,5 +266,7 @@ echo "phi2b_fall_ps = $&phi2b_fall_ps"
 echo "sample_to_share_ps = $&sample_to_share_ps"
 echo "share_to_sample_ps = $&share_to_sample_ps"
 echo "phi2b_sag_mv = $&phi2b_sag_mv"
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

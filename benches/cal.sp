@@ -37,5 +37,7 @@ save v(outp) v(outn) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_
 run
 rusage
 wrdata cal.txt v(outp) v(outn) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(xdut.q) v(clk) v(rst_n) v(ready) v(vdd) v(xdut.comp_en)
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

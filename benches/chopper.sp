@@ -164,6 +164,8 @@ echo "offset_mv = $&offset"
 echo "offset_chopped_mv = $&offset_chopped"
 echo "residue_mv = $&residue"
 rusage
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

@@ -50,5 +50,7 @@ save v(outp) v(outn) v(ready) v(vdd)
 run
 rusage
 wrdata codes.txt v(outp) v(outn) v(ready) v(vdd)
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -185,6 +185,8 @@ echo "delay_ps = $&delay_ps"
 echo "input_min_mv = $&margin"
 echo "input_max_mv = $&excess"
 rusage
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

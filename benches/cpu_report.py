@@ -7,18 +7,20 @@ import re
 import sys
 from collections import defaultdict
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+CPU_TIME = re.compile(r"^CPU time of this run \(seconds\) = ([0-9.]+)$", re.MULTILINE)
 LOG_NAMES = ("run.log", "command.log")
 
 
 def run_seconds(log):
-    """ngspice's analysis time in one run log, or None when it printed none.
+    """CPU time (user and system) that one run printed at its end, or None when it printed none.
 
-    ngspice counts the analysis time from the last reset, and every deck prints it once before
-    each reset and once at the end, so the figures add up.
+    Every deck ends with benches/cpu_time.sh, which reads its ngspice process's own CPU time, and
+    the logic bench's script prints that of the programs it started. The figure counts from the
+    start of the process, so where a log holds more than one, the last is the run's.
+    ngspice's "Total analysis time" is not used: it counts elapsed time.
     """
-    values = [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
-    return sum(values) if values else None
+    values = [float(value) for value in CPU_TIME.findall(log.read_text(errors="replace"))]
+    return values[-1] if values else None
 
 
 def bench_of(root, log):
@@ -63,10 +65,10 @@ def main():
         runs, timed, seconds = groups[label]
         total += seconds
         print(f"{label:<48} {runs:>5} {timed:>6} {seconds / 60:>8.1f}")
-    print(f"{'ngspice analysis time of the timed runs':<61} {total / 60:>8.1f}")
+    print(f"{'CPU time of the timed runs (user and system)':<61} {total / 60:>8.1f}")
     untimed = sum(runs - timed for runs, timed, _ in groups.values())
     if untimed:
-        print(f"{untimed} runs printed no analysis time (command benches and decks without rusage)")
+        print(f"{untimed} runs printed no CPU time (a run that stopped before its deck's end), not in the sum")
 
 
 if __name__ == "__main__":

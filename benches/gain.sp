@@ -37,5 +37,7 @@ save v(outp) v(outn) i(vdd) v(vdd) v(ready)
 run
 rusage
 wrdata gain.txt v(outp) v(outn) i(vdd) v(vdd) v(ready)
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

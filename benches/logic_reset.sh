@@ -18,3 +18,8 @@ cat "$work/log"
 
 # Fail when the figure is missing
 grep -Eq '^unknown_outputs = [0-9]+$' "$work/log" || { echo "reset test printed no figure"; exit 1; }
+
+# this run's own CPU time (the compiler and simulator it started), for the CI's cost report
+times > "$work/times"
+awk 'function seconds(field) { split(field, part, "m"); return part[1] * 60 + part[2] }
+  NR == 2 { printf "CPU time of this run (seconds) = %.2f\n", seconds($1) + seconds($2) }' "$work/times"

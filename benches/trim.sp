@@ -59,5 +59,7 @@ save v(outp) v(outn)
 run
 rusage
 wrdata trim.txt v(outp) v(outn)
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

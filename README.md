@@ -99,8 +99,9 @@ signed off. SIGNOFF OPEN means that every miss is on the list of open items in
 | `make weighting` | runs the weighting bench of the calibration word, 40 draws at tt |
 | `make cal-sweep` | runs the cal bench on 40 draws at tt, slow and fast (about 1250 CPU-minutes) and writes `doc/cal_sweep.md` |
 
-`.ci/run` installs the Python packages, runs `make test` and prints ngspice's analysis time of
-each bench and the CPU time of the whole run. To run one bench while you work, use `signoff sim
+`.ci/run` installs the Python packages, runs `make test` and prints the CPU time of each bench
+(the sum of the runs' own user and system time, which each deck prints at its end through
+`benches/cpu_time.sh`) and that of the whole run. To run one bench while you work, use `signoff sim
 signoff/lecsam.toml BENCH --corner tt`.
 
 ## Design

@@ -76,7 +76,12 @@ printed an analysis time of 102.4 s and an elapsed time of 102.4 s, while `/usr/
 32.5 s user and 18.8 s system. On a machine that runs nothing else the two agree, which is why the
 previous runs' tables held.
 
-Fix, not made yet: each deck prints its own process's user and system time at its end (for
-instance from /proc through ngspice's shell command), and the report sums that. Until then the
-whole-run figure from the shell is the CPU figure, and the open item ci_cpu_budget says so.
-
+Fix: every deck ends with `shell sh $ROOT/benches/cpu_time.sh`, which walks up from the shell
+to the ngspice process and prints its user and system time from /proc ("CPU time of this run
+(seconds) = ..."); the logic bench's script prints that of the compiler and simulator it started,
+and `benches/cpu_report.py` sums these figures and no longer reads the analysis time.
+`tests/test_cpu_report.py` runs the script under ngspice on a small deck. On a single comparator
+run at tt that shared the machine with the calibration sweep (`signoff sim signoff/lecsam.toml
+comparator --corner tt --samples 0`), the deck printed 36.9 s of CPU against 42.7 s of analysis
+time and 38.1 s of user and system time for the whole `signoff sim` command. The README's Cost
+section names the first CI run with the fix.
