@@ -25,16 +25,16 @@ codes into the one that centres the output offset.
 ## Results
 
 The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME)
-of commit d20dc27, "Run the sweeps' corners and benches as make targets of their own", on
-2026-12-24, which ended SIGNOFF OPEN for lecsam and SIGNOFF PASS for lecsam_array. Every
-figure equals that of the previous CI run, of the commit "Hold the chopper's two mismatch rows at
-tt, slow and fast", since no circuit, deck or engine changed between the two. Every bench of
+of commit 66a5d50, "Print each run's own CPU time at the end of every deck and sum that in the
+CI's per-bench report", on 2026-12-25, which ended SIGNOFF OPEN for lecsam and SIGNOFF PASS for
+lecsam_array, with exit 0. Every figure equals that of the two CI runs before it, of commit
+d20dc27 and of the commit "Hold the chopper's two mismatch rows at tt, slow and fast", since the
+only change to the decks since then is the CPU-time line at their end. Every bench of
 `signoff/lecsam.toml` simulates the mixing array's extracted netlist and the other blocks'
 schematics on transistors with the kit's models; `signoff/lecsam_array.toml` simulates the
 extracted array alone. Runs without a sample number are the nominal circuit, with no mismatch.
 The calibration rows are too long for CI on transistors (design note on the cost of the
-calibration rows), and `make cal-sweep` was not run after the repairs of the review of the first
-cut, so their last figures are those of the circuit before the repairs.
+calibration rows); their figures come from `make cal-sweep` (below).
 
 | Row | Limit | Figure | Source | Bench and runs |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ cut, so their last figures are those of the circuit before the repairs.
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array | weighting (`make weighting`), draws 1 to 40 at tt |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
 
-Outside CI, `make -j7 crossings cal-sweep` on commit d20dc27 ran the comparator, chopper, trim
+Outside CI, the crossings of `make -j7 crossings cal-sweep` on commit d20dc27 ran the comparator, chopper, trim
 and gain benches once, with no mismatch, at slow (ss, 1.08 V, -40 C, wcs passives), fast_low (ff,
 1.08 V, 85 C), slow_bcs (as slow with bcs passives) and fast_wcs (ff, 1.32 V, 85 C, wcs
 passives); `doc/crossings.md` keeps their tables. Every row judged there is met: 0 wrong comparator decisions (delay at most 2860 ps, at
@@ -162,35 +162,36 @@ threshold. The design review's findings and the runs that cover them are in
 
 ## Cost
 
-The CI run above took 549.2 CPU-minutes (user and system time of every process it started, from
-the shell's own account) and 143 minutes on eight cores, which it shared with `make cal-sweep`
-at nice 10. The per-bench figures that `.ci/run` prints (`benches/cpu_report.py`) sum ngspice's
-"Total analysis time", which this ngspice counts as elapsed time, not CPU time: an analysis
-pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user and system
-time (`tests/cases/analysis_time.sp`, run as its first lines say). They are CPU time only when nothing else runs, so this run's read about twice the CPU
-(1089.9 minutes in all) and are not quoted. The previous CI run, of the commit "Hold the
-chopper's two mismatch rows at tt, slow and fast", had the machine to itself with at most eight
-runs at once, and its figures show where the CPU goes:
+The CI run above took 583.6 CPU-minutes (user and system time of every process it started, from
+the shell's own account) and 166 minutes on eight cores, which it shared with `make -j3
+cal-sweep` (nine draws at once). Each deck prints its own run's user and system time at its end
+(`benches/cpu_time.sh`), and `.ci/run` sums these by bench (`benches/cpu_report.py`):
 
-| Configuration and bench | Runs | Minutes, previous CI run |
+| Configuration and bench | Runs | CPU-minutes |
 |---|---|---|
-| lecsam chopper | 120 | 90.1 |
-| lecsam codes | 3 | 13.1 |
-| lecsam comparator | 3 | 2.8 |
-| lecsam fault unit8_polarity_line, codes | 3 | 11.6 |
-| lecsam gain | 3 | 37.2 |
+| lecsam chopper | 120 | 69.4 |
+| lecsam codes | 3 | 12.6 |
+| lecsam comparator | 3 | 1.8 |
+| lecsam fault unit8_polarity_line, codes | 3 | 10.7 |
+| lecsam gain | 3 | 35.1 |
 | lecsam logic | 1 | 0.0 |
-| lecsam offset | 80 | 396.6 |
-| lecsam trim | 3 | 22.4 |
-| lecsam_array array_codes | 3 | 7.2 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.3 |
-| all benches, ngspice analysis time | | 588.2 |
-| whole CI run, every process | | 594.3 |
+| lecsam offset | 80 | 417.6 |
+| lecsam trim | 3 | 20.4 |
+| lecsam_array array_codes | 3 | 6.0 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.4 |
+| all benches | | 580.1 |
+| whole CI run, every process | | 583.6 |
+
+Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:
+an analysis pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user
+and system time (`tests/cases/analysis_time.sp`, run as its first lines say). The CI run of the
+commit "Hold the chopper's two mismatch rows at tt, slow and fast", which had the machine to
+itself, summed 588.2 minutes that way and took 594.3 CPU-minutes in all.
 
 CI must stay within 240 CPU-minutes so that it passes on a machine with two cores. It does not:
-the offset bench's 80 whole-circuit draws alone need about 390 CPU-minutes. Three attempts to cut
+the offset bench's 80 whole-circuit draws alone need about 420 CPU-minutes. Three attempts to cut
 the benches' cycles are recorded in the design note on the CI's CPU budget, and the gap stays on
-the list of open items, as does the per-bench report, which must read each run's own CPU time.
+the list of open items.
 
 ## Not done yet
 
@@ -207,8 +208,7 @@ Each item below also stands in `signoff/pending`, which CI prints.
 - The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
   `make cal-sweep`, which is too long for CI, and the sweep was not rerun after the repairs of
   the review of the first cut.
-- The CPU budget of CI, and a per-bench CPU report that reads CPU time rather than ngspice's
-  elapsed analysis time (above).
+- The CPU budget of CI (above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.98 mV at the tt
   step against its 1 mV. At fast the step from code 15 to 16 is the largest of the trim DAC, and

@@ -83,5 +83,7 @@ and `benches/cpu_report.py` sums these figures and no longer reads the analysis 
 `tests/test_cpu_report.py` runs the script under ngspice on a small deck. On a single comparator
 run at tt that shared the machine with the calibration sweep (`signoff sim signoff/lecsam.toml
 comparator --corner tt --samples 0`), the deck printed 36.9 s of CPU against 42.7 s of analysis
-time and 38.1 s of user and system time for the whole `signoff sim` command. The README's Cost
-section names the first CI run with the fix.
+time and 38.1 s of user and system time for the whole `signoff sim` command. The first CI run with
+the fix, of commit 66a5d50 ("Print each run's own CPU time at the end of every deck"), shared the
+machine with `make -j3 cal-sweep` and summed 580.1 CPU-minutes by bench against 583.6 for the
+whole run by the shell's account; the README's Cost section gives its table.
