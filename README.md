@@ -43,9 +43,9 @@ calibration rows); their figures come from `make cal-sweep` (below).
 | static_linearity | at most 1.5 %FS | 0.0393 % tt, 0.2260 % slow, 0.0432 % fast | extracted array | codes, tt, slow, fast |
 | power | at most 1.0 mW at tt | 0.334 mW | extracted array | gain, tt |
 | offset_before_cal | within ±14 mV | -0.63 to +3.81 mV at -40 C, -1.95 to +4.11 mV at 85 C | extracted array | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
-| cal_cycles | at most 300 | 168 in each of 120 draws, before the repairs; 173 by the engine's testbench now | schematic array, before the repairs | cal (`make cal-sweep`), draws 1 to 40 at tt, slow and fast |
-| cal_residual | within ±2 mV | -0.557 to +0.579 mV tt, -0.531 to +0.503 mV slow, -0.589 to +0.611 mV fast, before the repairs | schematic array, before the repairs | cal (`make cal-sweep`), as above |
-| cal_residual_stretch | within ±1 mV | as cal_residual | schematic array, before the repairs | cal (`make cal-sweep`), as above |
+| cal_cycles | at most 300 | 173 in each of 120 draws | extracted array | cal (`make -j3 cal-sweep` on commit e05c4ef), draws 1 to 40 at tt, slow and fast |
+| cal_residual | within ±2 mV | -0.916 to +0.207 mV tt, +0.005 to +0.125 mV slow, -0.903 to +0.293 mV fast | extracted array | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
+| cal_residual_stretch | within ±1 mV | as cal_residual: -0.916 mV at the worst (tt sample 10) | extracted array | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
 | logic_reset | 0 outputs | 0 | RTL | logic (Icarus) |
 | trim_step | 1.0 to 1.2 mV | 1.0626 tt, 1.0679 slow, 1.0613 fast | extracted array | trim, tt, slow, fast |
 | trim_monotonic | at least 0.5 mV | 0.9988 mV (tt, the least) | extracted array | trim, as above |
@@ -66,6 +66,15 @@ slow), trim_step 1.054 to 1.077 mV, trim_monotonic at least 0.998 mV, trim_dnl a
 trim_range at least 16.338 mV, conversion gain -6.649 to -6.376 dB and power at most 0.419 mW
 (fast_wcs). The chopper's two rows are judged over mismatch draws, so none is judged at these
 nominal runs; its nominal offset is within ±0.031 mV and its residue within ±0.013 mV there.
+
+The calibration rows come from `make -j3 cal-sweep` on commit e05c4ef, "Give the calibration
+sweep's draws a 60-minute run limit", which ran the cal bench on 40 mismatch draws at each of
+tt, slow and fast, on the extracted array and the other blocks' schematics, and wrote
+`doc/cal_sweep.md`. Every draw of the 120 gave a figure, and every row is met: ready rose 173
+cycles after release in each, and the residual offset, read as the mean over two LO periods with
+the 9.5 MHz word running, lies within -0.916 mV (tt sample 10) and +0.293 mV (fast sample 17),
+inside the ±1 mV of the stretch row with 0.08 mV to spare. The sweep shared the eight cores with
+the CI run above for its first 166 minutes and took about 250 minutes in all (01:41 to 05:52 UTC).
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
@@ -206,11 +215,12 @@ Each item below also stands in `signoff/pending`, which CI prints.
   and the project writes no second check of a rule that its sign-off checks.
 - The noise estimate from .noise, and the datasheet.
 - The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
-  `make cal-sweep`, which is too long for CI, and the sweep was not rerun after the repairs of
-  the review of the first cut.
+  `make cal-sweep`, which is too long for CI.
 - The CPU budget of CI (above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.98 mV at the tt
   step against its 1 mV. At fast the step from code 15 to 16 is the largest of the trim DAC, and
-  the calibration word's weighting error adds up to 0.13 mV.
+  the calibration word's weighting error adds up to 0.13 mV. The 120 draws of the sweep after the
+  repairs stayed within the 1 mV, -0.916 mV at the worst, which shows the margin is thin, not that the
+  bound holds for every draw.
 - The architecture document still gives the old settling schedule and final-code rule.

@@ -87,3 +87,11 @@ build/eng_cal` gave:
 Both draws put the null about half a step above code 15, so either code leaves about half a step,
 as in the sweep of the old rule. A draw of the cal bench costs 213 clock cycles of transient
 (208 with the old schedule, 546 s of CPU a draw at tt in the CI run with reltol 2e-3).
+
+The whole sweep after the repairs, `make -j3 cal-sweep` on commit e05c4ef (doc/cal_sweep.md, 40
+draws at each of tt, slow and fast on the extracted array), ended every draw at code 14 or 15 at
+tt and fast and at code 15 at slow. Its residuals lie from -0.916 to +0.207 mV at tt, +0.005 to
++0.125 mV at slow and -0.903 to +0.293 mV at fast: no longer symmetric about zero as in the sweep
+of the old rule, and inside the 1 mV of the stretch row by 0.084 mV at the worst (tt sample 10).
+Why the draws at tt and fast that end at code 14 leave close to a whole step below zero was not
+analysed here; the open item cal_residual_bound holds the margin.
