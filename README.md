@@ -74,7 +74,7 @@ tt, slow and fast, on the extracted array and the other blocks' schematics, and 
 cycles after release in each, and the residual offset, read as the mean over two LO periods with
 the 9.5 MHz word running, lies within -0.916 mV (tt sample 10) and +0.293 mV (fast sample 17),
 inside the ±1 mV of the stretch row with 0.08 mV to spare. The sweep shared the eight cores with
-the CI run above for its first 166 minutes and took about 250 minutes in all (01:41 to 05:52 UTC).
+the CI run above, which started a few minutes after it and ran 166 minutes, and took about 250 minutes in all (01:41 to 05:52 UTC).
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
