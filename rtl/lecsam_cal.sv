@@ -60,6 +60,8 @@ module lecsam_cal (
   logic [4:0] trim_stage;
   logic [4:0] trim;
   logic       cal, chop, comp_en, comp_rst, force8, force7, ready;
+  logic       mode_load;
+  logic [4:0] code_load;
 
   // Synchronise the reset release
   always_ff @(posedge clk or negedge rst_n)
@@ -68,9 +70,20 @@ module lecsam_cal (
 
   assign rst_sync_n = rst_sync[1];
 
-  // Gate the engine clock once released
+  // Capture the mode and the stored code while the synchronised reset is low.
+  // The search then decides from a flop that has had a whole cycle to settle,
+  // so the two state bits can never take different readings of a cal_mode
+  // that moves at the release.
+  always_ff @(posedge clk)
+    if (!rst_sync_n) begin
+      mode_load <= cal_mode;
+      code_load <= trim_in;
+    end
+
+  // Gate the engine clock once released. Only the release raises ready, so a
+  // state that lands in DONE any other way keeps its clock and recovers.
   always_latch
-    if (!clk) clk_enable = (state != DONE);
+    if (!clk) clk_enable = !ready;
 
   assign gclk = clk & clk_enable;
 
@@ -119,8 +132,8 @@ module lecsam_cal (
     end else begin
       case (state)
         START:
-          if (cal_mode) begin
-            code  <= trim_in;
+          if (mode_load) begin
+            code  <= code_load;
             state <= RELEASE;
           end else begin
             comp_rst <= 1'b0;
@@ -162,7 +175,8 @@ module lecsam_cal (
           state    <= DONE;
         end
 
-        default: ;
+        DONE:
+          if (!ready) state <= RELEASE;
       endcase
     end
 

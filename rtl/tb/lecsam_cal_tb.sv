@@ -119,6 +119,20 @@ module lecsam_cal_tb;
   int gated_edges = 0;
   always @(posedge dut.gclk) gated_edges++;
 
+  // Any clk edge after the synchronised release that the engine misses while ready is low
+  int stalled_edges = 0;
+  int edges_before_clk;
+  int clk_edges = 0;
+
+  always @(posedge clk) clk_edges++;
+
+  always @(posedge clk) begin
+    edges_before_clk = gated_edges;
+    #0.1;
+    if (rst_n && dut.rst_sync_n && !ready && gated_edges == edges_before_clk)
+      stalled_edges++;
+  end
+
   // Pass results: highest code whose level keeps the bit, 0 when none
   function automatic int pass1_code(real vm, real vc);
     int code = 0;
@@ -255,6 +269,69 @@ module lecsam_cal_tb;
     check(trim_moves_off_phi1 == 0, {tag, " trim only on phi1"});
   endtask
 
+  // Release with cal_mode or trim_in moving at an offset from the edge at which the
+  // synchronised reset rises; the engine must act on the values held at that edge
+  task automatic run_mode_change(bit mode_before, real offset, bit change_code);
+    int cycles, edges_at_ready, edges_at_release;
+    bit mode_held;
+    logic [4:0] code_before, code_after, code_held;
+    string tag;
+
+    code_before = 5'd9;
+    code_after  = change_code ? 5'd22 : code_before;
+    tag = $sformatf("cal_mode %0d to %0d at %0.1f ns%s", mode_before, !mode_before, offset,
+                    change_code ? " with trim_in" : "");
+    mixer_offset = 1.3;
+    comp_offset  = -0.4;
+    cal_mode     = mode_before;
+    trim_in      = code_before;
+    stalled_edges = 0;
+    apply_reset();
+    out_level = mixer_offset;
+
+    // release at mid cycle; the synchronised reset rises at the second edge after it
+    @(posedge clk);
+    #3 rst_n = 1'b1;
+    edges_at_release = clk_edges;
+    @(posedge clk);
+    if (offset < 0.0) begin
+      #(PERIOD + offset);
+      cal_mode = !mode_before;
+      trim_in  = code_after;
+      @(posedge clk);
+    end else begin
+      @(posedge clk);
+      #(offset);
+      cal_mode = !mode_before;
+      trim_in  = code_after;
+    end
+    mode_held = offset < 0.0 ? !mode_before : mode_before;
+    code_held = offset < 0.0 ? code_after : code_before;
+
+    while (!ready && clk_edges - edges_at_release < 400) begin
+      @(posedge clk);
+      #0.5;
+    end
+    cycles = clk_edges - edges_at_release;
+    edges_at_ready = gated_edges;
+    if (mode_held) begin
+      check(cycles <= 4, {tag, " load ready within 4 cycles"});
+      @(posedge phi1);
+      #0.1;
+      check(trim == code_held, {tag, $sformatf(" loads %0d", code_held)});
+    end else begin
+      check(cycles == schedule_cycles(), {tag, " calibrates"});
+    end
+    check(stalled_edges == 0, {tag, " engine clock runs until ready"});
+    check(!cal && !chop && !comp_en && comp_rst && !force8 && !force7 && ready,
+          {tag, " released outputs"});
+    repeat (4) @(posedge clk);
+    check(gated_edges == edges_at_ready, {tag, " engine clock stopped after ready"});
+  endtask
+
+  int  reset_cycles[2] = '{40, 120};
+  real mode_offsets[6] = '{-5.0, -0.5, 0.2, 1.0, 5.0, 10.2};
+
   real sweep_offsets[7] = '{-3.62, -0.5, -0.23, 0.0, 0.31, 0.5, 2.77};
 
   initial begin
@@ -296,15 +373,40 @@ module lecsam_cal_tb;
     run_load(5'd5);
     run_load(5'd27);
 
-    // Reset during a calibration
-    $display("resetting in pass 1");
+    // cal_mode and trim_in moving around the release
+    $display("moving cal_mode and trim_in around the release");
+    foreach (mode_offsets[index]) begin
+      run_mode_change(1'b0, mode_offsets[index], 1'b0);
+      run_mode_change(1'b1, mode_offsets[index], 1'b0);
+      run_mode_change(1'b0, mode_offsets[index], 1'b1);
+      run_mode_change(1'b1, mode_offsets[index], 1'b1);
+    end
+
+    // Reset in the middle of each pass, then a whole calibration
+    foreach (reset_cycles[index]) begin
+      $display("resetting %0d cycles into the search", reset_cycles[index]);
+      cal_mode = 1'b0;
+      apply_reset();
+      rst_n = 1'b1;
+      repeat (reset_cycles[index]) @(posedge clk);
+      #1;
+      check(!comp_rst && cal && !ready && dut.pass2 == (reset_cycles[index] > 90),
+            $sformatf("searching %0d cycles after release", reset_cycles[index]));
+      run_calibration(-3.2, 1.1, 0.0, 1'b1);
+    end
+
+    // A state upset into DONE during the search must end in a release, not a lock-up
+    $display("forcing the state to DONE in pass 1");
     cal_mode = 1'b0;
+    stalled_edges = 0;
     apply_reset();
     rst_n = 1'b1;
     repeat (40) @(posedge clk);
+    #1 force dut.state = dut.DONE;
+    @(negedge clk) release dut.state;
+    repeat (4) @(posedge clk);
     #1;
-    check(!comp_rst && cal && !ready, "calibrating before reset");
-    apply_reset();
+    check(ready && !cal && stalled_edges == 0, "upset into DONE releases the mixer");
 
     $display("%0d calibrations", calibrations);
     $display("%0d passed, %0d failed", passed, failed);
