@@ -46,22 +46,28 @@ bsrcn srcn 0 v = {vcm - 0.01} - 0.5*v(diff)
 rsrcp srcp inp_s 200
 rsrcn srcn inn_s 200
 
-* sampled charge: 15 units of 100 fF a side, charged in phase 1 and shared in phase 2
+* sampled charge: 15 units of 100 fF a side as one kit MIM plate of the same area,
+* charged in phase 1 and shared in phase 2
 xmsamplepn sp phi1 inp_s 0 sg13_lv_nmos w=4u l=0.13u
 xmsamplepp sp phi1b inp_s vdd sg13_lv_pmos w=4u l=0.13u
 xmsamplenn sn phi1 inn_s 0 sg13_lv_nmos w=4u l=0.13u
 xmsamplenp sn phi1b inn_s vdd sg13_lv_pmos w=4u l=0.13u
-csampledp sp 0 1.5p
-csampledn sn 0 1.5p
+xcsampledp sp 0 cap_cmim w=31.62u l=31.62u
+xcsampledn sn 0 cap_cmim w=31.62u l=31.62u
 xmsharepn sp phi2 outp 0 sg13_lv_nmos w=4u l=0.13u
 xmsharepp sp phi2b outp vdd sg13_lv_pmos w=4u l=0.13u
 xmsharenn sn phi2 outn 0 sg13_lv_nmos w=4u l=0.13u
 xmsharenp sn phi2b outn vdd sg13_lv_pmos w=4u l=0.13u
 
-* retained pair: 45 units of 100 fF, about 30 fF of trim switches, the array's
-* 50 fF output bus and the 0.2 pF output load
-cretainedp outp 0 4.78p
-cretainedn outn 0 4.78p
+* retained pair: 45 units of 100 fF as one kit MIM plate of the same area; the ideal
+* capacitors are the estimated 30 fF of trim switches and 50 fF of output bus, and the
+* 0.2 pF output load
+xcretainedp outp 0 cap_cmim w=54.77u l=54.77u
+xcretainedn outn 0 cap_cmim w=54.77u l=54.77u
+cparasiticp outp 0 80f
+cparasiticn outn 0 80f
+coutp outp 0 0.2p
+coutn outn 0 0.2p
 
 * start each ramp with the pair at its first level
 .ic v(outp)={vcm - 0.01 + start/2} v(outn)={vcm - 0.01 - start/2}

@@ -4,6 +4,8 @@
 .include build/netlist/lecsam_array.spice
 .include build/netlist/lecsam_clkgen.spice
 .include build/netlist/lecsam_inmux.spice
+.include build/netlist/lecsam_chopper.spice
+.include build/netlist/lecsam_comparator.spice
 
 * supplies: vdd feeds the blocks, vddb the bench drivers
 vdd vdd 0 {vdd}
@@ -36,20 +38,43 @@ xtbuf3b t3 t3_b vddb 0 sg13g2_inv_2
 xtbuf4a t4_b t4_src vddb 0 sg13g2_inv_2
 xtbuf4b t4 t4_b vddb 0 sg13g2_inv_2
 
-* the mixer around the trim, inputs on vcm and the word at 8
-vcal cal 0 {vdd}
-vcompen comp_en 0 0
-vpblow pb_low 0 0
-vpbhigh pb_high 0 {vdd}
+* engine and decoder outputs from kit inverters: cal high, comparator idle, chopper
+* straight and comparator held in reset as after release
+vlow low 0 0
+vhigh high 0 {vdd}
+xinvcal cal low vdd 0 sg13g2_inv_1
+xinvcompen comp_en high vdd 0 sg13g2_inv_1
+xinvcomprst comp_rst low vdd 0 sg13g2_inv_1
+xinvchop chop high vdd 0 sg13g2_inv_1
+
+* word at 8: units 1 to 8 straight, 9 to 15 crossed, one decoder gate a line
+xinvpb1 pb1 high vdd 0 sg13g2_inv_1
+xinvpb2 pb2 high vdd 0 sg13g2_inv_1
+xinvpb3 pb3 high vdd 0 sg13g2_inv_1
+xinvpb4 pb4 high vdd 0 sg13g2_inv_1
+xinvpb5 pb5 high vdd 0 sg13g2_inv_1
+xinvpb6 pb6 high vdd 0 sg13g2_inv_1
+xinvpb7 pb7 high vdd 0 sg13g2_inv_1
+xinvpb8 pb8 high vdd 0 sg13g2_inv_1
+xinvpb9 pb9 low vdd 0 sg13g2_inv_1
+xinvpb10 pb10 low vdd 0 sg13g2_inv_1
+xinvpb11 pb11 low vdd 0 sg13g2_inv_1
+xinvpb12 pb12 low vdd 0 sg13g2_inv_1
+xinvpb13 pb13 low vdd 0 sg13g2_inv_1
+xinvpb14 pb14 low vdd 0 sg13g2_inv_1
+xinvpb15 pb15 low vdd 0 sg13g2_inv_1
+
+* the mixer around the trim, inputs on vcm
 xclkgen clk comp_en phi1 phi1b phi2 phi2b strobeb vdd 0 lecsam_clkgen
 xinmux vcm vcm vcm cal sp sn vdd 0 lecsam_inmux
-xarray sp sn phi1 phi1b phi2b pb_low pb_low pb_low pb_low pb_low pb_low pb_low pb_low
-+ pb_high pb_high pb_high pb_high pb_high pb_high pb_high outp outn vdd 0 lecsam_array
+xarray sp sn phi1 phi1b phi2b pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
++ pb9 pb10 pb11 pb12 pb13 pb14 pb15 outp outn vdd 0 lecsam_array
 xtrim outp outn vcm phi1 phi2b t0 t1 t2 t3 t4 vdd 0 lecsam_trim
 
-* next stage: chopper and comparator inputs, and the output load
-cchopp outp 0 30f
-cchopn outn 0 30f
+* next stage: chopper and comparator, q into the engine's input bridge, and the output load
+xchopper outp outn chop cp cn vdd 0 lecsam_chopper
+xcomparator cp cn strobeb comp_rst q vdd 0 lecsam_comparator
+xqload q_engine q vdd 0 sg13g2_inv_1
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
