@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Offset before calibration, and the calibration result"""
+"""Calibration result on the whole circuit"""
 
-import argparse
 import os
 import sys
 
@@ -17,11 +16,8 @@ NAMES = ["outp", "outn", "t0", "t1", "t2", "t3", "t4", "q", "clk", "rst_n", "rea
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["offset", "cal"])
-    bench = parser.parse_args().bench
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    waves = read_wrdata(os.path.join(folder, f"{bench}.txt"), NAMES)
+    waves = read_wrdata(os.path.join(folder, "cal.txt"), NAMES)
     time = waves["time"]
     half = 0.5 * float(np.median(waves["vdd"]))
     differential = waves["outp"] - waves["outn"]
@@ -49,7 +45,7 @@ def main():
         print(f"strobe in cycle {k}: code {code}, output {level * 1e3:.3f} mV, decided {'high' if decision else 'low'}",
               file=sys.stderr)
 
-    # pass 1 gives the offset before calibration
+    # pass 1, and the offset before calibration for reference
     if len(strobes) < 5:
         raise MeasureError(f"only {len(strobes)} strobes after the release")
     first = sar_passes(trial_code_list[:5], decisions[:5])[0]
@@ -58,19 +54,11 @@ def main():
     try:
         total, threshold, lower, upper = pass_offset(levels[:5], decisions[:5], levels[0])
     except MeasureError as error:
-        # the offset row needs the bracket (an unbracketed search would read a saturated
-        # offset as in range); the cal bench prints pre_offset_mv for reference only and
-        # goes on to judge the calibration itself
-        if bench == "offset":
-            raise
         print(f"calibration_post: no pre_offset_mv: {error}", file=sys.stderr)
     else:
         print(f"threshold_mv = {threshold * 1e3:.4f}")
         print(f"bracket_mv = {(upper - lower) * 1e3:.4f}")
-        label = "total_mv" if bench == "offset" else "pre_offset_mv"
-        print(f"{label} = {total * 1e3:.4f}")
-    if bench == "offset":
-        return
+        print(f"pre_offset_mv = {total * 1e3:.4f}")
 
     # pass 2 runs with the chopper swapped, so its decisions count inverted
     if len(strobes) != 10:

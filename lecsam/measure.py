@@ -59,6 +59,11 @@ def rising_edges(time, values, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def falling_edges(time, values, threshold):
+    """Instants where values cross threshold downwards, interpolated"""
+    return rising_edges(time, -np.asarray(values, dtype=float), -threshold)
+
+
 # Tones
 
 def tone(samples, periods):
@@ -87,10 +92,31 @@ def settle_fit(samples, alternating=False):
     With alternating set, a term ripple * (-1)**k is fitted as well (the calibration word
     alternates every cycle). Returns (final, pole).
     """
+    parameters, _ = _settle_model(samples, alternating)
+    return float(parameters[0]), float(parameters[2])
+
+
+def settled_level(samples, max_residual):
+    """Final value of a settling with the calibration word's alternating ripple.
+
+    Fails when the first-order fit leaves an rms residual above max_residual, since the level
+    is then not a plain settling (a glitch, a strobe or a code change among the samples).
+    """
+    parameters, residual = _settle_model(samples, alternating=True)
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if rms > max_residual:
+        raise MeasureError(f"the settling fit leaves {rms * 1e3:.4f} mV rms, "
+                           f"more than {max_residual * 1e3:.4f} mV")
+    return float(parameters[0]), rms
+
+
+def _settle_model(samples, alternating):
     samples = np.asarray(samples, dtype=float)
     needed = 5 if alternating else 4
     if samples.size < needed:
         raise MeasureError(f"settling fit needs {needed} samples, got {samples.size}")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("settling samples are not all finite")
     k = np.arange(samples.size)
     sign = (-1.0) ** k
 
@@ -106,7 +132,7 @@ def settle_fit(samples, alternating=False):
     fit = least_squares(residual, start, bounds=(low, high), x_scale="jac")
     if not fit.success:
         raise MeasureError(f"settling fit failed: {fit.message}")
-    return float(fit.x[0]), float(fit.x[2])
+    return fit.x, fit.fun
 
 
 def settle_known_pole(samples, pole, previous=None):
@@ -300,6 +326,24 @@ def strobe_cycles(time, enable, threshold, cycles, period, delay=2e-9):
     return [int(k) for k in cycles[high]]
 
 
+def strobe_instants(time, strobeb, threshold, cycles, period):
+    """Instant of the comparator strobe (strobeb falling) in each of the given cycles.
+
+    Every given cycle must hold exactly one strobe. Returns the instants in cycle order.
+    """
+    cycles = np.asarray(cycles, dtype=int)
+    if cycles.size == 0:
+        raise MeasureError("no strobed cycles")
+    edges = falling_edges(time, strobeb, threshold)
+    instants = []
+    for cycle in cycles:
+        inside = edges[(edges >= cycle * period) & (edges < (cycle + 1) * period)]
+        if inside.size != 1:
+            raise MeasureError(f"cycle {cycle} holds {inside.size} strobes, expected one")
+        instants.append(float(inside[0]))
+    return np.array(instants)
+
+
 def trial_codes(codes, strobes, shares=5):
     """Trial code judged by each strobe: the least code of the `shares` cycles before it.
 
@@ -330,6 +374,19 @@ def final_code(code1, code2):
 def pass_offset(levels, decisions, level_code16):
     """Offset before calibration from the first pass: (total, threshold, lower, upper) in volts"""
     threshold, lower, upper = threshold_bracket(levels, decisions)
+    return offset_total(level_code16, threshold), threshold, lower, upper
+
+
+def ramp_offset(level_code16, levels, decisions, max_bracket):
+    """Offset before calibration from a trim ramp: (total, threshold, lower, upper) in volts.
+
+    levels are the comparator's inputs at its strobes and decisions what it decided there.
+    Fails when the closest levels either side of the threshold lie more than max_bracket apart.
+    """
+    threshold, lower, upper = threshold_bracket(levels, decisions)
+    if upper - lower > max_bracket:
+        raise MeasureError(f"the ramp brackets the threshold only within {(upper - lower) * 1e3:.3f} mV, "
+                           f"wider than {max_bracket * 1e3:.3f} mV")
     return offset_total(level_code16, threshold), threshold, lower, upper
 
 

@@ -3,10 +3,11 @@
 import numpy as np
 import pytest
 
-from lecsam.measure import (MeasureError, cycle_codes, dac_steps, final_code, gain_db, offset_total,
-                            pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
-                            settle_known_pole, strobe_cycles, sweep_segments, sweep_weights, threshold_bracket,
-                            tone, trial_codes, weight_line, window_mean)
+from lecsam.measure import (MeasureError, cycle_codes, dac_steps, falling_edges, final_code, gain_db,
+                            offset_total, pass_offset, ramp_offset, read_wrdata, rising_edges, sample, sar_passes,
+                            settle_fit, settle_known_pole, settled_level, strobe_cycles, strobe_instants,
+                            sweep_segments, sweep_weights, threshold_bracket, tone, trial_codes, weight_line,
+                            window_mean)
 
 
 # tone extraction
@@ -315,3 +316,82 @@ def test_dac_steps_worst_dnl(code, error):
 def test_dac_steps_falling_sweep():
     with pytest.raises(MeasureError):
         dac_steps(-np.arange(32.0))
+
+
+# offset from a trim ramp
+
+@pytest.mark.parametrize("level", [0.0021, -0.0034])
+def test_settled_level_with_ripple(level):
+    k = np.arange(9)
+    samples = level - 0.003 * 0.75 ** k + 0.00002 * (-1.0) ** k
+    found, residual = settled_level(samples, 20e-6)
+    assert found == pytest.approx(level, abs=1e-7)
+    assert residual < 1e-7
+
+
+def test_settled_level_rejects_a_glitch():
+    k = np.arange(9)
+    samples = 0.0021 - 0.003 * 0.75 ** k
+    samples[5] += 0.0003
+    with pytest.raises(MeasureError, match="rms"):
+        settled_level(samples, 20e-6)
+
+
+def test_settled_level_rejects_short_or_garbled_samples():
+    with pytest.raises(MeasureError):
+        settled_level([0.001, 0.002, 0.002, 0.002], 20e-6)
+    with pytest.raises(MeasureError):
+        settled_level([0.001, 0.002, np.nan, 0.002, 0.002, 0.002], 20e-6)
+
+
+def test_falling_edges():
+    time = np.linspace(0, 4, 401)
+    square = np.where((time % 2) < 1, 1.0, 0.0)
+    assert falling_edges(time, square, 0.5) == pytest.approx([1.0, 3.0], abs=0.006)
+
+
+def strobe_wave(strobes, period=10e-9, delay=0.9e-9):
+    """strobeb low from delay to 5 ns into each strobed cycle"""
+    time = np.arange(0, 80e-9, 0.05e-9)
+    low = np.zeros(time.size, dtype=bool)
+    for cycle in strobes:
+        low |= (time >= cycle * period + delay) & (time < cycle * period + 5e-9)
+    return time, np.where(low, 0.0, 1.2)
+
+
+@pytest.mark.parametrize("cycles", [[3, 5], [5, 3]])
+def test_strobe_instants(cycles):
+    time, strobeb = strobe_wave([3, 5])
+    instants = strobe_instants(time, strobeb, 0.6, cycles, 10e-9)
+    assert instants == pytest.approx([k * 10e-9 + 0.9e-9 for k in cycles], abs=0.03e-9)
+
+
+def test_strobe_instants_missing_or_doubled():
+    time, strobeb = strobe_wave([3, 5])
+    with pytest.raises(MeasureError, match="0 strobes"):
+        strobe_instants(time, strobeb, 0.6, [3, 4], 10e-9)
+    strobeb[(time > 32e-9) & (time < 33e-9)] = 1.2
+    with pytest.raises(MeasureError, match="2 strobes"):
+        strobe_instants(time, strobeb, 0.6, [3], 10e-9)
+    with pytest.raises(MeasureError):
+        strobe_instants(time, strobeb, 0.6, [], 10e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ramp_offset(order):
+    # mixer at +1.2 mV; the comparator decides high above -0.5 mV, so its offset is +0.5 mV
+    levels = np.array([0.0031, 0.0020, 0.0009, -0.0002, -0.0013, -0.0024])[::order]
+    decisions = np.array([1, 1, 1, 1, 0, 0])[::order]
+    total, threshold, lower, upper = ramp_offset(0.0012, levels, decisions, 2.4e-3)
+    assert (lower, upper) == pytest.approx((-0.0013, -0.0002))
+    assert threshold == pytest.approx(-0.00075)
+    assert total == pytest.approx(0.00195)
+
+
+def test_ramp_offset_fails_without_a_tight_bracket():
+    with pytest.raises(MeasureError, match="bracket"):
+        ramp_offset(0.0012, [0.004, 0.003, 0.002], [1, 1, 1], 2.4e-3)
+    with pytest.raises(MeasureError, match="within"):
+        ramp_offset(0.0012, [0.004, 0.001, -0.002], [1, 1, 0], 2.4e-3)
+    with pytest.raises(MeasureError):
+        ramp_offset(0.0012, [0.004, 0.001], [1], 2.4e-3)
