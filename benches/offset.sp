@@ -85,14 +85,15 @@ coutn outn 0 0.2p
 .ic v(outp)=0.343 v(outn)=0.343
 
 .control
-* Schedule, one entry a clock cycle: eight shares at code 16 with the comparator idle, five at
-* code 31 to lift the pair, then a ramp down one code a cycle from code 23 with a strobe in
-* every cycle after its first share. The strobes see the pair fall about one step a cycle from
-* 10 steps above its level at code 16 to 10 steps below it.
-let cycles = 35
-let settle_cycles = 8
-let lift_cycles = 5
-let ramp_start = 23
+* Schedule, one entry a clock cycle: seven shares at code 16 with the comparator idle, three at
+* code 31 to lift the pair, then a ramp down one code a cycle from code 22 with a strobe in every
+* cycle after its first share. The strobes see the pair fall about one step a cycle from 8 steps
+* above its level at code 16 to 12 steps below it, so totals from about -8 to +12 steps are
+* bracketed. The window is centred on the systematic total of about +2 mV.
+let cycles = 33
+let settle_cycles = 7
+let lift_cycles = 3
+let ramp_start = 22
 let code = vector(cycles)
 let strobe = vector(cycles)
 let k = 0
@@ -196,7 +197,7 @@ while line < 10
 end
 .endc
 
-.tran 0.5n 350n
+.tran 0.5n 330n
 .control
 save v(outp) v(outn) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(q) v(clk) v(strobeb) v(comp_en) v(vdd)
 run
