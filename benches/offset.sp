@@ -81,7 +81,8 @@ xdut inp inn vcm outp outn clk lo0 lo1 lo2 lo3 rst_n cal_mode
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
-* start the output pair at its common mode with no differential offset
+* Start the output pair at its common mode with no differential offset. 0.343 V is the common
+* mode at code 16 in the whole-circuit offset bench at tt and 1.08 V.
 .ic v(outp)=0.343 v(outn)=0.343
 
 .control
@@ -118,6 +119,7 @@ let ramp = 70p
 let supply = @vdd[dc]
 let slots = 2 * cycles
 let line = 0
+* lines 0 to 4: trim bits, 5: strobe enable, 6: latch reset, 7: input mux select, 8 and 9: forces
 while line < 10
   * level of the bridge output in each half cycle, and its launch after the half cycle starts
   let level = vector(slots)

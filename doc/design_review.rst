@@ -57,10 +57,11 @@ First review
      - The offset before calibration cannot be read in 40 cycles, and a code times the nominal
        step misreads it by the step error.
      - medium
-     - The ``offset`` bench is the calibration cut after pass 1 on the same top netlist. Its figure
-       is the output at code 16 less the threshold bracketed by the trial codes' output levels.
-     - ``offset_before_cal``; the ``cal`` bench prints the same figure as ``pre_offset_mv`` for the
-       same seed
+     - The ``offset`` bench drives the blocks of the top netlist from the bench in place of the
+       engine. Its figure is the settled output at code 16 less the threshold bracketed by the
+       comparator's decisions against its actual input along a trim ramp.
+     - ``offset_before_cal``; the ``cal`` bench prints the same quantity from pass 1 as
+       ``pre_offset_mv`` for the same seed
    * - 6
      - With six cycles of settling a SAR decision still sees 18% of the previous trial step, and
        the residual reaches -2.02 mV.
@@ -148,7 +149,7 @@ Second reading
        passes.
      - medium
      - The trim step is held between 1.0 and 1.2 mV at every corner by a row of the ``trim``
-       bench, and the offset readout fails when the trial codes do not bracket the threshold.
+       bench, and the offset readout fails when the trim ramp does not bracket the threshold.
      - ``trim`` bench (``trim_step``, and ``trim_range`` for at least 15.5 mV each way);
        ``offset_before_cal``; unit test of the readout
 

@@ -36,6 +36,13 @@ extracted array alone. Runs without a sample number are the nominal circuit, wit
 The calibration rows are too long for CI on transistors (design note on the cost of the
 calibration rows); their figures come from `make cal-sweep` (below).
 
+The offset bench has changed since that CI run: it now reads the figure from a settled level and
+one trim ramp in 33 cycles, where the run above read it through pass 1 of the engine's search.
+Its figures in the table are those of the search. The new bench has run on draws 1 to 3 at each
+temperature only (commit 6515d90), where it agrees with the search within the bracket of either
+(design note on the CI's CPU budget, attempt 5). The cal_nominal figures come from `signoff sim
+signoff/lecsam.toml cal_nominal --corner tt -j 1` on commit 4185de4, 605 s of CPU.
+
 | Row | Limit | Figure | Source | Bench and runs |
 |---|---|---|---|---|
 | mixing_typical | at least -10 dB at tt | -6.379 dB | extracted array | gain, tt |
@@ -56,6 +63,8 @@ calibration rows); their figures come from `make cal-sweep` (below).
 | comparator_offset_sigma | sigma at most 3 mV | 1.29 mV tt, 0.95 mV slow, 2.17 mV fast | schematic | chopper, as above |
 | array_linearity | at most 1.5 %FS | 0.0414 % tt, 0.3130 % slow, 0.0419 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array | weighting (`make weighting`), draws 1 to 40 at tt |
+| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch (not yet in a CI run, see below) |
+| cal_nominal_residual (own) | within ±2 mV | +0.149 mV | extracted array | cal_nominal, as above |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
 
 Outside CI, the crossings of `make -j7 crossings cal-sweep` on commit d20dc27 ran the comparator, chopper, trim
@@ -126,6 +135,7 @@ signoff/lecsam.toml BENCH --corner tt`.
 | lecsam_comparator | xschem | PMOS-input StrongARM (30 um / 0.5 um pair) with a NOR SR latch reset to q = 0 | 23 |
 | lecsam_logic | SPICE | the engine in d_cosim, the kit inverters that load its bridges and drive its outputs | 48 |
 | whole circuit | SPICE | `spice/lecsam.spice` | 689 |
+| driven circuit | SPICE | `spice/lecsam_driven.spice`: the whole circuit without the engine, whose kit inverters the offset bench drives | 689 |
 
 The counts come from `make mos-count` on the netlists. The engine (`rtl/lecsam_cal.sv`) searches
 the trim code twice, the second time with the chopper swapped. Before each decision it waits the
@@ -148,13 +158,14 @@ measures the difference (design note on the calibration word's offset weighting)
 |---|---|---|
 | gain | `benches/gain.sp` | conv_gain_db, power_mw |
 | codes | `benches/codes.sp` | worst_deviation_pct and the weight of each code, from two cycles a code |
-| offset | `benches/offset.sp` | total_mv, the calibration cut after pass 1 |
+| offset | `benches/offset.sp` | total_mv, level16_mv and threshold_mv from the settled level at code 16 and one trim ramp, on the driven circuit |
 | trim | `benches/trim.sp` | every level of the 32 codes, step_mv, min_step_mv, max_step_mv, dnl_max, range_mv |
 | comparator | `benches/comparator.sp` | wrong_decisions at ±0.5 mV, delay_ps |
 | chopper | `benches/chopper.sp` | offset_mv in each chopper state, residue_mv |
 | logic | `benches/logic_reset.sh` | unknown_outputs after reset in Icarus |
 | array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | worst_deviation_pct of the extracted array alone, the phase edges |
 | cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | cycles, residual_mv, code1, code2, pre_offset_mv |
+| cal_nominal | `benches/cal.sp`, once at tt with no mismatch | as cal |
 | weighting | `benches/weighting.sp`, in `benches/weighting.toml` | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
 
 Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
@@ -165,8 +176,11 @@ decisions (design note on simulator accuracy). The chopper bench also sets a cha
 chopper benches drive the comparator as the circuit does, from a retained output pair that takes
 the sampled charge each cycle, with the strobe from the clock generator. The residual of the cal
 bench is read with the 9.5 MHz word running, as the mean over two whole LO periods that start 15
-cycles after ready. The offset bench fails when the trial codes do not bracket the comparator's
-threshold. The design review's findings and the runs that cover them are in
+cycles after ready. The offset bench reads the comparator's threshold from its decisions against
+its input at each strobe of a trim ramp that falls about one step a cycle. It fails when the ramp
+does not bracket the threshold, when the bracket is wider than 2.4 mV, or when the settled level
+does not fit a first-order settling within 0.02 mV rms. The ramp brackets totals from about -8.5
+to +12.7 mV; the design note on the CI's CPU budget says how to widen it. The design review's findings and the runs that cover them are in
 `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes`.
 
 ## Cost
@@ -197,10 +211,11 @@ and system time (`tests/cases/analysis_time.sp`, run as its first lines say). Th
 commit "Hold the chopper's two mismatch rows at tt, slow and fast", which had the machine to
 itself, summed 588.2 minutes that way and took 594.3 CPU-minutes in all.
 
-CI must stay within 240 CPU-minutes so that it passes on a machine with two cores. It does not:
-the offset bench's 80 whole-circuit draws alone need about 420 CPU-minutes. Three attempts to cut
-the benches' cycles are recorded in the design note on the CI's CPU budget, and the gap stays on
-the list of open items.
+CI must stay within 240 CPU-minutes so that it passes on a machine with two cores. It does not.
+The offset bench now reads its figure in 33 cycles a draw instead of 91, which brings its 80
+draws to about 165 CPU-minutes and the whole of CI to about 340 with the nominal calibration (an
+estimate from side-by-side runs, not yet a CI run). The attempts to cut the benches' cycles are
+recorded in the design note on the CI's CPU budget, and the gap stays on the list of open items.
 
 ## Not done yet
 
@@ -215,7 +230,8 @@ Each item below also stands in `signoff/pending`, which CI prints.
   and the project writes no second check of a rule that its sign-off checks.
 - The noise estimate from .noise, and the datasheet.
 - The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
-  `make cal-sweep`, which is too long for CI.
+  `make cal-sweep`, which is too long for CI. CI runs one nominal calibration at tt
+  (cal_nominal), which keeps the engine in the loop on transistors.
 - The CPU budget of CI (above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.98 mV at the tt

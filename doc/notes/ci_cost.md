@@ -26,6 +26,8 @@ Every attempt keeps each row, sample and corner, and cuts clock cycles in a benc
 | 1 | codes bench: six cycles a sign and code instead of ten | 331 to 203 | 979 s to 640 s | `signoff sim signoff/lecsam.toml codes --corner tt -j 1` on the commit "Read each static code from six cycles a sign" |
 | 2 | offset bench: waits derived from the settling bound and strobes only in decision cycles | 101 to 81 | 326 s to 255 to 270 s | `signoff sim signoff/lecsam.toml offset --corner tt --samples 2 -j 2`, engine with a first wait of 16 shares |
 | 3 | codes bench: two cycles a code, read with the settling pole of its two long segments | 203 to 86 | 640 s to 221 s | `signoff sim signoff/lecsam.toml codes --corner tt -j 1` on the commit "Step the codes bench's input in phase 1" |
+| 4 | offset bench: the engine's pins driven from the bench, the settled level at code 16 and one trim ramp in place of pass 1 of the search | 91 to 35 | 340 s to 138 and 144 s, side by side | the decks of `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at temp=-40,85 --samples 3` on commits 6855dfd and 4185de4, run again with `ngspice -b` beside each other |
+| 5 | offset bench: seven settling shares, a lift of three shares and the ramp from code 22 | 35 to 33 | 115 to 144 s, two runs at a time | `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at temp=-40,85 --samples 3 -j 2` on commit 6515d90 |
 
 Attempt 2 did not hold. The first trial of the search must allow a start 120 steps from its
 level, which needs 26 shares instead of 16 (design note on the settling schedule), and the offset
@@ -35,6 +37,53 @@ settling bound, so no shorter schedule is left.
 Attempt 3 keeps the figure within the bench's own spread: static_linearity at tt reads 0.0389 %FS
 from 86 cycles with the extracted array, and the estimates of each two-cycle code agree within
 0.024 %FS. The planted circuit fault reruns the same bench, so it gains as much again.
+
+Attempts 4 and 5 read the same figure as pass 1 of the search, the output at code 16 less the
+comparator's threshold, without waiting for settled trials. The deck instantiates the blocks of
+the whole circuit without the engine (`spice/lecsam_driven.spice`). It keeps the engine's kit
+inverters and input loads in their order, so every block gets the same mismatch draw as in the
+whole circuit, and sources with the engine's timing and 70 ps edges drive those inverters. The
+output pair starts at its common mode of 0.343 V. The level at code 16 is fitted to a
+first-order settling with the calibration word's ripple over the idle shares, and the threshold
+is bracketed by the comparator's decisions against its input at each strobe of a ramp that falls
+about one trim step a cycle. Both are read where strobeb falls, before the comparator's kick
+(design note on offset levels read after the comparator's kick). The bench fails when the ramp
+does not bracket the threshold, when the bracket is wider than 2.4 mV or when the settling fit
+leaves more than 0.02 mV rms.
+
+The ramp brackets totals from about 8 steps below zero to 12 steps above (-8.5 to +12.7 mV at
+the 1.06 mV step of these runs), about 10 mV either way from the systematic total of +2 mV. The
+80 draws of the CI run of 66a5d50 lay between -1.95 and +4.11 mV. A draw outside the window fails
+for want of a bracket, so the window must be widened, at about one cycle a step, before totals
+come near it.
+
+On the same six draws the new figure agrees with the search-based bench. The level at code 16
+lies 0.013 to 0.023 mV below that bench's idle level read at the same place in the cycle, and the
+two brackets of the threshold overlap in every draw. The totals differ from the search's, as
+printed, by -0.80 to +0.21 mV. That is within the bracket quantization of the two benches, up to
+half a step each (about 1.1 mV together), plus the kick that the old bench read at 2 ns. Draw 2
+at -40 C shows the largest difference: the threshold lies in the 0.28 mV that both brackets
+share, at one end of either.
+
+| Draw | Search, total as printed | Search at the strobe, level at 16 | bracket | total | Ramp, level at 16 | bracket | total | Bracket in common |
+|---|---|---|---|---|---|---|---|---|
+| -40 C, 1 | 1.612 | 1.079 | -1.022 to 0.058 | 1.561 | 1.057 | -1.299 to -0.229 | 1.821 | -1.022 to -0.229 |
+| -40 C, 2 | 2.609 | 1.125 | -1.902 to -0.949 | 2.550 | 1.104 | -1.228 to -0.174 | 1.805 | -1.228 to -0.949 |
+| -40 C, 3 | 1.687 | 1.208 | -0.977 to 0.107 | 1.643 | 1.191 | -1.209 to -0.152 | 1.871 | -0.977 to -0.152 |
+| 85 C, 1 | 2.835 | 1.101 | -1.938 to -1.007 | 2.573 | 1.082 | -2.346 to -1.285 | 2.897 | -1.938 to -1.285 |
+| 85 C, 2 | 2.738 | 1.128 | -1.903 to -0.947 | 2.554 | 1.105 | -2.301 to -1.231 | 2.871 | -1.903 to -1.231 |
+| 85 C, 3 | 2.859 | 1.216 | -1.875 to -0.966 | 2.637 | 1.203 | -2.269 to -1.203 | 2.939 | -1.875 to -1.203 |
+
+Search: `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at temp=-40,85 --samples
+3 -j 2` on commit 6855dfd; its post script needed scipy, which was installed afterwards, and was
+run again by hand on the same waveforms. Ramp: the run of attempt 5. Every figure in mV.
+
+CPU time follows the load on the machine, so only runs made side by side compare. In attempt 4
+the search-based deck of draw 1 at -40 C and the ramp decks of draws 1 and 2, one after the
+other, ran beside each other on a machine that four workers shared: 340.3 s against 143.9 and
+138.3 s, that is 3.74 s a cycle against 4.0 s, the strobe in every ramp cycle costing about 8 %
+more a cycle. The six draws of attempt 5, two at a time on the same shared machine, took 115 to
+144 s, 125.5 s on average, which gives about 167 CPU-minutes for 80 draws at that load.
 
 ## Where it stands
 
@@ -56,10 +105,14 @@ figures with the extracted array" took 594.3 CPU-minutes in all, 81 minutes on e
 | all benches, ngspice analysis time | | 588.2 |
 | whole CI run, every process | | 594.3 |
 
-The offset bench alone needs about 390 CPU-minutes, more than the whole budget. The gap stays
-open in the list of open items (ci_cpu_budget). Closing it needs a cheaper whole circuit a
-clock cycle (the array's 330 MOS and the decoder's 170 switch at every edge), or a calibration
-model that carries the offset row, as the specification allows for records too long for CI.
+That run's offset bench needed about 390 CPU-minutes, more than the whole budget. With attempts 4
+and 5 a draw costs 33 × 4.03 s against 91 × 3.74 s side by side, 0.39 times as much, so the 417.6
+CPU-minutes of the CI run of 66a5d50 become about 165. With the nominal calibration of cal_nominal
+(605 s in its one run) CI comes to about 340 CPU-minutes, an estimate until a CI run of the new
+bench. That is still above 240. Closing the rest of the gap needs a cheaper whole circuit a clock
+cycle (the array's 330 MOS and the decoder's 170 switch at every edge), or a calibration model
+that carries the offset row, as the specification allows for records too long for CI. The gap
+stays open in the list of open items (ci_cpu_budget).
 
 ## The per-bench figures are elapsed time
 
