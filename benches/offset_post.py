@@ -34,7 +34,8 @@ def main():
     # strobed cycles, and the instant of each strobe
     strobes = strobe_cycles(time, waves["comp_en"], half, cycles, CLOCK_PERIOD)
     instants = strobe_instants(time, waves["strobeb"], half, strobes, CLOCK_PERIOD)
-    if falling_edges(time, waves["strobeb"], half).size != len(strobes):
+    edges = falling_edges(time, waves["strobeb"], half)
+    if np.sum(edges < (last_cycle + 1) * CLOCK_PERIOD) != len(strobes):
         raise MeasureError("the comparator was strobed outside the ramp")
     strobe_delay = float(np.median(instants - np.asarray(strobes) * CLOCK_PERIOD))
     print(f"strobe_delay_ns = {strobe_delay * 1e9:.3f}")
