@@ -63,7 +63,7 @@ signoff/lecsam.toml cal_nominal --corner tt -j 1` on commit 4185de4, 605 s of CP
 | comparator_offset_sigma | sigma at most 3 mV | 1.29 mV tt, 0.95 mV slow, 2.17 mV fast | schematic | chopper, as above |
 | array_linearity | at most 1.5 %FS | 0.0414 % tt, 0.3130 % slow, 0.0419 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array | weighting (`make weighting`), draws 1 to 40 at tt |
-| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch (not yet in a CI run, see below) |
+| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch (not yet in a CI run, see above) |
 | cal_nominal_residual (own) | within ±2 mV | +0.149 mV | extracted array | cal_nominal, as above |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
 
@@ -180,8 +180,9 @@ cycles after ready. The offset bench reads the comparator's threshold from its d
 its input at each strobe of a trim ramp that falls about one step a cycle. It fails when the ramp
 does not bracket the threshold, when the bracket is wider than 2.4 mV, or when the settled level
 does not fit a first-order settling within 0.02 mV rms. The ramp brackets totals from about -8.5
-to +12.7 mV; the design note on the CI's CPU budget says how to widen it. The design review's findings and the runs that cover them are in
-`doc/design_review.rst`, and each design failure met so far has a note in `doc/notes`.
+to +12.7 mV, and the design note on the CI's CPU budget says how to widen it. The design review's
+findings and the runs that cover them are in `doc/design_review.rst`, and each design failure met
+so far has a note in `doc/notes`.
 
 ## Cost
 
