@@ -78,6 +78,13 @@ Search: `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at t
 3 -j 2` on commit 6855dfd; its post script needed scipy, which was installed afterwards, and was
 run again by hand on the same waveforms. Ramp: the run of attempt 5. Every figure in mV.
 
+On the nominal circuit at tt (1.2 V, 27 C) the ramp bench (`signoff sim signoff/lecsam.toml
+offset --corner tt --samples 0 -j 1` on commit 6c5e961, 137 s of CPU) reads a level at code 16
+of 1.222 mV, a threshold bracket of -0.117 to +0.942 mV and a total of 0.810 mV. Pass 1 of the
+engine on the same circuit (the cal_nominal run) shows 1.248 mV in its last idle cycle at the
+same place, a bracket of -1.360 to +0.728 mV, and prints 1.976 mV as pre_offset_mv, which reads
+its level at 2 ns, 0.41 mV after the kick. The brackets overlap.
+
 CPU time follows the load on the machine, so only runs made side by side compare. In attempt 4
 the search-based deck of draw 1 at -40 C and the ramp decks of draws 1 and 2, one after the
 other, ran beside each other on a machine that four workers shared: 340.3 s against 143.9 and

@@ -11,7 +11,10 @@ tt --at vdd=1.08 --at temp=-40,85 --samples 3 -j 2` on commit 6855dfd), the diff
 at code 16 was 1.090 mV 1.0 ns after the clk source's edge and 1.049 mV from 1.5 ns on in the idle
 cycles. In the first strobed cycle, decided high, it read 1.145 mV at 2 ns. In the second, decided
 low, it was -7.364 mV at 1.0 ns, -7.730 mV at 2 ns and -7.153 mV at 4.5 ns. The common mode rose
-by 6 to 9 mV while the comparator was strobed and was back at the next share.
+by 6 to 9 mV while the comparator was strobed and was back at the next share. At tt and 1.2 V the
+kick is larger: in the nominal cal_nominal run (`signoff sim signoff/lecsam.toml cal_nominal
+--corner tt -j 1` on commit 4185de4) the held pair read 1.248 mV at 0.8 ns in the idle cycle
+before the first strobe and 1.660 mV at 2 ns in the strobed cycle, decided high.
 
 ## Cause
 
@@ -25,8 +28,8 @@ pair's gate capacitance and the chopper onto the held pair. The kick depends on 
 
 The offset bench now reads every level at the strobe itself, where strobeb falls, and the
 settled level of the idle cycles at the same place in the cycle (strobe_delay_ns, 1.00 to 1.03
-ns in the runs below). The cal bench still prints pre_offset_mv from the 2 ns reading, as a
-reference figure that no row judges.
+ns at 1.08 V in the runs below, 0.81 ns at 1.2 V). The cal bench still prints pre_offset_mv from
+the 2 ns reading, as a reference figure that no row judges, so it reads high by about the kick.
 
 ## Run
 
