@@ -45,9 +45,11 @@ coutn outn 0 0.2p
 
 .control
 * turn the word vector lo_word (one word a cycle) into bit waveforms launched 0.25 ns after each
-* rising clk edge; the source steps 0.2 ns after the edge and the buffer adds about 50 ps
+* rising clk edge; the source steps 0.2 ns after the edge and the buffer adds about 50 ps.
+* Each source's DC value is set to its first word, because ngspice takes the operating point
+* from the DC value and not from the waveform at time 0.
 let lo_cycles = length(lo_word)
-let lo_level = 1.2
+let lo_level = @vddb[dc]
 let lo_bit = 0
 while lo_bit < 4
   let lo_pwl = vector(4 * lo_cycles)
@@ -62,15 +64,19 @@ while lo_bit < 4
   end
   if lo_bit = 0
     alter @vlo0[pwl] = lo_pwl
+    alter @vlo0[dc] = lo_pwl[1]
   end
   if lo_bit = 1
     alter @vlo1[pwl] = lo_pwl
+    alter @vlo1[dc] = lo_pwl[1]
   end
   if lo_bit = 2
     alter @vlo2[pwl] = lo_pwl
+    alter @vlo2[dc] = lo_pwl[1]
   end
   if lo_bit = 3
     alter @vlo3[pwl] = lo_pwl
+    alter @vlo3[dc] = lo_pwl[1]
   end
   let lo_bit = lo_bit + 1
 end
