@@ -346,3 +346,50 @@ def dac_steps(levels):
         raise MeasureError("the DAC levels do not rise with the code")
     dnl = steps / mean - 1
     return float(mean), steps, float(dnl[np.argmax(np.abs(dnl))])
+
+
+# Supply ripple
+
+def alias_periods(frequency, clock_period, cycles):
+    """Whole periods that a tone sampled once a clock period makes in `cycles` samples.
+
+    A tone at f appears in the sampled sequence at its distance from the nearest multiple of the
+    clock frequency, so 99 MHz sampled at 100 MHz lands at 1 MHz.
+    """
+    clock = 1.0 / clock_period
+    folded = frequency % clock
+    alias = min(folded, clock - folded)
+    periods = alias * cycles * clock_period
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"{frequency / 1e6:.4g} MHz lands at {alias / 1e6:.4g} MHz, which makes "
+                           f"{periods:.4g} periods in {cycles} samples; a whole number from 1 is needed")
+    return int(round(periods))
+
+
+def ripple_transfer(time, outp, outn, supply, frequency, clock_period, first_cycle, cycles,
+                    sample_delay, points_per_cycle=100):
+    """Differential output per volt of supply ripple at one tone.
+
+    The output pair is sampled sample_delay into each of `cycles` cycles from first_cycle, as
+    the next stage takes it, and the tone is read at its alias. The supply tone is read from the
+    continuous waveform over the `cycles` clock periods that end at the last sample, on a grid
+    fine enough that the supply's own clock harmonics stay on multiples of the clock. Returns
+    (output amplitude, supply amplitude).
+    """
+    periods = alias_periods(frequency, clock_period, cycles)
+    instants = (first_cycle + np.arange(cycles)) * clock_period + sample_delay
+    differential = sample(time, outp, instants) - sample(time, outn, instants)
+    output, _ = tone(differential, periods)
+
+    window = cycles * clock_period
+    start = instants[-1] - window
+    supply_periods = frequency * window
+    if abs(supply_periods - round(supply_periods)) > 1e-6:
+        raise MeasureError(f"{frequency / 1e6:.4g} MHz makes {supply_periods:.4g} periods in the "
+                           f"window of {cycles} cycles; a whole number is needed")
+    count = cycles * points_per_cycle
+    grid = start + window * np.arange(count) / count
+    ripple, _ = tone(sample(time, supply, grid), int(round(supply_periods)))
+    if ripple < 1e-6:
+        raise MeasureError(f"no supply ripple at {frequency / 1e6:.4g} MHz ({ripple:.3g} V)")
+    return output, ripple

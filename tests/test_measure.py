@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from lecsam.measure import (MeasureError, cycle_codes, dac_steps, final_code, gain_db, offset_total,
-                            pass_offset, read_wrdata, rising_edges, sample, sar_passes, settle_fit,
-                            settle_known_pole, strobe_cycles, sweep_segments, sweep_weights, threshold_bracket,
-                            tone, trial_codes, weight_line, window_mean)
+                            pass_offset, read_wrdata, ripple_transfer, rising_edges, sample, sar_passes,
+                            settle_fit, settle_known_pole, strobe_cycles, sweep_segments, sweep_weights,
+                            threshold_bracket, tone, trial_codes, weight_line, window_mean)
 
 
 # tone extraction
@@ -315,3 +315,49 @@ def test_dac_steps_worst_dnl(code, error):
 def test_dac_steps_falling_sweep():
     with pytest.raises(MeasureError):
         dac_steps(-np.arange(32.0))
+
+
+# supply ripple
+
+def ripple_record(frequency, outp_gain, outn_gain, cycles=130, step=0.05e-9):
+    """Supply of 1.2 V with a 20 mV tone and a 100 MHz edge train, held outputs that follow it
+    with the given gains at every sampling instant"""
+    time = np.arange(0.0, cycles * 10e-9, step)
+    ripple = 0.02 * np.sin(2 * np.pi * frequency * time + 0.3)
+    supply = 1.2 + ripple + 0.05 * np.exp(-(time % 10e-9) / 0.3e-9)
+    outp = 0.35 + outp_gain * ripple
+    outn = 0.35 + outn_gain * ripple
+    return time, outp, outn, supply
+
+
+@pytest.mark.parametrize("frequency", [2e6, 49e6, 99e6])
+def test_ripple_transfer_reads_the_alias(frequency):
+    time, outp, outn, supply = ripple_record(frequency, 3e-3, -1e-3)
+    output, ripple = ripple_transfer(time, outp, outn, supply, frequency, 10e-9, 30, 100, 4e-9)
+    assert ripple == pytest.approx(0.02, rel=2e-3)
+    assert output / ripple == pytest.approx(4e-3, rel=2e-3)
+
+
+def test_ripple_transfer_rejects_common_mode():
+    time, outp, outn, supply = ripple_record(49e6, 2e-3, 2e-3)
+    output, _ = ripple_transfer(time, outp, outn, supply, 49e6, 10e-9, 30, 100, 4e-9)
+    assert output < 1e-9
+
+
+def test_ripple_transfer_ignores_other_tones():
+    time, outp, outn, supply = ripple_record(49e6, 1e-3, 0.0)
+    outp = outp + 0.01 * np.sin(2 * np.pi * 2e6 * time)
+    output, _ = ripple_transfer(time, outp, outn, supply, 2e6, 10e-9, 30, 100, 4e-9)
+    assert output == pytest.approx(0.01, rel=1e-3)
+
+
+def test_ripple_transfer_refuses_bad_input():
+    time, outp, outn, supply = ripple_record(49e6, 1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        ripple_transfer(time, outp, outn, supply, 49.5e6, 10e-9, 30, 100, 4e-9)
+    with pytest.raises(MeasureError):
+        ripple_transfer(time, outp, outn, supply, 100e6, 10e-9, 30, 100, 4e-9)
+    with pytest.raises(MeasureError):
+        ripple_transfer(time, outp, outn, supply, 49e6, 10e-9, 30, 120, 4e-9)
+    with pytest.raises(MeasureError):
+        ripple_transfer(time, outp, outn, np.full_like(time, 1.2), 49e6, 10e-9, 30, 100, 4e-9)
