@@ -37,7 +37,7 @@ def main():
         print(f"pin_ripple_{name}_mv = {ripple * 1e3:.4f}")
         print(f"output_{name}_uv = {output * 1e6:.4f}")
         print(f"output_per_volt_{name} = {ratio:.4e}")
-        print(f"ripple_gain_{name}_db = {20 * np.log10(ratio):.2f}")
+        print(f"rejection_{name}_db = {-20 * np.log10(ratio):.2f}")
         rejections.append(-20 * np.log10(ratio))
 
     print(f"supply_rejection_db = {min(rejections):.2f}")
