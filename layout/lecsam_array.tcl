@@ -38,10 +38,12 @@ set nwell_high 22.0
 set island_y 25.3
 set cap_y 31.58
 
-# Left spines and their nets; vss and outn also have spines right of the array
-set spine_x {vss -1.0 sp -2.0 sn -3.0 phi1 -4.0 phi1b -5.0 phi2b -6.0 vdd -7.0 outp -8.0}
-set right_spine_x [dict create vss [expr {$array_right + 1.0}] outn [expr {$array_right + 2.5}]]
-set pb_label_x -7.5
+# Spines. Each output spine lies between two vss spines, outp at the left and outn at the right
+# as mirror images about the array centre; the other nets have spines beyond the outer vss.
+set spine_x {vss -1.0 outp -2.4 vss_outer -3.6 sp -4.6 sn -5.6 phi1 -6.6 phi1b -7.6 phi2b -8.6 vdd -9.6}
+set right_spine_x [dict create vss [expr {$array_right + 1.0}] outn [expr {$array_right + 2.4}] \
+    vss_outer [expr {$array_right + 3.6}]]
+set pb_label_x -10.2
 
 # Paint helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -318,14 +320,15 @@ proc draw_tied_dummy {cx row} {
 }
 
 # Dummy row above or below the array: top plates strapped in TopMetal1 and tied to the
-# vss plate band beyond the left end of the row
+# vss plate band beyond both ends of the row
 proc draw_dummy_row {cy} {
-    global unit_plate cap_pitch
+    global unit_plate cap_pitch array_right
     for {set k 0} {$k < 10} {incr k} {
         capacitor $unit_plate [expr {($k + 0.5) * $cap_pitch}] $cy
     }
-    rect m6 -1.62 [expr {$cy - 0.82}] [expr {9.5 * $cap_pitch}] [expr {$cy + 0.82}]
+    rect m6 -1.62 [expr {$cy - 0.82}] [expr {$array_right + 1.62}] [expr {$cy + 0.82}]
     cut via5 -0.8 $cy 0.62
+    cut via5 [expr {$array_right + 0.8}] $cy 0.62
 }
 
 # Build
@@ -334,8 +337,11 @@ box values 0 0 0 0
 
 set rows 4
 set array_top [expr {$rows * $tile_height}]
-set bottom_row_y -6.0
-set top_row_y [expr {($rows - 1) * $tile_height + $cap_y + $cap_pitch}]
+
+# Dummy rows continue the row pitch, so that row 0 and row 3 see plates where the inner rows do.
+# A row one plate pitch below row 0 would land on the plate taps of tile 0.
+set bottom_row_y [expr {$cap_y - $tile_height}]
+set top_row_y [expr {$rows * $tile_height + $cap_y}]
 
 # units and the spare position
 foreach {unit place} $unit_place {
@@ -395,34 +401,44 @@ dict for {key span} $track_span {
     lassign $span low high y
     if {$low < $high} {hwire m3 $y [expr {$low - 0.15}] [expr {$high + 0.15}]}
 }
+
+# Every global track runs on past the outer vss spine at the right, so the outn spine is crossed
+# by the same tracks as the outp spine.
+set track_end [expr {[dict get $right_spine_x vss_outer] + 0.3}]
+set vss_start [expr {[dict get $spine_x vss_outer] - 0.3}]
+set vss_spines [list [dict get $spine_x vss] [dict get $spine_x vss_outer] \
+    [dict get $right_spine_x vss] [dict get $right_spine_x vss_outer]]
+set outp_x [dict get $spine_x outp]
+set outn_x [dict get $right_spine_x outn]
 for {set row 0} {$row < $rows} {incr row} {
     set base [expr {$row * $tile_height}]
-    foreach {channel net} {B phi1 B phi1b B phi2b C phi1 C phi1b C phi2b A sp A sn A outp A vdd} {
+    foreach {channel net} {B phi1 B phi1b B phi2b C phi1 C phi1b C phi2b A sp A sn A vdd} {
         set y [track_of $channel $net $base]
         set sx [dict get $spine_x $net]
-        hwire m3 $y [expr {$sx - 0.3}] [expr {$array_right - 0.3}]
+        hwire m3 $y [expr {$sx - 0.3}] $track_end
         cut via3 $sx $y
     }
-    set y [track_of A vss $base]
-    hwire m3 $y [expr {[dict get $spine_x vss] - 0.3}] [expr {[dict get $right_spine_x vss] + 0.3}]
-    cut via3 [dict get $spine_x vss] $y
-    cut via3 [dict get $right_spine_x vss] $y
-    foreach net {shield1 shield2} {
+    foreach net {vss shield1 shield2} {
         set y [track_of A $net $base]
-        hwire m3 $y [expr {[dict get $spine_x vss] - 0.3}] [expr {[dict get $right_spine_x vss] + 0.3}]
-        cut via3 [dict get $spine_x vss] $y
-        cut via3 [dict get $right_spine_x vss] $y
+        hwire m3 $y $vss_start $track_end
+        foreach x $vss_spines {cut via3 $x $y}
     }
 
-    # outn runs as far as outp, so both tracks have the same length
+    # output tracks, each the mirror image of the other
+    set y [track_of A outp $base]
+    hwire m3 $y [expr {$outp_x - 0.3}] [expr {$array_right - 0.3}]
+    cut via3 $outp_x $y
     set y [track_of A outn $base]
-    set outn_end [expr {[dict get $right_spine_x outn] + 0.3}]
-    set outp_length [expr {$array_right - [dict get $spine_x outp]}]
-    hwire m3 $y [expr {$outn_end - $outp_length}] $outn_end
-    cut via3 [dict get $right_spine_x outn] $y
+    hwire m3 $y 0.3 [expr {$outn_x + 0.3}]
+    cut via3 $outn_x $y
+
+    # polarity tracks; the one at the spare position serves no unit and is tied to vss
     for {set column 0} {$column < 4} {incr column} {
         set y [track_of B pb$column $base]
-        hwire m3 $y $pb_label_x [expr {$array_right - 0.3}]
+        hwire m3 $y $pb_label_x $track_end
+        if {$row == $spare_row && $column == $spare_column} {
+            foreach x $vss_spines {cut via3 $x $y}
+        }
     }
 }
 
@@ -432,19 +448,21 @@ set spine_high [expr {$top_row_y + 5.0}]
 dict for {net x} $spine_x {vwire m4 $x $spine_low $spine_high 0.6}
 dict for {net x} $right_spine_x {vwire m4 $x $spine_low $spine_high 0.6}
 
-# output pair: five plates a side, one column left for outp and one right for outn
+# output pair: five plates a side beyond the outermost spine, outp at the left and outn at the
+# right, each the mirror image of the other about the array centre
 set middle [expr {($spine_low + $spine_high) / 2.0}]
 set output_half [expr {$output_plate / 2.0 + 0.6}]
+set plate_x [expr {[tcl::mathfunc::min {*}[dict values $spine_x]] - 1.1 - $output_half}]
 foreach net {outp outn} side {-1 1} {
     if {$net eq "outp"} {
         set spine [dict get $spine_x outp]
-        set vss_spine [dict get $spine_x vss]
+        set vss_spine [dict get $spine_x vss_outer]
+        set cx $plate_x
     } else {
         set spine [dict get $right_spine_x outn]
-        set vss_spine [dict get $right_spine_x vss]
+        set vss_spine [dict get $right_spine_x vss_outer]
+        set cx [expr {$array_right - $plate_x}]
     }
-    set inner [expr {$spine + $side * 1.1}]
-    set cx [expr {$inner + $side * $output_half}]
     for {set k 0} {$k < 5} {incr k} {
         set cy [expr {$middle + ($k - 2) * $output_pitch}]
         capacitor $output_plate $cx $cy
@@ -455,12 +473,13 @@ foreach net {outp outn} side {-1 1} {
         cut via4 $spine [expr {$cy - 0.5}]
         rect m6 [expr {$spine - $side * 0.82}] [expr {$cy - 0.47}] [expr {$cx - $side * ($output_plate / 2.0 - 1.0)}] [expr {$cy + 1.17}]
     }
+
+    # Bottom plate band, widened over the spines up to the islands. The plates and their tabs
+    # then see vss where the outp side has the other nets' spines, so both sides stay alike.
     set band_low [expr {$middle - 2 * $output_pitch - $output_half}]
     set band_high [expr {$middle + 2 * $output_pitch + $output_half}]
-    rect m5 [expr {$cx - $output_half}] $band_low [expr {$cx + $output_half}] $band_high
-    set strap [expr {$middle - 1.5 * $output_pitch}]
-    rect m5 $cx [expr {$strap - 0.6}] [expr {$vss_spine - $side * 0.3}] [expr {$strap + 0.6}]
-    rect via4 [expr {$vss_spine - 0.2}] [expr {$strap - 0.4}] [expr {$vss_spine + 0.2}] [expr {$strap + 0.4}]
+    rect m5 [expr {$cx + $side * $output_half}] $band_low [expr {$spine + $side * 0.8}] $band_high
+    rect via4 [expr {$vss_spine - 0.1}] $band_low [expr {$vss_spine + 0.1}] $band_high
 }
 
 # ports, in the order of the schematic
