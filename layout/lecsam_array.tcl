@@ -38,8 +38,8 @@ set nwell_high 22.0
 set island_y 25.3
 set cap_y 31.58
 
-# Spines. Each output spine lies between two vss spines, outp at the left and outn at the right
-# as mirror images about the array centre; the other nets have spines beyond the outer vss.
+# Spines. Each output spine lies between two vss spines, outp at the left and outn at the right,
+# as mirror images about the array centre. The other nets have spines beyond the outer vss.
 set spine_x {vss -1.0 outp -2.4 vss_outer -3.6 sp -4.6 sn -5.6 phi1 -6.6 phi1b -7.6 phi2b -8.6 vdd -9.6}
 set right_spine_x [dict create vss [expr {$array_right + 1.0}] outn [expr {$array_right + 2.4}] \
     vss_outer [expr {$array_right + 3.6}]]
