@@ -56,6 +56,8 @@ calibration rows); their figures come from `make cal-sweep` (below).
 | comparator_offset_sigma | sigma at most 3 mV | 1.29 mV tt, 0.95 mV slow, 2.17 mV fast | schematic | chopper, as above |
 | array_linearity | at most 1.5 %FS | 0.0414 % tt, 0.3130 % slow, 0.0419 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array | weighting (`make weighting`), draws 1 to 40 at tt |
+| supply_rejection (own) | at least 40 dB at tt | 43.47 dB | extracted array | ripple, tt (`signoff sim` on commit d5d7931, not yet in a CI run) |
+| supply_balance (own) | at least 60 dB at tt | 67.04 dB | extracted array | ripple, as above |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
 
 Outside CI, the crossings of `make -j7 crossings cal-sweep` on commit d20dc27 ran the comparator, chopper, trim
@@ -85,7 +87,8 @@ product of the 10 MHz input and the 9.5 MHz word.
 ![Drawn mixing array](doc/array_layout.png)
 
 The array is drawn by `layout/lecsam_array.tcl` in Magic: 15 units common-centroid in a ring of
-dummies, 0.0294 mm² with its spines and output pair (design note on the drawn mixing array).
+dummies, 0.0354 mm² with its spines and output pair, which are drawn as mirror images so that
+supply ripple reaches both outputs alike (design note on the drawn mixing array).
 `make layout-plot` draws the picture from the GDS.
 
 ## Using it
@@ -156,6 +159,7 @@ measures the difference (design note on the calibration word's offset weighting)
 | array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | worst_deviation_pct of the extracted array alone, the phase edges |
 | cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | cycles, residual_mv, code1, code2, pre_offset_mv |
 | weighting | `benches/weighting.sp`, in `benches/weighting.toml` | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
+| ripple | `benches/ripple.sp` | for 2, 49 and 99 MHz on vdd through package and bond wire: the pin ripple, the differential output at its alias per volt and in dB, supply_rejection_db |
 
 Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
 1e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the
@@ -191,6 +195,9 @@ cal-sweep` (nine draws at once). Each deck prints its own run's user and system 
 | all benches | | 580.1 |
 | whole CI run, every process | | 583.6 |
 
+The ripple bench came after that run. It adds one whole-circuit run of 130 cycles at tt, about
+6 CPU-minutes.
+
 Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:
 an analysis pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user
 and system time (`tests/cases/analysis_time.sp`, run as its first lines say). The CI run of the
@@ -224,3 +231,9 @@ Each item below also stands in `signoff/pending`, which CI prints.
   repairs stayed within the 1 mV, -0.916 mV at the worst, which shows the margin is thin, not that the
   bound holds for every draw.
 - The architecture document still gives the old settling schedule and final-code rule.
+- The output offset's supply sensitivity. The offset moves by about 5 mV per volt of vdd, which
+  sets supply_rejection at 43.5 dB (the 2 MHz and 99 MHz tones), 3.5 dB above its limit, and
+  its source is not found. The ripple rows are held at tt, and the slow and fast corners have
+  not been run.
+- The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
+  plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.

@@ -38,39 +38,87 @@ code, so the centroid of the units that are straight at any word stays near the 
 | 1 | 15 | 1 | 3 | 11 |
 | 0 (bottom) | 5 | 9 | 13 | 7 |
 
-The spare position holds two dummy plates. A ring of dummy plates surrounds the unit plates: a
-column at each side of every capacitor row, and a row of ten above and below the array. Every
-dummy has both plates on vss. The global nets reach the tracks through Metal4 spines at the left
-edge (vss, sp, sn, phi1, phi1b, phi2b, vdd and outp) and at the right edge (vss and outn). The
-output pair is five 24.6 um plates a side in a column beside its spine, outp on the left and
-outn on the right. The outn track is as long as the outp track, and each has vss on both sides.
+The spare position holds two dummy plates, and its pb3 track, which reaches no unit, is tied to
+vss. A ring of dummy plates surrounds the unit plates: a column at each side of every capacitor
+row, and a row of ten one tile pitch below row 0 and one above row 3, so that every unit row has
+plates at the same distances. Every dummy has both plates on vss.
+
+The global nets reach the tracks through Metal4 spines. The two output spines are mirror images
+about the array centre, each between two vss spines, and the spines of the other nets stand
+beyond the outer vss spine at the left:
+
+| Spine | x (um), left edge of the array at 0 |
+|---|---|
+| vss, outp, vss | -1.0, -2.4, -3.6 |
+| sp, sn, phi1, phi1b, phi2b, vdd | -4.6, -5.6, -6.6, -7.6, -8.6, -9.6 |
+| vss, outn, vss | 111.0, 112.4, 113.6 |
+
+Every global track (phases, sp, sn, vdd, the polarity lines and the vss shields) runs on past
+the outer vss spine at the right, so both output spines are crossed by the same tracks. The
+output tracks are mirror images too, and each has vss on both sides. The output pair is five
+24.6 um plates a side in a column beyond the outermost spine, outp on the left and outn on the
+right. The Metal5 bottom band of each column is widened toward its output spine, so the plates
+and their tabs have vss under them where the other nets' spines run.
 
 Each tile has its own substrate tie row, so every NMOS lies within 10 um of a tie. The well tie
 row of a tile is 15.5 um from the tie row of the tile above.
 
 | Figure | Value |
 |---|---|
-| cell, with spines and output pair | 174.3 um x 168.7 um, 0.0294 mm² |
-| core: units, spare and dummy ring | 110 um x 168.3 um, 0.0185 mm² |
+| cell, with spines and output pair | 183.0 um x 193.5 um, 0.0354 mm² |
+| core: units, spare and dummy ring | 110 um x 192.9 um, 0.0212 mm² |
 | devices | 330 MOS, 30 unit plates, 10 output plates, 30 dummy plates |
-| extracted wiring on outp and outn | 222 fF and 220 fF |
-| extracted wiring on phi1, phi1b and phi2b | 260 fF, 355 fF and 317 fF |
+| extracted wiring on outp and outn | 237 fF and 245 fF |
+| extracted wiring on phi1, phi1b and phi2b | 286 fF, 387 fF and 346 fF |
+
+## Coupling of the output pair
+
+The table gives the extracted capacitance from each output to each net, summed over the
+extracted capacitors between the two. Before is the layout of commit 6855dfd, after that of
+commit d5d7931, each from `signoff run signoff/lecsam_array.toml --only drc,lvs,pex`.
+
+| Net (fF) | outp, before | outn, before | outp, after | outn, after |
+|---|---|---|---|---|
+| vss | 164.620 | 178.560 | 201.860 | 202.550 |
+| vdd | 21.937 | 0.286 | 0.266 | 0.279 |
+| the other output | 1.190 | 1.190 | 0.467 | 0.467 |
+| phi1 | 0.399 | 0.229 | 0.414 | 0.412 |
+| phi1b | 0.477 | 0.186 | 0.297 | 0.296 |
+| phi2b | 0.627 | 0.028 | 0.386 | 0.385 |
+| sp | 0.560 | 0.547 | 0.467 | 0.465 |
+| sn | 0.619 | 0.542 | 0.453 | 0.453 |
+| pb1 to pb15 | 0.606 | 0.420 | 0.988 | 0.988 |
+| floating pb3 track of the spare position | 0.048 | 0.005 | | |
+| unit plates cp and cn, 15 units | 28.016 | 35.066 | 28.016 | 35.066 |
+| gs and gx of the units | 2.497 | 2.483 | 2.497 | 2.483 |
+| p of the units | 0.805 | 0.849 | 0.805 | 0.849 |
+| total | 222.40 | 220.39 | 236.92 | 244.69 |
+
+The supply, phase, input and polarity couplings now agree within 0.013 fF. The unit plates
+remain 7.05 fF heavier on outn, 0.47 fF a unit, and set the difference of the totals. That
+coupling lies in the tile (the outn track runs 2.2 um from the cp and cn track, the outp track
+3.3 um), where each output couples equally to cp and cn, so it loads outn more without favouring
+either plate. The supply ripple bench reads the balance (design note on the supply ripple bench).
 
 ## Checks
 
 `signoff run signoff/lecsam_array.toml -j 2` runs DRC (the kit's main and maximal KLayout decks,
 which hold LU.b), LVS against `build/netlist/lecsam_array.spice` and the bench `array_codes` on
-the extracted netlist, at the three corners of the array's limits file. The run of 2026-12-24
-ended SIGNOFF PASS:
+the extracted netlist, at the three corners of the array's limits file. The run on commit
+d5d7931 ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC | 0 errors |
 | LVS | circuits match uniquely, 386 devices and 129 nets a side |
-| array_linearity, tt | 0.0416 %FS (line gain 0.9635) |
-| array_linearity, slow | 0.3264 %FS (line gain 0.9347) |
-| array_linearity, fast | 0.0415 %FS (line gain 0.9635) |
+| array_linearity, tt | 0.0399 %FS (line gain 0.9596) |
+| array_linearity, slow | 0.3314 %FS (line gain 0.9301) |
+| array_linearity, fast | 0.0424 %FS (line gain 0.9602) |
 | fault array_unit8_share_track | caught at every corner (below) |
+
+Before the output pair was mirrored, the same run gave 0.0416, 0.3264 and 0.0415 %FS with line
+gains of 0.9635, 0.9347 and 0.9635. The line gain fell by 0.4 to 0.5 %, and its cause has not
+been traced. The mirrored layout adds 14.5 fF of wiring to outp and 24.3 fF to outn.
 
 The extracted wiring figures in the table above are the sums of the extracted capacitors on each
 net in that run's netlist, to every other net. No mismatch was simulated, since the array's
@@ -96,7 +144,7 @@ costs 78 clock cycles, 148 s of analysis at tt, 151 s at slow and 136 s at fast.
 
 The clock generator carried 60 fF on phi1, phi1b and phi2b for a route of about 300 um across the
 array and the trim DAC. The extraction now holds the array's own share of that wiring, which is
-larger than the whole estimate (260 to 355 fF a line, most of it coupling to the neighbouring
+larger than the whole estimate (286 to 387 fF a line, most of it coupling to the neighbouring
 tracks). The clock generator keeps only 20 fF a line, for about 100 um from its drivers to the
 array's ports, the trim DAC and the decoder, so the array's wiring is not counted twice.
 
@@ -105,20 +153,20 @@ gaps, from the cycle after 400 ns. The same run gave:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| phi1 rise, fall (ps) | 291, 207 | 311, 269 | 223, 201 |
-| phi1b rise, fall (ps) | 200, 192 | 283, 281 | 155, 153 |
-| phi2b rise, fall (ps) | 262, 236 | 371, 335 | 192, 197 |
-| phi1 low (10 %) to phi2b below 90 % (ps) | 259 | 469 | 129 |
-| phi2b above 10 % to phi1 above 10 % (ps) | 275 | 452 | 188 |
-| phi2b sag while phi1 is high (mV) | 137 | 110 | 149 |
+| phi1 rise, fall (ps) | 305, 214 | 322, 279 | 232, 210 |
+| phi1b rise, fall (ps) | 210, 204 | 300, 297 | 165, 165 |
+| phi2b rise, fall (ps) | 277, 250 | 394, 359 | 203, 210 |
+| phi1 low (10 %) to phi2b below 90 % (ps) | 269 | 490 | 133 |
+| phi2b above 10 % to phi1 above 10 % (ps) | 284 | 471 | 195 |
+| phi2b sag while phi1 is high (mV) | 139 | 111 | 149 |
 
 Every edge is under 0.4 ns at slow, against phases of about 4 ns, and both gaps stay open at every
 corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
 phi2b down by up to 0.15 V during phase 1. That leaves phi2b well above the switching point of
 the NOR2 gates that it drives, and the linearity figures above include it.
 
-Two whole-circuit benches of `signoff/lecsam.toml` were run with the extracted array and the new
-clock generator load, one corner each:
+Before the output pair was mirrored, two whole-circuit benches of `signoff/lecsam.toml` were run
+with the extracted array and the new clock generator load, one corner each:
 
 | Command | Figures |
 |---|---|
@@ -127,8 +175,8 @@ clock generator load, one corner each:
 
 Both meet their rows. On the schematic array the CI run gave 0.158 mW and 0.217 %FS. The phase
 lines now carry about 0.8 pF more wiring than their old estimates, which is about 0.12 mW at
-1.2 V and 100 MHz, so most of the rise in power comes from the drawn wiring. No other bench or
-corner of the whole circuit was run on the extracted array.
+1.2 V and 100 MHz, so most of the rise in power comes from the drawn wiring. Of the whole-circuit
+benches, only the ripple bench has run on the mirrored layout.
 
 ## Fault
 
@@ -136,12 +184,12 @@ corner of the whole circuit was run on the extracted array.
 unit 8 (M12) to the outn track instead of outp. Its mirror image then lands on outp, so unit 8
 shares crossed whatever its polarity line says, and every code from 8 up loses two units of
 weight. The sign-off command applies the patch to a copy, rebuilds the layout with `make layout`
-and reruns array_linearity alone on the extracted copy:
+and reruns array_linearity alone on the extracted copy. The run on commit d5d7931 gave:
 
 | Corner | worst_deviation_pct | Code |
 |---|---|---|
-| tt | 7.050 | 8 |
-| slow | 7.074 | 8 |
-| fast | 7.052 | 8 |
+| tt | 7.042 | 8 |
+| slow | 7.065 | 8 |
+| fast | 7.039 | 8 |
 
 Each is far beyond the 1.5 %FS limit, so the fault is caught at every corner.

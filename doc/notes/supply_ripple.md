@@ -1,0 +1,98 @@
+# Supply ripple bench
+
+`benches/ripple.sp` runs the whole circuit (the extracted array and the other blocks'
+schematics) at tt with the mixer's vdd fed from a rippled source through a package and
+bond-wire impedance and a decoupling capacitor at the pin. The bench drivers (clock, word and
+reset buffers) have their own quiet supply, and vss is the ideal ground, so the ripple is that
+of vdd against vss. Every other bench feeds vdd from an ideal source and cannot see supply
+coupling.
+
+| Element | Value |
+|---|---|
+| source | vdd plus three tones of 20 mV at 2, 49 and 99 MHz |
+| package and bond wire | 0.3 ohm and 2 nH in series |
+| decoupling at the pin | 200 pF with 1 ohm in series |
+| inputs | both at vcm through 200 ohm |
+| word | 15, held: every unit shares straight |
+| trim | code 16, loaded at release |
+| run | outputs start at vcm, 30 lead cycles, a window of 100 cycles |
+
+The network resonates near 250 MHz, so the pin carries 20.0, 20.75 and 23.5 mV of the three
+tones. With word 15 every path through the units reaches the output with full weight. The
+9.5 MHz word is not used, because it puts the units' polarity-dependent offset on every multiple
+of 500 kHz of the sampled output, at about the level of the ripple after the layout repair. With
+a fixed word the only lines are the aliases of the tones.
+
+## What is measured
+
+The next stage takes the held output once a cycle, so the post script samples outp - outn 4 ns
+into phase 1 of each of the 100 cycles and reads each tone at its alias. A tone at f lands at
+its distance from the nearest multiple of 100 MHz: 2 MHz stays at 2 MHz, 49 MHz lands at 49 MHz
+near the Nyquist frequency, and 99 MHz lands at 1 MHz, next to the 500 kHz IF. The pin ripple is
+read from the continuous vdd waveform over the 100 cycles that end at the last sample. The
+window holds a whole number of periods of every tone and alias, so the tones and the supply's
+own clock harmonics do not leak into one another.
+
+| Figure | Meaning |
+|---|---|
+| pin_ripple_F_mv | ripple at the vdd pin |
+| output_F_uv | differential output at the alias of F |
+| output_per_volt_F | output per volt of pin ripple (V/V) |
+| rejection_F_db | the inverse of output_per_volt_F in dB |
+| supply_rejection_db | the least rejection of the three tones |
+
+Two paths bring the ripple to the differential output:
+
+- Capacitance from vdd to one output more than to the other. The held node follows vdd through
+  it between shares, and every share removes a quarter of what it gathered. The path is weak at
+  low alias frequencies and strong for tones whose values at the share and at the sampling
+  instant differ, such as 49 and 99 MHz.
+- The systematic output offset (1.72 mV in this bench) depends on vdd through the charge that the
+  switches inject every cycle. This path acts like an input sampled once a cycle and passes the
+  output pair's recursion (a = 0.75), so it is whole at low alias frequencies and about
+  (1 - a)/(1 + a) = 0.14 of that near the Nyquist frequency.
+
+The 49 MHz figure therefore shows the balance of the output pair, and the 2 MHz and 99 MHz
+figures show the offset's supply sensitivity.
+
+## Figures
+
+| Tone | Output per volt, before | Rejection, before | Output per volt, after | Rejection, after |
+|---|---|---|---|---|
+| 2 MHz | 5.04e-3 | 45.95 dB | 5.28e-3 | 45.55 dB |
+| 49 MHz | 4.17e-3 | 47.60 dB | 4.45e-4 | 67.04 dB |
+| 99 MHz (alias 1 MHz) | 6.53e-3 | 43.70 dB | 6.70e-3 | 43.47 dB |
+
+Before is the layout of commit 6855dfd, with 21.9 fF from outp to vdd against 0.29 fF from outn.
+After is the layout of commit d5d7931, with 0.266 and 0.279 fF (design note on the drawn mixing
+array). Before, the 49 MHz figure matches the unbalanced 21.6 fF over the held node's 5 pF or so
+(4.3e-3). After, what is left there is of the size that the offset path leaves near the Nyquist
+frequency. Both runs:
+
+```
+signoff sim signoff/lecsam.toml ripple --corner tt --samples 0 -j 1 --out build/sim-ripple-after
+```
+
+The before run was made the same way in a copy of the tree whose `layout/lecsam_array.tcl` is
+that of 6855dfd. One run costs 130 clock cycles, 375 s of CPU before and 361 s after (the deck's
+own CPU line).
+
+The 2 MHz and 99 MHz figures did not move. The offset changes by about 5 mV per volt of supply,
+and the output pair's layout does not set that. The calibration trims the offset at the supply
+it sees at release, so ripple in the band and near the clock frequency modulates the offset
+around the trimmed value. The source of the supply sensitivity is not found yet.
+
+## Rows
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| supply_rejection | at least 40 dB, worst tone, tt | 43.70 dB | 43.47 dB |
+| supply_balance | at least 60 dB at 49 MHz, tt | 47.60 dB | 67.04 dB |
+
+supply_rejection protects the IF. With 10 mV of ripple at the pin, 40 dB keeps the spur at
+0.1 mV, a tenth of the ±1 mV residual offset of the stretch row and 60 dB below the 96 mV output
+of a full-scale input. The layout does not limit it, and its margin is 3.5 dB.
+
+supply_balance watches the output pair. At 49 MHz, 1 mV/V corresponds to about 5 fF of
+unbalanced coupling from vdd on the 5 pF held node, a quarter of the coupling that was found.
+The old layout misses it by 12 dB, and the repaired one meets it by 7 dB.
