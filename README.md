@@ -56,7 +56,7 @@ calibration rows); their figures come from `make cal-sweep` (below).
 | comparator_offset_sigma | sigma at most 3 mV | 1.29 mV tt, 0.95 mV slow, 2.17 mV fast | schematic | chopper, as above |
 | array_linearity | at most 1.5 %FS | 0.0414 % tt, 0.3130 % slow, 0.0419 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array | weighting (`make weighting`), draws 1 to 40 at tt |
-| supply_rejection (own) | at least 40 dB at tt | 43.47 dB | extracted array | ripple, tt (`signoff sim` on commit d5d7931, not yet in a CI run) |
+| supply_rejection (own) | at least 40 dB at tt | 43.47 dB | extracted array | ripple, tt (`signoff sim` on commit 02f7fdc, not yet in a CI run) |
 | supply_balance (own) | at least 60 dB at tt | 67.04 dB | extracted array | ripple, as above |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
 
@@ -231,7 +231,7 @@ Each item below also stands in `signoff/pending`, which CI prints.
   repairs stayed within the 1 mV, -0.916 mV at the worst, which shows the margin is thin, not that the
   bound holds for every draw.
 - The architecture document still gives the old settling schedule and final-code rule.
-- The output offset's supply sensitivity. The offset moves by about 5 mV per volt of vdd, which
+- The output offset's supply sensitivity. The offset moves by about 5.7 mV per volt of vdd, which
   sets supply_rejection at 43.5 dB (the 2 MHz and 99 MHz tones), 3.5 dB above its limit, and
   its source is not found. The ripple rows are held at tt, and the slow and fast corners have
   not been run.

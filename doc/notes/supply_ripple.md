@@ -67,20 +67,23 @@ Before is the layout of commit 6855dfd, with 21.9 fF from outp to vdd against 0.
 After is the layout of commit d5d7931, with 0.266 and 0.279 fF (design note on the drawn mixing
 array). Before, the 49 MHz figure matches the unbalanced 21.6 fF over the held node's 5 pF or so
 (4.3e-3). After, what is left there is of the size that the offset path leaves near the Nyquist
-frequency. Both runs:
+frequency. Both runs used the sources of commit 02f7fdc:
 
 ```
 signoff sim signoff/lecsam.toml ripple --corner tt --samples 0 -j 1 --out build/sim-ripple-after
 ```
 
 The before run was made the same way in a copy of the tree whose `layout/lecsam_array.tcl` is
-that of 6855dfd. One run costs 130 clock cycles, 375 s of CPU before and 361 s after (the deck's
+that of 6855dfd. One run costs 130 clock cycles, 351 s of CPU before and 372 s after (the deck's
 own CPU line).
 
-The 2 MHz and 99 MHz figures did not move. The offset changes by about 5 mV per volt of supply,
-and the output pair's layout does not set that. The calibration trims the offset at the supply
-it sees at release, so ripple in the band and near the clock frequency modulates the offset
-around the trimmed value. The source of the supply sensitivity is not found yet.
+The 2 MHz and 99 MHz figures did not move. They are set by the offset's supply sensitivity,
+which the output pair's layout does not set. Two static runs of the after layout, made by hand
+(`ngspice -b` on copies of the bench's run deck with the tones removed, 45 cycles), read an
+offset of 1.782 mV with 1.200 V at the source and 1.895 mV with 1.220 V, that is 5.7 mV/V, close
+to the 5.3 mV/V at 2 MHz. The calibration trims the offset at the supply it sees at release, so
+ripple in the band and near the clock frequency modulates the offset around the trimmed value.
+The source of the supply sensitivity is not found yet.
 
 ## Rows
 
