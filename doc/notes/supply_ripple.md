@@ -19,9 +19,10 @@ coupling.
 
 The network resonates near 250 MHz, so the pin carries 20.0, 20.75 and 23.5 mV of the three
 tones. With word 15 every path through the units reaches the output with full weight. The
-9.5 MHz word is not used, because it puts the units' polarity-dependent offset on every multiple
-of 500 kHz of the sampled output, at about the level of the ripple after the layout repair. With
-a fixed word the only lines are the aliases of the tones.
+9.5 MHz word is not used, because it repeats every 200 cycles and puts the units'
+polarity-dependent offset on every multiple of 500 kHz of the sampled output, which a window of
+100 cycles cannot tell apart from the tones' aliases. With a fixed word the only lines are the
+aliases of the tones.
 
 ## What is measured
 
@@ -47,7 +48,7 @@ Two paths bring the ripple to the differential output:
   it between shares, and every share removes a quarter of what it gathered. The path is weak at
   low alias frequencies and strong for tones whose values at the share and at the sampling
   instant differ, such as 49 and 99 MHz.
-- The systematic output offset (1.72 mV in this bench) depends on vdd through the charge that the
+- The systematic output offset (about 1.8 mV in this bench) depends on vdd through the charge that the
   switches inject every cycle. This path acts like an input sampled once a cycle and passes the
   output pair's recursion (a = 0.75), so it is whole at low alias frequencies and about
   (1 - a)/(1 + a) = 0.14 of that near the Nyquist frequency.
