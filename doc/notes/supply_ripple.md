@@ -48,10 +48,10 @@ Two paths bring the ripple to the differential output:
   it between shares, and every share removes a quarter of what it gathered. The path is weak at
   low alias frequencies and strong for tones whose values at the share and at the sampling
   instant differ, such as 49 and 99 MHz.
-- The systematic output offset (about 1.8 mV in this bench) depends on vdd through the charge
-  that the switches inject every cycle. This path acts like an input sampled once a cycle and
-  passes the output pair's recursion (a = 0.75), so it is whole at low alias frequencies and
-  about (1 - a)/(1 + a) = 0.14 of that near the Nyquist frequency.
+- The systematic output offset (about 1.8 mV in this bench) depends on vdd, most likely through
+  the charge that the switches inject every cycle. This path acts like an input sampled once a
+  cycle and passes the output pair's recursion (a = 0.75), so it is whole at low alias
+  frequencies and about (1 - a)/(1 + a) = 0.14 of that near the Nyquist frequency.
 
 The 49 MHz figure therefore shows the balance of the output pair, and the 2 MHz and 99 MHz
 figures show the offset's supply sensitivity.
