@@ -160,8 +160,8 @@ gaps, from the cycle after 400 ns. The same run gave:
 | phi2b above 10 % to phi1 above 10 % (ps) | 284 | 471 | 195 |
 | phi2b sag while phi1 is high (mV) | 139 | 111 | 149 |
 
-Every edge is under 0.4 ns at slow, against phases of about 4 ns, and both gaps stay open at every
-corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
+Every edge is at most 0.394 ns at slow (phi2b rising), against phases of about 4 ns, and both
+gaps stay open at every corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
 phi2b down by up to 0.15 V during phase 1. That leaves phi2b well above the switching point of
 the NOR2 gates that it drives, and the linearity figures above include it.
 
