@@ -135,10 +135,10 @@ generator and the input mux in front, the trim DAC at code 16, the chopper and t
 comparator behind, and 0.2 pF a side. The polarity lines come from kit inverters. The input is
 ±200 mV differential through 200 ohm a side. Codes 0 to 15 run at +200 mV and back at -200 mV,
 two cycles a code. The first code of each sweep runs for eight cycles, and the post script fits
-the settling pole of the output pair there (0.730 at tt). It then takes each two-cycle code's
+the settling pole of the output pair there (0.732 at tt). It then takes each two-cycle code's
 final value from that pole, using the sample before the code as well. The two estimates of a
-code differ by at most 0.017 %FS at tt and 0.154 %FS at slow (settle_spread_pct). The bench
-costs 78 clock cycles, 148 s of analysis at tt, 151 s at slow and 136 s at fast.
+code differ by at most 0.010 %FS at tt and 0.187 %FS at slow (settle_spread_pct). The bench
+costs 78 clock cycles, 131 s of CPU at tt, 147 s at slow and 120 s at fast (run on d5d7931).
 
 ## Clock phases on the drawn load
 
