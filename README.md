@@ -232,8 +232,8 @@ Each item below also stands in `signoff/pending`, which CI prints.
   bound holds for every draw.
 - The architecture document still gives the old settling schedule and final-code rule.
 - The output offset's supply sensitivity. The offset moves by about 5.7 mV per volt of vdd, which
-  sets supply_rejection at 43.5 dB (the 2 MHz and 99 MHz tones), 3.5 dB above its limit, and
-  its source is not found. The ripple rows are held at tt, and the slow and fast corners have
-  not been run.
+  sets supply_rejection at 43.5 dB (the 2 MHz and 99 MHz tones), 3.5 dB above its limit. The
+  trim DAC brings about 2.5 mV/V of it, and the rest is not separated yet. The ripple rows are
+  held at tt, and the slow and fast corners have not been run.
 - The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
   plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.

@@ -84,7 +84,18 @@ which the output pair's layout does not set. Two static runs of the after layout
 offset of 1.782 mV with 1.200 V at the source and 1.895 mV with 1.220 V, that is 5.7 mV/V, close
 to the 5.3 mV/V at 2 MHz. The calibration trims the offset at the supply it sees at release, so
 ripple in the band and near the clock frequency modulates the offset around the trimmed value.
-The source of the supply sensitivity is not found yet.
+
+Two more hand runs at 1.220 V fed one block from a quiet 1.200 V supply each:
+
+| Block on the quiet supply | Offset | Sensitivity |
+|---|---|---|
+| none | 1.895 mV | 5.66 mV/V |
+| trim DAC | 1.845 mV | 3.16 mV/V |
+| mixing array | 1.900 mV | 5.87 mV/V |
+
+The trim DAC therefore brings about 2.5 mV/V, and the array's own vdd (its gating logic and the
+PMOS wells) none. The rest, about 3.2 mV/V, comes through the other blocks. The phase swing of
+the clock generator is the likely path, but it has not been separated yet.
 
 ## Rows
 
