@@ -16,7 +16,7 @@ plate pitch instead of the tile pitch, and the bottom one at a fixed -6 um.
 Both dummy rows continue the tile pitch: the bottom one 36.7 um below row 0 and the top one
 36.7 um above row 3, so every unit row sees the same plate neighbours. A row one plate pitch below
 row 0 cannot be drawn, because its Metal5 band would cover the plate-tap islands of tile 0. The
-cell grows by 25.7 um in height to 183.0 um by 193.5 um. The TopMetal1 strap of each dummy row
+cell grows by 24.8 um in height, to 193.5 um. The TopMetal1 strap of each dummy row
 is now tied to the vss band at both ends.
 
 ## Run
