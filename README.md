@@ -234,6 +234,6 @@ Each item below also stands in `signoff/pending`, which CI prints.
 - The output offset's supply sensitivity. The offset moves by about 5.7 mV per volt of vdd, which
   sets supply_rejection at 43.5 dB (the 2 MHz and 99 MHz tones), 3.5 dB above its limit. The
   trim DAC brings about 2.5 mV/V of it, and the rest is not separated yet. The ripple rows are
-  held at tt, and the slow and fast corners have not been run.
+  held at tt. A run at slow, outside CI, left supply_rejection 1.3 dB above its limit.
 - The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
   plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.

@@ -111,3 +111,16 @@ of a full-scale input. The layout does not limit it, and its margin is 3.5 dB.
 supply_balance watches the output pair. At 49 MHz, 1 mV/V corresponds to about 5 fF of
 unbalanced coupling from vdd on the 5 pF held node, a quarter of the coupling that was found.
 The old layout misses it by 12 dB, and the repaired one meets it by 7 dB.
+
+Both rows are held at tt, since every run of the bench costs about 6 CPU-minutes and CI is
+over its budget already. The slow and fast corners were run once outside CI, on commit 6082417
+(`signoff sim signoff/lecsam.toml ripple --corner slow,fast --samples 0 -j 2`, 360 s and 397 s
+of CPU):
+
+| Corner | Rejection at 2, 49 and 99 MHz | supply_rejection_db |
+|---|---|---|
+| tt | 45.55, 67.04, 43.47 dB | 43.47 dB |
+| slow | 50.89, 66.31, 41.31 dB | 41.31 dB |
+| fast | 43.09, 63.37, 43.39 dB | 43.09 dB |
+
+Both rows would hold at every corner, supply_rejection by only 1.3 dB at slow.
