@@ -65,6 +65,8 @@ signoff/lecsam.toml cal_nominal --corner tt -j 1` on commit 4185de4, 605 s of CP
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array | weighting (`make weighting`), draws 1 to 40 at tt |
 | cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch (not yet in a CI run, see above) |
 | cal_nominal_residual (own) | within ±2 mV | +0.149 mV | extracted array | cal_nominal, as above |
+| supply_rejection (own) | at least 40 dB at tt | 43.47 dB | extracted array | ripple, tt (`signoff sim` on commit 02f7fdc, not yet in a CI run) |
+| supply_balance (own) | at least 60 dB at tt | 67.04 dB | extracted array | ripple, as above |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
 
 Outside CI, the crossings of `make -j7 crossings cal-sweep` on commit d20dc27 ran the comparator, chopper, trim
@@ -94,7 +96,8 @@ product of the 10 MHz input and the 9.5 MHz word.
 ![Drawn mixing array](doc/array_layout.png)
 
 The array is drawn by `layout/lecsam_array.tcl` in Magic: 15 units common-centroid in a ring of
-dummies, 0.0294 mm² with its spines and output pair (design note on the drawn mixing array).
+dummies, 0.0354 mm² with its spines and output pair, which are drawn as mirror images so that
+supply ripple reaches both outputs alike (design note on the drawn mixing array).
 `make layout-plot` draws the picture from the GDS.
 
 ## Using it
@@ -167,6 +170,7 @@ measures the difference (design note on the calibration word's offset weighting)
 | cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | cycles, residual_mv, code1, code2, pre_offset_mv |
 | cal_nominal | `benches/cal.sp`, once at tt with no mismatch | as cal |
 | weighting | `benches/weighting.sp`, in `benches/weighting.toml` | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
+| ripple | `benches/ripple.sp` | for 2, 49 and 99 MHz on vdd through package and bond wire: the pin ripple, the differential output at its alias per volt and in dB, supply_rejection_db |
 
 Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
 1e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the
@@ -206,6 +210,9 @@ cal-sweep` (nine draws at once). Each deck prints its own run's user and system 
 | all benches | | 580.1 |
 | whole CI run, every process | | 583.6 |
 
+The ripple bench came after that run. It adds one whole-circuit run of 130 cycles at tt, about
+6 CPU-minutes.
+
 Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:
 an analysis pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user
 and system time (`tests/cases/analysis_time.sp`, run as its first lines say). The CI run of the
@@ -241,3 +248,9 @@ Each item below also stands in `signoff/pending`, which CI prints.
   repairs stayed within the 1 mV, -0.916 mV at the worst, which shows the margin is thin, not that the
   bound holds for every draw.
 - The architecture document still gives the old settling schedule and final-code rule.
+- The output offset's supply sensitivity. The offset moves by about 5.7 mV per volt of vdd, which
+  sets supply_rejection at 43.5 dB (the 2 MHz and 99 MHz tones), 3.5 dB above its limit. The
+  trim DAC brings about 2.5 mV/V of it, and the rest is not separated yet. The ripple rows are
+  held at tt. A run at slow, outside CI, left supply_rejection 1.3 dB above its limit.
+- The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
+  plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.
