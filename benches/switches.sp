@@ -1,0 +1,153 @@
+* LECSAM switch time constants at the top of the swing
+
+.include build/netlist/lecsam_array.spice
+.include build/netlist/lecsam_clkgen.spice
+.include build/netlist/lecsam_inmux.spice
+.include build/netlist/lecsam_trim.spice
+.include build/netlist/lecsam_chopper.spice
+.include build/netlist/lecsam_comparator.spice
+
+* the tails below are a few mV, so the voltage tolerance is tightened for this short run
+.options reltol=1e-4
+
+* supplies: vdd feeds the mixer blocks, vddb the bench drivers
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* vcm reference with its source resistance and decoupling
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 100
+cvcm vcm 0 20p
+
+* input through 200 ohm a side: vcm in cycle 0, 50 mV short of the swing's ends from 7 ns
+* (phase 2, units off the input), and the ends themselves from 12 ns, 2 ns into phase 1
+vinp inp_src 0 pwl(0 {vcm} 7n {vcm} 7.02n {vcm + 0.05} 12n {vcm + 0.05} 12.02n {vcm + 0.1})
+vinn inn_src 0 pwl(0 {vcm} 7n {vcm} 7.02n {vcm - 0.05} 12n {vcm - 0.05} 12.02n {vcm - 0.1})
+rinp inp_src inp 200
+rinn inn_src inn 200
+
+* 100 MHz clock from a bench buffer
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+xclkbuf1 clk_b clk_src vddb 0 sg13g2_inv_1
+xclkbuf2 clk clk_b vddb 0 sg13g2_inv_4
+
+* static controls through kit inverters: input selected, comparator idle, chopper straight
+vstatic_high static_high 0 {vdd}
+xcal cal static_high vddb 0 sg13g2_inv_2
+xcomp_en comp_en static_high vddb 0 sg13g2_inv_1
+xcomp_rst comp_rst cal vddb 0 sg13g2_inv_1
+xchop chop static_high vddb 0 sg13g2_inv_1
+
+* trim code 16
+xtrim_t0 trim0 static_high vddb 0 sg13g2_inv_1
+xtrim_t1 trim1 static_high vddb 0 sg13g2_inv_1
+xtrim_t2 trim2 static_high vddb 0 sg13g2_inv_1
+xtrim_t3 trim3 static_high vddb 0 sg13g2_inv_2
+xtrim_t4 trim4 cal vddb 0 sg13g2_inv_2
+
+* word 15: every polarity line low, every unit straight
+xpb1 pb1 static_high vddb 0 sg13g2_inv_1
+xpb2 pb2 static_high vddb 0 sg13g2_inv_1
+xpb3 pb3 static_high vddb 0 sg13g2_inv_1
+xpb4 pb4 static_high vddb 0 sg13g2_inv_1
+xpb5 pb5 static_high vddb 0 sg13g2_inv_1
+xpb6 pb6 static_high vddb 0 sg13g2_inv_1
+xpb7 pb7 static_high vddb 0 sg13g2_inv_1
+xpb8 pb8 static_high vddb 0 sg13g2_inv_1
+xpb9 pb9 static_high vddb 0 sg13g2_inv_1
+xpb10 pb10 static_high vddb 0 sg13g2_inv_1
+xpb11 pb11 static_high vddb 0 sg13g2_inv_1
+xpb12 pb12 static_high vddb 0 sg13g2_inv_1
+xpb13 pb13 static_high vddb 0 sg13g2_inv_1
+xpb14 pb14 static_high vddb 0 sg13g2_inv_1
+xpb15 pb15 static_high vddb 0 sg13g2_inv_1
+
+* mixer blocks around the array, as in the top level
+xclkgen clk comp_en phi1 phi1b phi2 phi2b strobeb vdd 0 lecsam_clkgen
+xinmux inp inn vcm cal sp sn vdd 0 lecsam_inmux
+xarray sp sn phi1 phi1b phi2b
++ pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 pb15 outp outn vdd 0 lecsam_array
+
+* next stage: the trim DAC, the chopper and the idle comparator, and the output load
+xtrim outp outn vcm phi1 phi2b trim0 trim1 trim2 trim3 trim4 vdd 0 lecsam_trim
+xchopper outp outn chop cmp_p cmp_n vdd 0 lecsam_chopper
+xcomparator cmp_p cmp_n strobeb comp_rst q vdd 0 lecsam_comparator
+coutp outp 0 0.2p
+coutn outn 0 0.2p
+
+* The held outputs start 40 mV beyond the swing's ends. The units sample vcm in cycle 0, and
+* their share then ends near the ends of the swing, where the share switches are weakest.
+.ic v(outp)={vcm + 0.14} v(outn)={vcm - 0.14}
+
+.tran 0.1n 16n
+
+.control
+save v(phi1) v(phi2b) v(inp_src) v(inn_src) v(outp) v(outn) v(sp)
++ v(xarray.xu1.cp) v(xarray.xu1.cn) v(xarray.xu8.cp) v(xarray.xu8.cn)
+run
+rusage
+
+* sampling: the tail of the step at 12 ns, read 0.75 ns and 1.75 ns after it; the error is
+* taken against the source, which is where the unit settles
+let edge_mid = 0.5 * @vdd[dc]
+meas tran sample_phase_end when v(phi1)=$&edge_mid td=12n fall=1
+let sample_early = 12.77e-9
+let sample_late = 13.77e-9
+let top = 0
+let bottom = 0
+let sample_tau = vector(4)
+let unit = 0
+foreach node xarray.xu1.cp xarray.xu8.cp xarray.xu1.cn xarray.xu8.cn
+  meas tran early find v($node) at=$&sample_early
+  meas tran late find v($node) at=$&sample_late
+  meas tran source_early find v(inp_src) at=$&sample_early
+  meas tran source_late find v(inp_src) at=$&sample_late
+  if unit ge 2
+    meas tran source_early find v(inn_src) at=$&sample_early
+    meas tran source_late find v(inn_src) at=$&sample_late
+  end
+  let sample_tau[unit] = (sample_late - sample_early) / ln((source_early - early) / (source_late - late))
+  let unit = unit + 1
+end
+
+* share: the tail between the unit and the held output, read 1 ns and 2 ns after phi2b falls
+meas tran share_start when v(phi2b)=$&edge_mid td=3n fall=1
+let share_early = share_start + 1e-9
+let share_late = share_start + 2e-9
+let share_tau = vector(4)
+let share_level = vector(4)
+let unit = 0
+foreach node xarray.xu1.cp xarray.xu8.cp xarray.xu1.cn xarray.xu8.cn
+  meas tran early find v($node) at=$&share_early
+  meas tran late find v($node) at=$&share_late
+  meas tran held_early find v(outp) at=$&share_early
+  meas tran held_late find v(outp) at=$&share_late
+  if unit ge 2
+    meas tran held_early find v(outn) at=$&share_early
+    meas tran held_late find v(outn) at=$&share_late
+  end
+  let share_tau[unit] = (share_late - share_early) / ln((held_early - early) / (held_late - late))
+  let share_level[unit] = held_late
+  let unit = unit + 1
+end
+
+* report the top side, the one that must meet the budgets, and the bottom side for reference
+let vcm_level = @vvcm[dc]
+let sample_tau_ns = 1e9 * max(sample_tau[0], sample_tau[1])
+let share_tau_ns = 1e9 * max(share_tau[0], share_tau[1])
+let sample_bottom_tau_ns = 1e9 * max(sample_tau[2], sample_tau[3])
+let share_bottom_tau_ns = 1e9 * max(share_tau[2], share_tau[3])
+let sample_top_v = vcm_level + 0.1
+let share_top_v = share_level[0]
+let sample_window_ns = 1e9 * (sample_phase_end - sample_late)
+echo "sample_tau_ns = $&sample_tau_ns"
+echo "share_tau_ns = $&share_tau_ns"
+echo "sample_bottom_tau_ns = $&sample_bottom_tau_ns"
+echo "share_bottom_tau_ns = $&share_bottom_tau_ns"
+echo "sample_top_v = $&sample_top_v"
+echo "share_top_v = $&share_top_v"
+echo "sample_window_ns = $&sample_window_ns"
+* this run's own CPU time, for the CI's cost report
+shell sh $ROOT/benches/cpu_time.sh
+.endc
+.end
