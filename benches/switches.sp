@@ -19,8 +19,9 @@ vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 100
 cvcm vcm 0 20p
 
-* input through 200 ohm a side: vcm in cycle 0, 50 mV short of the swing's ends from 7 ns
-* (phase 2, units off the input), and the ends themselves from 12 ns, 2 ns into phase 1
+* Input through 200 ohm a side: vcm in cycle 0, 50 mV short of the swing's ends from 7 ns
+* (phase 2, units off the input), and the ends themselves from 12 ns, 2 ns into phase 1. The
+* top side (inp, cp) is the one measured.
 vinp inp_src 0 pwl(0 {vcm} 7n {vcm} 7.02n {vcm + 0.05} 12n {vcm + 0.05} 12.02n {vcm + 0.1})
 vinn inn_src 0 pwl(0 {vcm} 7n {vcm} 7.02n {vcm - 0.05} 12n {vcm - 0.05} 12.02n {vcm - 0.1})
 rinp inp_src inp 200
@@ -82,71 +83,48 @@ coutn outn 0 0.2p
 .tran 0.1n 16n
 
 .control
-save v(phi1) v(phi2b) v(inp_src) v(inn_src) v(outp) v(outn) v(sp)
-+ v(xarray.xu1.cp) v(xarray.xu1.cn) v(xarray.xu8.cp) v(xarray.xu8.cn)
+save v(phi1) v(phi2b) v(inp_src) v(outp) v(xarray.xu1.cp) v(xarray.xu8.cp)
 run
 rusage
 
-* sampling: the tail of the step at 12 ns, read 0.75 ns and 1.75 ns after it; the error is
-* taken against the source, which is where the unit settles
-let edge_mid = 0.5 * @vdd[dc]
-meas tran sample_phase_end when v(phi1)=$&edge_mid td=12n fall=1
+* Sampling: read the tail of the step at 12 ns 0.75 ns and 1.75 ns after it. The error is
+* taken against the source, which is where the unit settles.
 let sample_early = 12.77e-9
 let sample_late = 13.77e-9
-let top = 0
-let bottom = 0
-let sample_tau = vector(4)
+meas tran source_early find v(inp_src) at=$&sample_early
+meas tran source_late find v(inp_src) at=$&sample_late
+let sample_tau = vector(2)
 let unit = 0
-foreach node xarray.xu1.cp xarray.xu8.cp xarray.xu1.cn xarray.xu8.cn
+foreach node xarray.xu1.cp xarray.xu8.cp
   meas tran early find v($node) at=$&sample_early
   meas tran late find v($node) at=$&sample_late
-  meas tran source_early find v(inp_src) at=$&sample_early
-  meas tran source_late find v(inp_src) at=$&sample_late
-  if unit ge 2
-    meas tran source_early find v(inn_src) at=$&sample_early
-    meas tran source_late find v(inn_src) at=$&sample_late
-  end
   let sample_tau[unit] = (sample_late - sample_early) / ln((source_early - early) / (source_late - late))
   let unit = unit + 1
 end
 
-* share: the tail between the unit and the held output, read 1 ns and 2 ns after phi2b falls
+* share: read the tail between the unit and the held output 1 ns and 2 ns after phi2b falls
+let edge_mid = 0.5 * @vdd[dc]
 meas tran share_start when v(phi2b)=$&edge_mid td=3n fall=1
 let share_early = share_start + 1e-9
 let share_late = share_start + 2e-9
-let share_tau = vector(4)
-let share_level = vector(4)
+meas tran held_early find v(outp) at=$&share_early
+meas tran held_late find v(outp) at=$&share_late
+let share_tau = vector(2)
 let unit = 0
-foreach node xarray.xu1.cp xarray.xu8.cp xarray.xu1.cn xarray.xu8.cn
+foreach node xarray.xu1.cp xarray.xu8.cp
   meas tran early find v($node) at=$&share_early
   meas tran late find v($node) at=$&share_late
-  meas tran held_early find v(outp) at=$&share_early
-  meas tran held_late find v(outp) at=$&share_late
-  if unit ge 2
-    meas tran held_early find v(outn) at=$&share_early
-    meas tran held_late find v(outn) at=$&share_late
-  end
   let share_tau[unit] = (share_late - share_early) / ln((held_early - early) / (held_late - late))
-  let share_level[unit] = held_late
   let unit = unit + 1
 end
 
-* report the top side, the one that must meet the budgets, and the bottom side for reference
-let vcm_level = @vvcm[dc]
+* report the slower of the centre unit and the corner unit, and the held output's level
 let sample_tau_ns = 1e9 * max(sample_tau[0], sample_tau[1])
 let share_tau_ns = 1e9 * max(share_tau[0], share_tau[1])
-let sample_bottom_tau_ns = 1e9 * max(sample_tau[2], sample_tau[3])
-let share_bottom_tau_ns = 1e9 * max(share_tau[2], share_tau[3])
-let sample_top_v = vcm_level + 0.1
-let share_top_v = share_level[0]
-let sample_window_ns = 1e9 * (sample_phase_end - sample_late)
+let share_level_v = held_late
 echo "sample_tau_ns = $&sample_tau_ns"
 echo "share_tau_ns = $&share_tau_ns"
-echo "sample_bottom_tau_ns = $&sample_bottom_tau_ns"
-echo "share_bottom_tau_ns = $&share_bottom_tau_ns"
-echo "sample_top_v = $&sample_top_v"
-echo "share_top_v = $&share_top_v"
-echo "sample_window_ns = $&sample_window_ns"
+echo "share_level_v = $&share_level_v"
 * this run's own CPU time, for the CI's cost report
 shell sh $ROOT/benches/cpu_time.sh
 .endc
