@@ -87,41 +87,45 @@ save v(phi1) v(phi2b) v(inp_src) v(outp) v(xarray.xu1.cp) v(xarray.xu8.cp)
 run
 rusage
 
-* Sampling: read the tail of the step at 12 ns 0.75 ns and 1.75 ns after it. The error is
-* taken against the source, which is where the unit settles.
-let sample_early = 12.77e-9
-let sample_late = 13.77e-9
-meas tran source_early find v(inp_src) at=$&sample_early
-meas tran source_late find v(inp_src) at=$&sample_late
+* Each time constant is the area under the remaining error over its window, divided by the
+* drop of the error across that window, which is exact for a single exponential and stays
+* clear of the noise floor of a settled tail.
+
+* sampling: error against the source, from 0.5 ns after the input step at 12 ns to 14.8 ns
+let sample_start = 12.5e-9
+let sample_end = 14.8e-9
 let sample_tau = vector(2)
 let unit = 0
 foreach node xarray.xu1.cp xarray.xu8.cp
-  meas tran early find v($node) at=$&sample_early
-  meas tran late find v($node) at=$&sample_late
-  let sample_tau[unit] = (sample_late - sample_early) / ln((source_early - early) / (source_late - late))
+  let error = v(inp_src) - v($node)
+  meas tran error_start find error at=$&sample_start
+  meas tran error_end find error at=$&sample_end
+  meas tran error_area integ error from=$&sample_start to=$&sample_end
+  let sample_tau[unit] = error_area / (error_start - error_end)
   let unit = unit + 1
 end
 
-* share: read the tail between the unit and the held output 1 ns and 2 ns after phi2b falls
+* share: error against the held output, from 0.5 ns to 3.5 ns after phi2b falls
 let edge_mid = 0.5 * @vdd[dc]
-meas tran share_start when v(phi2b)=$&edge_mid td=3n fall=1
-let share_early = share_start + 1e-9
-let share_late = share_start + 2e-9
-meas tran held_early find v(outp) at=$&share_early
-meas tran held_late find v(outp) at=$&share_late
+meas tran share_phase when v(phi2b)=$&edge_mid td=3n fall=1
+let share_start = share_phase + 0.5e-9
+let share_end = share_phase + 3.5e-9
 let share_tau = vector(2)
 let unit = 0
 foreach node xarray.xu1.cp xarray.xu8.cp
-  meas tran early find v($node) at=$&share_early
-  meas tran late find v($node) at=$&share_late
-  let share_tau[unit] = (share_late - share_early) / ln((held_early - early) / (held_late - late))
+  let error = v(outp) - v($node)
+  meas tran error_start find error at=$&share_start
+  meas tran error_end find error at=$&share_end
+  meas tran error_area integ error from=$&share_start to=$&share_end
+  let share_tau[unit] = error_area / (error_start - error_end)
   let unit = unit + 1
 end
+meas tran held_end find v(outp) at=$&share_end
 
 * report the slower of the centre unit and the corner unit, and the held output's level
 let sample_tau_ns = 1e9 * max(sample_tau[0], sample_tau[1])
 let share_tau_ns = 1e9 * max(share_tau[0], share_tau[1])
-let share_level_v = held_late
+let share_level_v = held_end
 echo "sample_tau_ns = $&sample_tau_ns"
 echo "share_tau_ns = $&share_tau_ns"
 echo "share_level_v = $&share_level_v"
