@@ -26,7 +26,7 @@ set track_y {
     B:phi1 1.6 B:phi1b 2.15 B:phi2b 2.7 B:pb0 3.25 B:pb1 3.8 B:pb2 4.35 B:pb3 4.9
     B:p 5.45 B:gs 6.0 B:gx 6.55
     A:vss 10.9 A:outp 11.45 A:shield1 12.0 A:outn 12.55 A:shield2 13.1 A:gs 13.65 A:gx 14.2
-    A:cp 14.75 A:cn 14.75 A:sp 15.3 A:sn 15.85 A:p 16.4 A:x10 16.95 A:x11 16.95 A:vdd 17.5
+    A:cp 14.75 A:cn 14.75 A:sp 15.3 A:p 15.85 A:sn 16.4 A:x10 16.95 A:x11 16.95 A:vdd 17.5
     C:phi1 22.4 C:phi1b 22.95 C:phi2b 23.5 C:pb 24.05 C:p 24.6
 }
 set nmos_edge_y 8.2
@@ -200,10 +200,10 @@ proc plate_tap {x base track} {
 # Switches of one half unit, left half as drawn; the right half is its mirror image
 # name kind width x drain source gate
 set half_devices {
-    M1  n 2   1.6 sp   cp   phi1
-    M5  n 1   3.0 cp   cp   phi1b
-    M12 n 1   4.4 outp cp   gs
-    M14 n 1   5.8 outn cp   gx
+    M1  n 8.5 1.6 sp   cp   phi1
+    M5  n 4.25 3.0 cp  cp   phi1b
+    M12 n 6   4.4 outp cp   gs
+    M14 n 6   5.8 outn cp   gx
     M2  p 2   1.6 sp   cp   phi1b
     M6  p 1   3.0 cp   cp   phi1
 }
@@ -217,10 +217,10 @@ set logic_devices {
     M11NA n 0.5 12.4 gx vss  phi2b
     M11NB n 0.5 13.8 gx vss  p
     M9P  p 0.6  8.2 p   vdd  pb
-    M10PA p 1.5 9.6 x10 vdd  phi2b
-    M10PB p 1.5 11.0 gs x10  pb
-    M11PA p 1.5 12.4 x11 vdd phi2b
-    M11PB p 1.5 13.8 gx x11  p
+    M10PA p 2   9.6 x10 vdd  phi2b
+    M10PB p 2   11.0 gs x10  pb
+    M11PA p 2   12.4 x11 vdd phi2b
+    M11PB p 2   13.8 gx x11  p
 }
 
 # Global nets on each channel; anything else is local to the unit

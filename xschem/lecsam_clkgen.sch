@@ -27,23 +27,23 @@ C {lab_pin.sym} 600 30 0 1 {name=l6 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 560 0 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 600 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {non-overlap pair, phi1 = clk and phi2b, phi2 = clkb and phi1b} 260 110 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 170 0 0 {name=M2NA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 170 0 0 {name=M2NA l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 140 0 1 {name=l9 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 320 200 0 1 {name=l10 sig_type=std_logic lab=M2_x}
 C {lab_pin.sym} 280 170 0 0 {name=l11 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 320 170 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {sized to drive the 10/20 um phi1 driver in about 60 ps} 340 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 170 0 0 {name=M2NB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the 20/40 um phi1 driver} 340 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 170 0 0 {name=M2NB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 140 0 1 {name=l13 sig_type=std_logic lab=M2_x}
 C {lab_pin.sym} 600 200 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 170 0 0 {name=l15 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 600 170 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 170 0 0 {name=M2PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 170 0 0 {name=M2PA l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 140 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 200 0 1 {name=l18 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 840 170 0 0 {name=l19 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 880 170 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=M2PB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 170 0 0 {name=M2PB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 140 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 200 0 1 {name=l22 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1120 170 0 0 {name=l23 sig_type=std_logic lab=phi2b}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 320 250 0 1 {name=l25 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 320 310 0 1 {name=l26 sig_type=std_logic lab=M3_x}
 C {lab_pin.sym} 280 280 0 0 {name=l27 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 320 280 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {mirror of the phi1 NAND} 340 290 0 0 0.15 0.15 {}
+T {phi2 NAND: drives the small phi2 driver only} 340 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 280 0 0 {name=M3NB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 250 0 1 {name=l29 sig_type=std_logic lab=M3_x}
 C {lab_pin.sym} 600 310 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -69,25 +69,25 @@ C {lab_pin.sym} 1160 250 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 310 0 1 {name=l38 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 280 0 0 {name=l39 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 1160 280 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {phi1 and phi1b drivers: about 0.3 pF of array gates and wire each} 260 390 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=M4N l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {phi1 and phi1b drivers: gates of 30 sampling switches and their dummies, and 0.26 to 0.36 pF of extracted array wiring} 260 390 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=M4N l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l41 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 320 480 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 450 0 0 {name=l43 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 320 450 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {10/20 um: 0.3 pF in about 80 ps at slow} 340 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 450 0 0 {name=M4P l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20/40 um: the 10/20 um driver took 311 ps (10 to 90 %) at slow on the array with 2 um switches} 340 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 450 0 0 {name=M4P l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 420 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 480 0 1 {name=l46 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 560 450 0 0 {name=l47 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 600 450 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 450 0 0 {name=M5N l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 450 0 0 {name=M5N l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 420 0 1 {name=l49 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 880 480 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 450 0 0 {name=l51 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 880 450 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {phi1b edge also sets the non-overlap} 900 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 450 0 0 {name=M5P l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 450 0 0 {name=M5P l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 420 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 480 0 1 {name=l54 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 1120 450 0 0 {name=l55 sig_type=std_logic lab=phi1}
