@@ -16,7 +16,7 @@ help:
 	@echo "make test         unit tests, the engine's testbench and every sign-off configuration (CI)"
 	@echo "make layout-plot  draw doc/array_layout.png from the array's GDS (needs PYTHON_EXE with klayout)"
 	@echo "make mos-count    MOS count of every block"
-	@echo "make crossings    each block's shortest bench at the corner crossings, to doc/crossings.md (-j4 runs them side by side)"
+	@echo "make crossings    each block's shortest bench at the corner crossings, gain and codes at slow with vcm 0.30 and 0.40 V, to doc/crossings.md (-j4 runs them side by side)"
 	@echo "make weighting    offset weighting of the calibration word, 40 draws at tt"
 	@echo "make cal-sweep    calibration rows on 40 draws at tt, slow and fast, to doc/cal_sweep.md (-j3 runs the corners side by side)"
 	@echo "make clean        remove build/"
@@ -87,14 +87,17 @@ cal-sweep-%: build
 	  || echo "signoff sim at $* exited with an error; its table is recorded as it stands"
 	tail -n 4 build/cal_sweep/$*.log
 
-# each block's shortest bench at the corner crossings, no mismatch, outside CI
+# each block's shortest bench at the corner crossings, no mismatch, outside CI; gain and codes
+# also run at slow with the input common mode at both ends of its range
 CROSSING_CORNERS := slow,fast_low,slow_bcs,fast_wcs
 CROSSING_BENCHES := comparator chopper trim gain
+VCM_CORNERS := slow_low_vcm,slow_high_vcm
+VCM_BENCHES := gain codes
 
-crossings: $(CROSSING_BENCHES:%=crossing-%)
-	python3 benches/sweep_record.py build/crossings doc/crossings.md $(CROSSING_BENCHES) \
+crossings: $(CROSSING_BENCHES:%=crossing-%) $(VCM_BENCHES:%=crossing-vcm-%)
+	python3 benches/sweep_record.py build/crossings doc/crossings.md $(CROSSING_BENCHES) $(VCM_BENCHES:%=vcm-%) \
 	  --title "Corner crossings" --target crossings --source "$(SWEEP_SOURCE)" \
-	  --command "signoff sim benches/crossings.toml BENCH --corner $(CROSSING_CORNERS) --samples 0"
+	  --command "signoff sim benches/crossings.toml BENCH --corner $(CROSSING_CORNERS) --samples 0 (vcm-BENCH: --corner $(VCM_CORNERS))"
 
 crossing-%: build
 	@mkdir -p build/crossings && git describe --always --dirty > build/crossings/commit
@@ -102,6 +105,13 @@ crossing-%: build
 	  > build/crossings/$*.log 2>&1 \
 	  || echo "signoff sim of $* exited with an error; its table is recorded as it stands"
 	tail -n 4 build/crossings/$*.log
+
+crossing-vcm-%: build
+	@mkdir -p build/crossings && git describe --always --dirty > build/crossings/commit
+	signoff sim benches/crossings.toml $* --corner $(VCM_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/crossings/vcm-$* \
+	  > build/crossings/vcm-$*.log 2>&1 \
+	  || echo "signoff sim of $* at the vcm corners exited with an error; its table is recorded as it stands"
+	tail -n 4 build/crossings/vcm-$*.log
 
 # offset weighting of the calibration word against the mixing word, 40 draws at tt
 weighting: build
