@@ -198,7 +198,7 @@ proc plate_tap {x base track} {
 }
 
 # Switches of one half unit, left half as drawn; the right half is its mirror image
-# name kind width x drain source gate
+# name kind width x drain source gate (M1 is as tall as NBL.e allows under the PMOS row's well)
 set half_devices {
     M1  n 8.5 1.6 sp   cp   phi1
     M5  n 4.25 3.0 cp  cp   phi1b

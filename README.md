@@ -104,7 +104,7 @@ signed off. SIGNOFF OPEN means that every miss is on the list of open items in
 | `make test` | runs the unit tests of the measurement code, the engine's Icarus testbench and `signoff run` on every configuration in `signoff/` |
 | `make layout-plot` | draws `doc/array_layout.png` from the array's GDS (needs `PYTHON_EXE` with the klayout module) |
 | `make mos-count` | prints the MOS count of each block |
-| `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.md` |
+| `make crossings` | runs each block's shortest bench at the corner crossings, and gain and codes at slow with vcm at 0.30 and 0.40 V, and writes `doc/crossings.md` |
 | `make weighting` | runs the weighting bench of the calibration word, 40 draws at tt |
 | `make cal-sweep` | runs the cal bench on 40 draws at tt, slow and fast (about 1250 CPU-minutes) and writes `doc/cal_sweep.md` |
 
@@ -154,6 +154,7 @@ measures the difference (design note on the calibration word's offset weighting)
 | chopper | `benches/chopper.sp` | offset_mv in each chopper state, residue_mv |
 | logic | `benches/logic_reset.sh` | unknown_outputs after reset in Icarus |
 | array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | worst_deviation_pct of the extracted array alone, the phase edges |
+| switches | `benches/switches.sp` | sample_tau_ns and share_tau_ns of the extracted array at the top of the swing (vcm + 0.1 V), share_level_v |
 | cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | cycles, residual_mv, code1, code2, pre_offset_mv |
 | weighting | `benches/weighting.sp`, in `benches/weighting.toml` | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
 

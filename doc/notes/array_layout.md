@@ -21,8 +21,8 @@ sits in the middle of the strip.
 |---|---|
 | substrate tie row | ptap over the whole array width, tied to the vss track |
 | gate channel B | NMOS gate tracks: phi1, phi1b, phi2b, the four pb lines of the row, p, gs, gx |
-| NMOS row | sampling, dummy and share switches, gating NMOS |
-| source and drain channel A | vss, outp, vss shield, outn, vss shield, gs, gx, cp and cn, sp, sn, p, stack nodes, vdd |
+| NMOS row | sampling, dummy and share switches (up to 8.5 um tall, under channel A), gating NMOS |
+| source and drain channel A | vss, outp, vss shield, outn, vss shield, gs, gx, cp and cn, sp, p, sn, stack nodes, vdd |
 | PMOS row and well tie | sampling and dummy PMOS, gating PMOS, ntap row in the same well |
 | gate channel C | PMOS gate tracks: phi1, phi1b, phi2b, pb, p |
 | plate taps | TopMetal1 tab, TopVia1 on a Metal5 island, Via4 and Metal4 down to cp or cn |
@@ -53,23 +53,25 @@ row of a tile is 15.5 um from the tie row of the tile above.
 | cell, with spines and output pair | 174.3 um x 168.7 um, 0.0294 mm² |
 | core: units, spare and dummy ring | 110 um x 168.3 um, 0.0185 mm² |
 | devices | 330 MOS, 30 unit plates, 10 output plates, 30 dummy plates |
-| extracted wiring on outp and outn | 222 fF and 220 fF |
-| extracted wiring on phi1, phi1b and phi2b | 260 fF, 355 fF and 317 fF |
+| extracted wiring on outp and outn | 273 fF and 263 fF |
+| extracted wiring on phi1, phi1b and phi2b | 265 fF, 358 fF and 318 fF |
 
 ## Checks
 
 `signoff run signoff/lecsam_array.toml -j 2` runs DRC (the kit's main and maximal KLayout decks,
 which hold LU.b), LVS against `build/netlist/lecsam_array.spice` and the bench `array_codes` on
-the extracted netlist, at the three corners of the array's limits file. The run of 2026-12-24
-ended SIGNOFF PASS:
+the extracted netlist, at the three corners of the array's limits file. With the switches of
+the design note on the starved switches, `signoff run signoff/lecsam_array.toml --only
+drc,lvs,pex -j 2` and `signoff sim signoff/lecsam_array.toml array_codes --corner tt,slow,fast
+-j 2` on commit 4d3e79f gave (the whole `signoff run` was not repeated):
 
 | Check | Result |
 |---|---|
 | DRC | 0 errors |
 | LVS | circuits match uniquely, 386 devices and 129 nets a side |
-| array_linearity, tt | 0.0416 %FS (line gain 0.9635) |
-| array_linearity, slow | 0.3264 %FS (line gain 0.9347) |
-| array_linearity, fast | 0.0415 %FS (line gain 0.9635) |
+| array_linearity, tt | 0.1050 %FS (line gain 0.9918) |
+| array_linearity, slow | 0.2493 %FS (line gain 0.9863) |
+| array_linearity, fast | 0.1182 %FS (line gain 0.9785) |
 | fault array_unit8_share_track | caught at every corner (below) |
 
 The extracted wiring figures in the table above are the sums of the extracted capacitors on each
@@ -89,8 +91,9 @@ comparator behind, and 0.2 pF a side. The polarity lines come from kit inverters
 two cycles a code. The first code of each sweep runs for eight cycles, and the post script fits
 the settling pole of the output pair there (0.730 at tt). It then takes each two-cycle code's
 final value from that pole, using the sample before the code as well. The two estimates of a
-code differ by at most 0.017 %FS at tt and 0.154 %FS at slow (settle_spread_pct). The bench
-costs 78 clock cycles, 148 s of analysis at tt, 151 s at slow and 136 s at fast.
+code differ by at most 0.089 %FS at tt, 1.044 %FS at slow and 0.121 %FS at fast
+(settle_spread_pct). The bench costs 78 clock cycles, 131 s of CPU at tt, 158 s at slow and
+137 s at fast.
 
 ## Clock phases on the drawn load
 
@@ -101,24 +104,26 @@ tracks). The clock generator keeps only 20 fF a line, for about 100 um from its 
 array's ports, the trim DAC and the decoder, so the array's wiring is not counted twice.
 
 `array_codes` prints the phase edges at the array's ports (10 to 90 %) and the two non-overlap
-gaps, from the cycle after 400 ns. The same run gave:
+gaps, from the cycle after 400 ns. The same run gave, with the phi1 driver at 20/40 um and the
+phi1b driver at 16/32 um:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| phi1 rise, fall (ps) | 291, 207 | 311, 269 | 223, 201 |
-| phi1b rise, fall (ps) | 200, 192 | 283, 281 | 155, 153 |
-| phi2b rise, fall (ps) | 262, 236 | 371, 335 | 192, 197 |
-| phi1 low (10 %) to phi2b below 90 % (ps) | 259 | 469 | 129 |
-| phi2b above 10 % to phi1 above 10 % (ps) | 275 | 452 | 188 |
-| phi2b sag while phi1 is high (mV) | 137 | 110 | 149 |
+| phi1 rise, fall (ps) | 193, 162 | 236, 218 | 158, 143 |
+| phi1b rise, fall (ps) | 153, 143 | 212, 201 | 118, 118 |
+| phi2b rise, fall (ps) | 268, 244 | 380, 350 | 197, 203 |
+| phi1 low (10 %) to phi2b below 90 % (ps) | 242 | 414 | 145 |
+| phi2b above 10 % to phi1 above 10 % (ps) | 270 | 445 | 184 |
+| phi2b sag while phi1 is high (mV) | 174 | 143 | 185 |
 
 Every edge is under 0.4 ns at slow, against phases of about 4 ns, and both gaps stay open at every
 corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
-phi2b down by up to 0.15 V during phase 1. That leaves phi2b well above the switching point of
+phi2b down by up to 0.19 V during phase 1. That leaves phi2b well above the switching point of
 the NOR2 gates that it drives, and the linearity figures above include it.
 
-Two whole-circuit benches of `signoff/lecsam.toml` were run with the extracted array and the new
-clock generator load, one corner each:
+When the array was first drawn, with 2 um sampling switches, two whole-circuit benches of
+`signoff/lecsam.toml` were run with the extracted array and the new clock generator load, one
+corner each:
 
 | Command | Figures |
 |---|---|
@@ -127,8 +132,8 @@ clock generator load, one corner each:
 
 Both meet their rows. On the schematic array the CI run gave 0.158 mW and 0.217 %FS. The phase
 lines now carry about 0.8 pF more wiring than their old estimates, which is about 0.12 mW at
-1.2 V and 100 MHz, so most of the rise in power comes from the drawn wiring. No other bench or
-corner of the whole circuit was run on the extracted array.
+1.2 V and 100 MHz, so most of the rise in power comes from the drawn wiring. The design note on
+the starved switches gives the whole-circuit runs with the present switches.
 
 ## Fault
 
@@ -136,12 +141,13 @@ corner of the whole circuit was run on the extracted array.
 unit 8 (M12) to the outn track instead of outp. Its mirror image then lands on outp, so unit 8
 shares crossed whatever its polarity line says, and every code from 8 up loses two units of
 weight. The sign-off command applies the patch to a copy, rebuilds the layout with `make layout`
-and reruns array_linearity alone on the extracted copy:
+and reruns array_linearity alone on the extracted copy. With the switches of commit d18e257,
+`signoff run signoff/lecsam_array.toml --only faults -j 1` gave:
 
 | Corner | worst_deviation_pct | Code |
 |---|---|---|
-| tt | 7.050 | 8 |
-| slow | 7.074 | 8 |
-| fast | 7.052 | 8 |
+| tt | 7.092 | 8 |
+| slow | 7.088 | 8 |
+| fast | 7.086 | 8 |
 
 Each is far beyond the 1.5 %FS limit, so the fault is caught at every corner.
