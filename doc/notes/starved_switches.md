@@ -1,8 +1,8 @@
 # Switches starved at the top of the swing
 
-The sampling, share and input-mux switches were sized at the typical corner. At slow (ss,
-1.08 V, -40 C) they barely conduct at the top of the input swing, and the units no longer
-settle within a phase.
+The sampling, share and input-mux switches were sized by hand estimates, which their comments
+gave as 1 kohm, 2 kohm and about 60 ohm at slow. At slow (ss, 1.08 V, -40 C) they barely conduct
+at the top of the input swing, and the units no longer settle within a phase.
 
 ## What was seen
 
@@ -88,8 +88,9 @@ of commit d18e257 (12 s of CPU a run):
 | 0.40 V | 0.50 V | 1.003 ns | 0.401 ns |
 
 The share time constant now meets its budget over the whole range. The sampling time constant
-meets 0.75 ns only at vcm 0.30 V, and the row sampling_time_constant stays open for 0.35 and
-0.40 V (`signoff/pending`).
+meets 0.75 ns up to vcm 0.32 V (0.738 ns at 0.31 V, 0.749 ns at 0.32 V and 0.764 ns at 0.33 V,
+from the same command with `--at vcm=0.31,0.32,0.33`), and the row sampling_time_constant stays
+open for 0.35 and 0.40 V (`signoff/pending`).
 
 The whole circuit, on the same commit, with the extracted array and the other blocks'
 schematics:
@@ -107,8 +108,13 @@ share gate lines, about 0.7 pF switched every cycle.
 
 ## What is left
 
-Sizing cannot reach 0.75 ns above a common mode of about 0.31 V at slow, because the switches
+Sizing cannot reach 0.75 ns above a common mode of 0.32 V at slow, because the switches
 at the top of the swing are in weak inversion and every width added loads the 200 ohm driver.
 A bootstrapped sampling switch, a lower common mode, or a stronger driver would each close the
 gap. The sp and sn spines still run side by side at the left edge of the array and couple 45 fF,
 which costs about 18 ps.
+
+The estimates of a code's final value from its two cycles now differ by more at slow
+(settle_spread_pct 1.04 %FS in array_codes, 1.42 and 0.87 %FS in the codes runs above, against
+0.154 %FS with the old switches). The worst deviations stay far inside their limit, and the
+cause was not looked into.
