@@ -21,8 +21,8 @@ sits in the middle of the strip.
 |---|---|
 | substrate tie row | ptap over the whole array width, tied to the vss track |
 | gate channel B | NMOS gate tracks: phi1, phi1b, phi2b, the four pb lines of the row, p, gs, gx |
-| NMOS row | sampling, dummy and share switches, gating NMOS |
-| source and drain channel A | vss, outp, vss shield, outn, vss shield, gs, gx, cp and cn, sp, sn, p, stack nodes, vdd |
+| NMOS row | sampling, dummy and share switches (up to 8.5 um tall, under channel A), gating NMOS |
+| source and drain channel A | vss, outp, vss shield, outn, vss shield, gs, gx, cp and cn, sp, p, sn, stack nodes, vdd |
 | PMOS row and well tie | sampling and dummy PMOS, gating PMOS, ntap row in the same well |
 | gate channel C | PMOS gate tracks: phi1, phi1b, phi2b, pb, p |
 | plate taps | TopMetal1 tab, TopVia1 on a Metal5 island, Via4 and Metal4 down to cp or cn |
@@ -68,8 +68,8 @@ row of a tile is 15.5 um from the tie row of the tile above.
 | cell, with spines and output pair | 183.0 um x 193.5 um, 0.0354 mm² |
 | core: units, spare and dummy ring | 110 um x 192.9 um, 0.0212 mm² |
 | devices | 330 MOS, 30 unit plates, 10 output plates, 30 dummy plates |
-| extracted wiring on outp and outn | 237 fF and 245 fF |
-| extracted wiring on phi1, phi1b and phi2b | 286 fF, 387 fF and 346 fF |
+| extracted wiring on outp and outn | 273 fF and 263 fF |
+| extracted wiring on phi1, phi1b and phi2b | 265 fF, 358 fF and 318 fF |
 
 ## Coupling of the output pair
 
@@ -104,16 +104,18 @@ either plate. The supply ripple bench reads the balance (design note on the supp
 
 `signoff run signoff/lecsam_array.toml -j 2` runs DRC (the kit's main and maximal KLayout decks,
 which hold LU.b), LVS against `build/netlist/lecsam_array.spice` and the bench `array_codes` on
-the extracted netlist, at the three corners of the array's limits file. The run on commit
-d5d7931 ended SIGNOFF PASS:
+the extracted netlist, at the three corners of the array's limits file. With the switches of
+the design note on the starved switches, `signoff run signoff/lecsam_array.toml --only
+drc,lvs,pex -j 2` and `signoff sim signoff/lecsam_array.toml array_codes --corner tt,slow,fast
+-j 2` on commit 4d3e79f gave (the whole `signoff run` was not repeated):
 
 | Check | Result |
 |---|---|
 | DRC | 0 errors |
 | LVS | circuits match uniquely, 386 devices and 129 nets a side |
-| array_linearity, tt | 0.0399 %FS (line gain 0.9596) |
-| array_linearity, slow | 0.3314 %FS (line gain 0.9301) |
-| array_linearity, fast | 0.0424 %FS (line gain 0.9602) |
+| array_linearity, tt | 0.1050 %FS (line gain 0.9918) |
+| array_linearity, slow | 0.2493 %FS (line gain 0.9863) |
+| array_linearity, fast | 0.1182 %FS (line gain 0.9785) |
 | fault array_unit8_share_track | caught at every corner (below) |
 
 Before the output pair was mirrored, the same run gave 0.0416, 0.3264 and 0.0415 %FS with line
@@ -137,8 +139,9 @@ comparator behind, and 0.2 pF a side. The polarity lines come from kit inverters
 two cycles a code. The first code of each sweep runs for eight cycles, and the post script fits
 the settling pole of the output pair there (0.732 at tt). It then takes each two-cycle code's
 final value from that pole, using the sample before the code as well. The two estimates of a
-code differ by at most 0.010 %FS at tt and 0.187 %FS at slow (settle_spread_pct). The bench
-costs 78 clock cycles, 131 s of CPU at tt, 147 s at slow and 120 s at fast (run on d5d7931).
+code differ by at most 0.089 %FS at tt, 1.044 %FS at slow and 0.121 %FS at fast
+(settle_spread_pct). The bench costs 78 clock cycles, 131 s of CPU at tt, 158 s at slow and
+137 s at fast.
 
 ## Clock phases on the drawn load
 
@@ -149,24 +152,26 @@ tracks). The clock generator keeps only 20 fF a line, for about 100 um from its 
 array's ports, the trim DAC and the decoder, so the array's wiring is not counted twice.
 
 `array_codes` prints the phase edges at the array's ports (10 to 90 %) and the two non-overlap
-gaps, from the cycle after 400 ns. The same run gave:
+gaps, from the cycle after 400 ns. The same run gave, with the phi1 driver at 20/40 um and the
+phi1b driver at 16/32 um:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| phi1 rise, fall (ps) | 305, 214 | 322, 279 | 232, 210 |
-| phi1b rise, fall (ps) | 210, 204 | 300, 297 | 165, 165 |
-| phi2b rise, fall (ps) | 277, 250 | 394, 359 | 203, 210 |
-| phi1 low (10 %) to phi2b below 90 % (ps) | 269 | 490 | 133 |
-| phi2b above 10 % to phi1 above 10 % (ps) | 284 | 471 | 195 |
-| phi2b sag while phi1 is high (mV) | 139 | 111 | 149 |
+| phi1 rise, fall (ps) | 193, 162 | 236, 218 | 158, 143 |
+| phi1b rise, fall (ps) | 153, 143 | 212, 201 | 118, 118 |
+| phi2b rise, fall (ps) | 268, 244 | 380, 350 | 197, 203 |
+| phi1 low (10 %) to phi2b below 90 % (ps) | 242 | 414 | 145 |
+| phi2b above 10 % to phi1 above 10 % (ps) | 270 | 445 | 184 |
+| phi2b sag while phi1 is high (mV) | 174 | 143 | 185 |
 
-Every edge is at most 0.394 ns at slow (phi2b rising), against phases of about 4 ns, and both
-gaps stay open at every corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
-phi2b down by up to 0.15 V during phase 1. That leaves phi2b well above the switching point of
+Every edge is under 0.4 ns at slow, against phases of about 4 ns, and both gaps stay open at every
+corner. The falling phi1b couples into the adjacent phi2b track in the gate channels and pulls
+phi2b down by up to 0.19 V during phase 1. That leaves phi2b well above the switching point of
 the NOR2 gates that it drives, and the linearity figures above include it.
 
-Before the output pair was mirrored, two whole-circuit benches of `signoff/lecsam.toml` were run
-with the extracted array and the new clock generator load, one corner each:
+When the array was first drawn, with 2 um sampling switches, two whole-circuit benches of
+`signoff/lecsam.toml` were run with the extracted array and the new clock generator load, one
+corner each:
 
 | Command | Figures |
 |---|---|
@@ -175,8 +180,8 @@ with the extracted array and the new clock generator load, one corner each:
 
 Both meet their rows. On the schematic array the CI run gave 0.158 mW and 0.217 %FS. The phase
 lines now carry about 0.8 pF more wiring than their old estimates, which is about 0.12 mW at
-1.2 V and 100 MHz, so most of the rise in power comes from the drawn wiring. Of the whole-circuit
-benches, only the ripple bench has run on the mirrored layout.
+1.2 V and 100 MHz, so most of the rise in power comes from the drawn wiring. The design note on
+the starved switches gives the whole-circuit runs with the present switches.
 
 ## Fault
 
@@ -184,12 +189,13 @@ benches, only the ripple bench has run on the mirrored layout.
 unit 8 (M12) to the outn track instead of outp. Its mirror image then lands on outp, so unit 8
 shares crossed whatever its polarity line says, and every code from 8 up loses two units of
 weight. The sign-off command applies the patch to a copy, rebuilds the layout with `make layout`
-and reruns array_linearity alone on the extracted copy. The run on commit d5d7931 gave:
+and reruns array_linearity alone on the extracted copy. With the switches of commit d18e257,
+`signoff run signoff/lecsam_array.toml --only faults -j 1` gave:
 
 | Corner | worst_deviation_pct | Code |
 |---|---|---|
-| tt | 7.042 | 8 |
-| slow | 7.065 | 8 |
-| fast | 7.039 | 8 |
+| tt | 7.092 | 8 |
+| slow | 7.088 | 8 |
+| fast | 7.086 | 8 |
 
 Each is far beyond the 1.5 %FS limit, so the fault is caught at every corner.
