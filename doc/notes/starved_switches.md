@@ -106,6 +106,10 @@ At vcm 0.40 V the gain was -7.41 dB and the line gain 0.839 before. The gain at 
 (0.334 mW in the last CI run). The extra 0.1 mW goes into the larger gates on phi1, phi1b and the
 share gate lines, about 0.7 pF switched every cycle.
 
+The wider switches also took the trim step below its row, and the trim plates were enlarged
+after these runs (design note on the trim step after the array switches were widened). The
+gain, codes and switches figures above are from the smaller trim plates.
+
 ## What is left
 
 Sizing cannot reach 0.75 ns above a common mode of 0.32 V at slow, because the switches
