@@ -21,9 +21,9 @@ and vcm 0.40 V with a delay of 4291 ps, so the switch work did not cause it.
 
 ## Cause
 
-The input pair's source sits about one PMOS threshold above its gates. At slow the threshold is
-large, so a higher common mode leaves the pair less overdrive and the decision comes later. At
-0.40 V some decisions are not made before the engine reads them at the next rising clk.
+Not analysed. The delay grows from 2.5 ns to 4.1 ns between 0.30 V and 0.40 V, which points to
+the input pair: its source sits about one PMOS threshold above the inputs, so a higher common
+mode leaves it less overdrive at slow.
 
 ## Fix
 
