@@ -238,3 +238,113 @@ sources. Each case below was worked through with the figures of those runs.
      - The README names the sum product (10 + 9.5 MHz) and the weighting error. The deck is
        removed, and every note names the command of its runs.
      - Reading of the README and the notes
+
+Review of the drawn array
+-------------------------
+
+The landed circuit with the drawn array was reviewed against its extraction and a few transistor
+runs at slow. Each case below was worked through with those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At ss, -40 C and 1.08 V, with the bulks at the rails, the sampling gate (2 um N and P)
+       measured 2.08 kohm at 0.35 V and 7.21 kohm at 0.45 V, the share NMOS (1 um) 4.90 and
+       18.4 kohm, and the input mux (40 um) 89 and 282 ohm. The PMOS is off at the top of the
+       swing, so the sampling time constant was about 1.5 ns against 0.75 ns. With vcm at 0.40 V
+       the gain at slow fell to -7.41 dB, and the line gain of the codes bench to 0.839.
+     - high
+     - Sampling NMOS 8.5 um with 4.25 um dummies, share switches 6 um, input mux 200 um, phi1 and
+       phi1b drivers doubled, and every comment on drive strength corrected (design note on the
+       starved switches). The trim plates grow to 1.32 um square, because the wider switches
+       lowered the trim step to 0.87 mV (design note on the trim step after the switch work). The share time constant now meets 0.5 ns up to vcm 0.40 V. The sampling
+       time constant meets 0.75 ns only up to vcm 0.32 V, because at the top of the swing the
+       NMOS is in weak inversion and more width loads the 200 ohm driver with more junction than
+       it saves. The gain at slow and vcm 0.40 V is -6.24 dB, 0.16 dB below that at 0.30 V.
+     - Own rows ``sampling_time_constant`` and ``share_time_constant`` (``switches`` bench at slow,
+       vcm 0.30, 0.35 and 0.40 V), the first listed as unmet at 0.35 and 0.40 V; ``gain`` and
+       ``codes`` at slow with vcm 0.30 and 0.40 V in ``make crossings``
+   * - A2
+     - In the extraction outp coupled 21.9 fF to vdd and outn 0.29 fF, because the outp spine
+       stood beside the vdd spine and the outp tracks crossed the seven left-hand spines. Supply
+       ripple then lands differentially on the held output, and no bench could see it with vdd
+       from an ideal source.
+     - high
+     - Each output spine stands between two vss spines at mirrored places, every global track runs
+       past both output spines, and the plate bands shield the output plates. outp now couples
+       0.266 fF to vdd and outn 0.279 fF (design note on the drawn mixing array).
+     - ``ripple`` bench at tt through package, bond wire and decoupling: own rows
+       ``supply_balance`` (49 MHz, 47.6 dB before, 67.0 dB after) and ``supply_rejection``
+   * - A3
+     - cal_mode and trim_in were read without synchronisation at the first engine edge after
+       release. The state flops, START 00 and RELEASE 10, could resolve to DONE 11, and the engine
+       then gated its own clock with cal high and ready low until the next reset.
+     - high
+     - cal_mode and trim_in are captured on every clk edge while the synchronised reset is low,
+       the clock gate opens on ready alone, which only RELEASE sets, and DONE with ready low goes
+       to RELEASE.
+     - The engine's Icarus testbench: cal_mode and trim_in moved at six offsets around the release
+       in both directions (24 cases), a reset 40 and 120 cycles into the search each followed by a
+       whole calibration, and a state forced to DONE in pass 1. The RTL before the fix fails 19 of
+       these checks, the fixed RTL none.
+   * - A4
+     - The pb3 track at the spare position was 24 fF of Metal3 tied to nothing.
+     - low
+     - The track is tied to the vss spines.
+     - LVS and extraction of ``signoff/lecsam_array.toml`` (no floating net)
+   * - A5
+     - The bottom dummy row lay 37.6 um below row 0, so only row 3 had a plate neighbour.
+     - low
+     - Both dummy rows stand one tile pitch beyond rows 0 and 3.
+     - ``array_linearity``
+   * - A6
+     - The trim bench drove pb and cal from ideal sources and put 30 fF ideal capacitors in place of
+       the chopper.
+     - low
+     - cal, the strobe enable, the chopper and each polarity line come from a kit inverter, and the
+       real chopper and comparator load the outputs.
+     - ``trim`` bench at tt, slow and fast
+   * - A7
+     - The comparator and chopper benches stood in for the units and the output pair with ideal
+       capacitors.
+     - low
+     - The 1.5 pF of sampled units and the 4.5 pF of output pair are kit MIM capacitors of the same
+       area. The ideal capacitors left are named in the decks: 80 fF of estimated trim switches and
+       output bus, and the 0.2 pF output load.
+     - ``comparator`` and ``chopper`` benches
+   * - A8
+     - The README said that every bench simulates the extracted array, while the comparator and
+       chopper benches hold no array.
+     - low
+     - The README's bench table says which blocks each bench holds.
+     - Reading of the README
+   * - A9
+     - The whole circuit counts 689 MOS against a budget of 680.
+     - low
+     - None in the circuit. The nine over the budget are in the kit cells that load and drive the
+       engine's bridges, which stand for the engine's own cells, and the budget's reason, the CPU
+       time of CI, is tracked directly by the cost report. Listed as ``mos_budget``.
+     - ``make mos-count``; the CPU report of ``.ci/run``
+   * - A10
+     - The offset bench read the output 2 ns into the strobe cycle, after the comparator's kick had
+       moved the output pair by up to 0.4 mV at 1.2 V.
+     - low
+     - The offset bench reads the comparator's input at the instant of each strobe (design note on
+       the offset bench's strobe kick).
+     - ``offset_before_cal``
+   * - A11
+     - With the wider array switches and larger trim plates, the trim DNL at fast reached
+       0.501 LSB, all in the step from code 15 to 16. The share gates of every bit came from NOR
+       gates of one size, so bit 4's fell slowest and still conducted when its plates began to
+       sample in the short non-overlap of the fast corner.
+     - medium
+     - The NOR gates of bits 3 and 4 are two and four times the minimum (design note on the trim
+       MSB at fast). The DNL at fast is 0.049 LSB.
+     - ``trim`` bench at tt, slow and fast (``trim_dnl``, ``trim_range``)

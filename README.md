@@ -157,21 +157,24 @@ measures the difference (design note on the calibration word's offset weighting)
 
 ## Benches
 
-| Bench | Deck | Prints |
-|---|---|---|
-| gain | `benches/gain.sp` | conv_gain_db, power_mw |
-| codes | `benches/codes.sp` | worst_deviation_pct and the weight of each code, from two cycles a code |
-| offset | `benches/offset.sp` | total_mv, level16_mv and threshold_mv from the settled level at code 16 and one trim ramp, on the driven circuit |
-| trim | `benches/trim.sp` | every level of the 32 codes, step_mv, min_step_mv, max_step_mv, dnl_max, range_mv |
-| comparator | `benches/comparator.sp` | wrong_decisions at ±0.5 mV, delay_ps |
-| chopper | `benches/chopper.sp` | offset_mv in each chopper state, residue_mv |
-| logic | `benches/logic_reset.sh` | unknown_outputs after reset in Icarus |
-| array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | worst_deviation_pct of the extracted array alone, the phase edges |
-| switches | `benches/switches.sp` | sample_tau_ns and share_tau_ns of the extracted array at the top of the swing (vcm + 0.1 V), share_level_v |
-| cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | cycles, residual_mv, code1, code2, pre_offset_mv |
-| cal_nominal | `benches/cal.sp`, once at tt with no mismatch | as cal |
-| weighting | `benches/weighting.sp`, in `benches/weighting.toml` | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
-| ripple | `benches/ripple.sp` | for 2, 49 and 99 MHz on vdd through package and bond wire: the pin ripple, the differential output at its alias per volt and in dB, supply_rejection_db |
+| Bench | Deck | Circuit | Prints |
+|---|---|---|---|
+| gain | `benches/gain.sp` | whole circuit with the engine | conv_gain_db, power_mw |
+| codes | `benches/codes.sp` | whole circuit with the engine | worst_deviation_pct and the weight of each code, from two cycles a code |
+| offset | `benches/offset.sp` | whole circuit, the engine's cells driven from the bench (`spice/lecsam_driven.spice`) | total_mv, level16_mv and threshold_mv from the settled level at code 16 and one trim ramp |
+| ripple | `benches/ripple.sp` | whole circuit with the engine | for 2, 49 and 99 MHz on vdd through package and bond wire: the pin ripple, the differential output at its alias per volt and in dB, supply_rejection_db |
+| cal_nominal | `benches/cal.sp` | whole circuit with the engine, once at tt with no mismatch | cycles, residual_mv, code1, code2, pre_offset_mv |
+| trim | `benches/trim.sp` | array, trim, clock generator, input mux, chopper and comparator | every level of the 32 codes, step_mv, min_step_mv, max_step_mv, dnl_max, range_mv |
+| switches | `benches/switches.sp` | array, trim, clock generator, input mux, chopper and comparator | sample_tau_ns and share_tau_ns at the top of the swing (vcm + 0.1 V), share_level_v |
+| comparator | `benches/comparator.sp` | clock generator, chopper and comparator, with MIM units and output pair | wrong_decisions at ±0.5 mV, delay_ps |
+| chopper | `benches/chopper.sp` | as comparator | offset_mv in each chopper state, residue_mv |
+| logic | `benches/logic_reset.sh` | engine RTL in Icarus | unknown_outputs after reset |
+| array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | array, trim, clock generator, input mux, chopper and comparator | worst_deviation_pct, the phase edges |
+| cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | whole circuit with the engine | as cal_nominal, 40 draws at each corner |
+| weighting | `benches/weighting.sp`, in `benches/weighting.toml` | whole circuit with the engine | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
+
+Every bench that holds the array simulates its extracted netlist, from `signoff run` and `signoff
+sim` alike, and the other blocks' schematics with their estimated wire loads.
 
 Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
 1e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the

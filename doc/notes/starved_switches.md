@@ -110,6 +110,17 @@ The wider switches also took the trim step below its row, and the trim plates we
 after these runs (design note on the trim step after the array switches were widened). The
 gain, codes and switches figures above are from the smaller trim plates.
 
+## Attempts on the sampling budget
+
+| Attempt | Change | Sampling time constant at slow | Run |
+|---|---|---|---|
+| 1 | sampling NMOS 2 to 8.5 um in one finger, input mux 40 to 200 um, share switches 1 to 6 um | 0.800 ns at vcm 0.35 V, 1.003 ns at 0.40 V | switches bench on the extracted array, commit d18e257 |
+| 2 | sampling NMOS 9 to 18 um in one or two fingers | 0.84 to 0.90 ns at vcm 0.40 V | switches bench on the schematic array, the netlist edited between runs (not kept) |
+| 3 | input mux 200 to 400 um with those switches | within the same 0.84 to 0.90 ns at vcm 0.40 V | as attempt 2 |
+
+Each attempt misses 0.75 ns at vcm 0.35 and 0.40 V, and the row stays listed as unmet with the
+figures of attempt 1, which the circuit keeps.
+
 ## What is left
 
 Sizing cannot reach 0.75 ns above a common mode of 0.32 V at slow, because the switches
