@@ -110,7 +110,7 @@ The wider switches also took the trim step below its row, and the trim plates we
 after these runs (design note on the trim step after the array switches were widened). The
 gain, codes and switches figures above are from the smaller trim plates. With the larger plates
 (commit a7b191b), `signoff sim signoff/lecsam.toml gain --corner slow --samples 0 -j 1
---at vcm=0.40` gave -6.318 dB and 0.338 mW, and `signoff sim signoff/lecsam.toml codes --corner
+--at vcm=0.40` gave -6.318 dB and 0.338 mW (-6.161 dB and 0.341 mW with `--at vcm=0.30`), and `signoff sim signoff/lecsam.toml codes --corner
 slow --samples 0 -j 1 --at vcm=0.40,0.30` gave 0.174 %FS (line gain 0.966) at 0.40 V and
 0.345 %FS (line gain 0.982) at 0.30 V.
 
