@@ -21,12 +21,12 @@ vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 xclkbuf1 clk_b clk_src vddb 0 sg13g2_inv_1
 xclkbuf2 clk clk_b vddb 0 sg13g2_inv_4
 
-* trim code counting up every 8 cycles from cycle 20, launched 1.5 ns into phase 1
-vt0 t0_src 0 pulse(0 1.2 281.5n 50p 50p 79.95n 160n)
-vt1 t1_src 0 pulse(0 1.2 361.5n 50p 50p 159.95n 320n)
-vt2 t2_src 0 pulse(0 1.2 521.5n 50p 50p 319.95n 640n)
-vt3 t3_src 0 pulse(0 1.2 841.5n 50p 50p 639.95n 1280n)
-vt4 t4_src 0 pulse(0 1.2 1481.5n 50p 50p 1279.95n 2560n)
+* trim code counting up every 5 cycles from cycle 20, launched 1.5 ns into phase 1
+vt0 t0_src 0 pulse(0 {vdd} 251.5n 50p 50p 49.95n 100n)
+vt1 t1_src 0 pulse(0 {vdd} 301.5n 50p 50p 99.95n 200n)
+vt2 t2_src 0 pulse(0 {vdd} 401.5n 50p 50p 199.95n 400n)
+vt3 t3_src 0 pulse(0 {vdd} 601.5n 50p 50p 399.95n 800n)
+vt4 t4_src 0 pulse(0 {vdd} 1001.5n 50p 50p 799.95n 1600n)
 xtbuf0a t0_b t0_src vddb 0 sg13g2_inv_1
 xtbuf0b t0 t0_b vddb 0 sg13g2_inv_1
 xtbuf1a t1_b t1_src vddb 0 sg13g2_inv_1
@@ -78,7 +78,7 @@ xqload q_engine q vdd 0 sg13g2_inv_1
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
-.tran 0.5n 2785n
+.tran 0.5n 1825n
 .control
 save v(outp) v(outn)
 run

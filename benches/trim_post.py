@@ -11,7 +11,7 @@ from lecsam.measure import MeasureError, dac_steps, read_wrdata, sample, settle_
 
 CLOCK_PERIOD = 10e-9
 FIRST_CYCLE = 20
-CODE_CYCLES = 8
+CODE_CYCLES = 5
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
     waves = read_wrdata(os.path.join(folder, "trim.txt"), ["outp", "outn"])
     differential = waves["outp"] - waves["outn"]
 
-    # settled level of every code from its eight shares
+    # settled level of every code, fitted to its five shares
     levels = []
     for code in range(32):
         cycles = FIRST_CYCLE + CODE_CYCLES * code + np.arange(CODE_CYCLES)
