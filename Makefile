@@ -16,7 +16,7 @@ help:
 	@echo "make test         unit tests, the engine's testbench and every sign-off configuration (CI)"
 	@echo "make layout-plot  draw doc/array_layout.png from the array's GDS (needs PYTHON_EXE with klayout)"
 	@echo "make mos-count    MOS count of every block"
-	@echo "make crossings    each block's shortest bench at the corner crossings, gain, codes and comparator at slow with vcm 0.30 and 0.40 V, to doc/crossings.md (-j4 runs them side by side)"
+	@echo "make crossings    each block's shortest bench at the corner crossings, gain, codes, comparator and trim at slow with vcm 0.30 and 0.40 V, to doc/crossings.md (-j4 runs them side by side)"
 	@echo "make weighting    offset weighting of the calibration word, 40 draws at tt"
 	@echo "make cal-sweep    calibration rows on 40 draws at tt, slow and fast, to doc/cal_sweep.md (-j3 runs the corners side by side)"
 	@echo "make clean        remove build/"
@@ -88,11 +88,11 @@ cal-sweep-%: build
 	tail -n 4 build/cal_sweep/$*.log
 
 # each block's shortest bench at the corner crossings, no mismatch, outside CI; gain and codes
-# and the comparator also run at slow with the input common mode at both ends of its range
+# the comparator and the trim DAC also run at slow with the input common mode at both ends of its range
 CROSSING_CORNERS := slow,fast_low,slow_bcs,fast_wcs
 CROSSING_BENCHES := comparator chopper trim gain
 VCM_CORNERS := slow_low_vcm,slow_high_vcm
-VCM_BENCHES := gain codes comparator
+VCM_BENCHES := gain codes comparator trim
 
 crossings: $(CROSSING_BENCHES:%=crossing-%) $(VCM_BENCHES:%=crossing-vcm-%)
 	python3 benches/sweep_record.py build/crossings doc/crossings.md $(CROSSING_BENCHES) $(VCM_BENCHES:%=vcm-%) \
