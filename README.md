@@ -100,6 +100,33 @@ dummies, 0.0354 mm² with its spines and output pair, which are drawn as mirror 
 supply ripple reaches both outputs alike (design note on the drawn mixing array).
 `make layout-plot` draws the picture from the GDS.
 
+## Ports
+
+| Port | Direction | Domain | Range | Function |
+|---|---|---|---|---|
+| vdd, vss | supply | | 1.08 to 1.32 V, -40 to 85 C | supply and ground |
+| inp, inn | in | analog | common mode vcm, 200 mV differential peak, driver at most 200 ohm a side | first IF at 10 MHz |
+| vcm | in | analog | 0.35 V (below), about 100 ohm with 20 pF of decoupling | common mode of the sampling during calibration and reference of the trim DAC |
+| outp, outn | out | analog | common mode about vcm, at most 0.2 pF a side, no DC path | low IF at 500 kHz, held between shares |
+| clk | in | vdd | 100 MHz, 50 % duty | sampling clock; phase 1 while high |
+| lo[3:0] | in | vdd | launched 0.2 to 0.5 ns after the rising clk edge | LO word from the DDS, taken at the falling edge and acting one cycle later |
+| rst_n | in | vdd | active low, any length of at least two clk cycles | calibration starts at its release |
+| cal_mode | in | vdd | held from two clk cycles before the release to two after | 0: calibrate at release, 1: load trim_in at release |
+| trim_in[4:0] | in | vdd | as cal_mode | stored trim code to load |
+| trim_out[4:0] | out | vdd | | trim code in use |
+| ready | out | vdd | | high once the mixer is released |
+
+Every row is judged with vcm at 0.35 V. The benches at slow with vcm at 0.30 and 0.40 V
+(`make crossings`) bound the range around it, as the table of the crossings shows: the
+conversion gain and the static codes hold at both ends, the sampling time constant meets its
+0.75 ns budget only up to 0.32 V (listed), the comparator takes wrong decisions at 0.40 V
+(listed), and the trim step follows vcm, so at fast, where it is 1.021 mV at 0.35 V, it falls
+under its 1.0 mV floor below about 0.343 V. These runs therefore support vcm from about
+0.345 V to somewhat below 0.40 V, and only 0.35 V is judged at every corner.
+
+The engine reads cal_mode and trim_in while its synchronised reset is low, that is until the
+second rising clk edge after the release, and ignores them afterwards.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's
@@ -129,18 +156,18 @@ signoff/lecsam.toml BENCH --corner tt`.
 
 | Block | Kind | Function | MOS |
 |---|---|---|---|
-| lecsam_array | xschem, drawn in Magic | 15 units of two 100 fF cap_cmim, sampling TGs with half-size dummies, NOR2 polarity gating, output pair of 45 unit values a side | 330 |
-| lecsam_trim | xschem | 5-bit binary trim DAC of repeated plates at the MIM minimum, bit k switched by 2^(k+1) fingers | 80 |
+| lecsam_array | xschem, drawn in Magic | 15 units of two 100 fF cap_cmim, sampling gates of an 8.5 um NMOS and a 2 um PMOS with half-size dummies, 6 um share switches behind NOR2 polarity gating, output pair of 45 unit values a side | 330 |
+| lecsam_trim | xschem | 5-bit binary trim DAC of repeated 1.32 um plates, bit k switched by 2^(k+1) fingers, the share-gate NOR gates of bits 3 and 4 two and four times the minimum | 80 |
 | lecsam_decoder | xschem | word register on the falling clk edge and after phase 1 rises, thermometer gates, force to 8 or 7 during calibration | 170 |
-| lecsam_clkgen | xschem | NAND non-overlap generator, phase drivers, comparator strobe in phase 1 | 22 |
-| lecsam_inmux | xschem | input or vcm to the sampling switches | 6 |
+| lecsam_clkgen | xschem | NAND non-overlap generator, phase drivers (phi1 20/40 um, phi1b 16/32 um), comparator strobe in phase 1 | 22 |
+| lecsam_inmux | xschem | input or vcm to the sampling switches, 200 um NMOS | 6 |
 | lecsam_chopper | xschem | TG swap of the comparator inputs | 10 |
 | lecsam_comparator | xschem | PMOS-input StrongARM (30 um / 0.5 um pair) with a NOR SR latch reset to q = 0 | 23 |
 | lecsam_logic | SPICE | the engine in d_cosim, the kit inverters that load its bridges and drive its outputs | 48 |
 | whole circuit | SPICE | `spice/lecsam.spice` | 689 |
 | driven circuit | SPICE | `spice/lecsam_driven.spice`: the whole circuit without the engine, whose kit inverters the offset bench drives | 689 |
 
-The counts come from `make mos-count` on the netlists. The engine (`rtl/lecsam_cal.sv`) searches
+The counts come from `make mos-count` on the netlists, 689 against the architecture's budget of 680 (listed). The engine (`rtl/lecsam_cal.sv`) searches
 the trim code twice, the second time with the chopper swapped. Before each decision it waits the
 least number of shares that leaves at most 0.08 step of the previous trim change, with the output
 pair keeping a = 0.75 of its charge each cycle: 26 shares before the first trial, 17, 14, 12 and
@@ -242,19 +269,27 @@ Each item below also stands in `signoff/pending`, which CI prints.
   and the project writes no second check of a rule that its sign-off checks.
 - The noise estimate from .noise, and the datasheet.
 - The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
-  `make cal-sweep`, which is too long for CI. CI runs one nominal calibration at tt
-  (cal_nominal), which keeps the engine in the loop on transistors.
-- The CPU budget of CI (above).
+  `make cal-sweep`, which is too long for CI. Its tables come from commit e05c4ef, before the
+  switches, the trim plates and the output pair were repaired, and the sweep has not been run on
+  the present circuit. CI runs one nominal calibration at tt (cal_nominal), which keeps the
+  engine in the loop on transistors.
+- The sampling time constant. At slow it is 0.800 ns at vcm 0.35 V and 1.003 ns at 0.40 V
+  against the architecture's 0.75 ns, after three recorded attempts at sizing (design note on the
+  starved switches). At the top of the swing the NMOS is in weak inversion and the PMOS is off,
+  and more width loads the 200 ohm driver with more junction than it saves. A bootstrapped
+  sampling switch or a lower common mode would close the gap. The conversion gain at slow is
+  -6.32 dB at vcm 0.40 V.
+- The comparator at a common mode of 0.40 V, where it takes wrong decisions at slow.
+- The CPU budget of a two-core machine (below).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
-  residual to 0.75 step plus settling once the comparator has an offset, about 0.98 mV at the tt
-  step against its 1 mV. At fast the step from code 15 to 16 is the largest of the trim DAC, and
-  the calibration word's weighting error adds up to 0.13 mV. The 120 draws of the sweep after the
-  repairs stayed within the 1 mV, -0.916 mV at the worst, which shows the margin is thin, not that the
-  bound holds for every draw.
-- The architecture document still gives the old settling schedule and final-code rule.
-- The output offset's supply sensitivity. The offset moves by about 5.7 mV per volt of vdd, which
-  sets supply_rejection at 43.5 dB (the 2 MHz and 99 MHz tones), 3.5 dB above its limit. The
-  trim DAC brings about 2.5 mV/V of it, and the rest is not separated yet. The ripple rows are
-  held at tt. A run at slow, outside CI, left supply_rejection 1.3 dB above its limit.
+  residual to 0.75 step plus settling once the comparator has an offset, about 0.81 mV at the
+  largest tt step of 1.078 mV plus up to 0.085 step of settling, against its 1 mV, and the
+  calibration word's weighting error adds up to 0.13 mV.
+- The output offset's supply sensitivity. The offset moves with vdd, which sets
+  supply_rejection at the 2 MHz and 99 MHz tones. The trim DAC brings about 2.5 mV/V of it, and
+  the rest is not separated yet. The ripple rows are held at tt.
 - The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
   plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.
+- The MOS count, 689 against the architecture's 680. The nine over are in the kit cells that
+  load and drive the engine's bridges, and the CPU time that the budget stands for is reported
+  by every CI run.

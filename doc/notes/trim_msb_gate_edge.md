@@ -3,7 +3,7 @@
 ## What was seen
 
 After the array switches were widened and the trim plates enlarged, `signoff sim
-signoff/lecsam.toml trim --corner fast --samples 0 -j 1` gave a DNL of 0.501 LSB against 0.5,
+signoff/lecsam.toml trim --corner fast --samples 0 -j 1` on commit 187fa51 gave a DNL of 0.501 LSB against 0.5,
 all of it in the step from code 15 to 16 (1.566 mV against a mean of 1.043 mV). A least-squares
 fit of the 32 levels gave bit weights of 1.039, 2.062, 4.100, 8.187 and 16.954 mV, so bit 4 weighed
 0.33 LSB more than sixteen times bit 0. At tt the DNL was 0.05 LSB.
@@ -20,7 +20,7 @@ reference that only that bit sees.
 ## Fix
 
 The NOR gates of bit 3 are twice the minimum and those of bit 4 four times, so each share gate
-falls at about the rate of bit 2's. On the same commit, with the same command:
+falls at about the rate of bit 2's. On commit 052dfba, with the same command at fast and at tt:
 
 | Corner | Step | Smallest step | DNL | Range |
 |---|---|---|---|---|
