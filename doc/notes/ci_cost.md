@@ -28,6 +28,7 @@ Every attempt keeps each row, sample and corner, and cuts clock cycles in a benc
 | 3 | codes bench: two cycles a code, read with the settling pole of its two long segments | 203 to 86 | 640 s to 221 s | `signoff sim signoff/lecsam.toml codes --corner tt -j 1` on the commit "Step the codes bench's input in phase 1" |
 | 4 | offset bench: the engine's pins driven from the bench, the settled level at code 16 and one trim ramp in place of pass 1 of the search | 91 to 35 | 340 s to 138 and 144 s, side by side | the decks of `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at temp=-40,85 --samples 3` on commits 6855dfd and 4185de4, run again with `ngspice -b` beside each other |
 | 5 | offset bench: seven settling shares, a lift of three shares and the ramp from code 22 | 35 to 33 | 115 to 144 s, two runs at a time | `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at temp=-40,85 --samples 3 -j 2` on commit 6515d90 |
+| 6 | trim bench: each code fitted from five shares instead of eight | 277 to 181 | 559 and 587 s to 439 and 445 s at tt and fast, on a shared machine | `signoff sim signoff/lecsam.toml trim --corner tt,slow,fast --samples 0` on commits 052dfba (eight shares, tt and fast) and 7cde680 (five shares) |
 
 Attempt 2 did not hold. The first trial of the search must allow a start 120 steps from its
 level, which needs 26 shares instead of 16 (design note on the settling schedule), and the offset
@@ -37,6 +38,10 @@ settling bound, so no shorter schedule is left.
 Attempt 3 keeps the figure within the bench's own spread: static_linearity at tt reads 0.0389 %FS
 from 86 cycles with the extracted array, and the estimates of each two-cycle code agree within
 0.024 %FS. The planted circuit fault reruns the same bench, so it gains as much again.
+
+Attempt 6 keeps every trim figure within 0.004 mV of the eight-share bench at tt, slow and fast
+(step 1.0638, 1.0921 and 1.0214 mV, DNL 0.049, 0.050 and 0.049 LSB, range 16.488, 16.928 and
+15.831 mV, against the CI run of commit b57fa45).
 
 Attempts 4 and 5 read the same figure as pass 1 of the search, the output at code 16 less the
 comparator's threshold, without waiting for settled trials. The deck instantiates the blocks of
