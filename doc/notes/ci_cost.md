@@ -29,6 +29,7 @@ Every attempt keeps each row, sample and corner, and cuts clock cycles in a benc
 | 4 | offset bench: the engine's pins driven from the bench, the settled level at code 16 and one trim ramp in place of pass 1 of the search | 91 to 35 | 340 s to 138 and 144 s, side by side | the decks of `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at temp=-40,85 --samples 3` on commits 6855dfd and 4185de4, run again with `ngspice -b` beside each other |
 | 5 | offset bench: seven settling shares, a lift of three shares and the ramp from code 22 | 35 to 33 | 115 to 144 s, two runs at a time | `signoff sim signoff/lecsam.toml offset --corner tt --at vdd=1.08 --at temp=-40,85 --samples 3 -j 2` on commit 6515d90 |
 | 6 | trim bench: each code fitted from five shares instead of eight | 277 to 181 | 559 and 587 s to 439 and 445 s at tt and fast, on a shared machine | `signoff sim signoff/lecsam.toml trim --corner tt,slow,fast --samples 0` on commits 052dfba (eight shares, tt and fast) and 7cde680 (five shares) |
+| 7 | chopper bench: coarse ramp over ±12 mV instead of ±18 mV, fine ramps in 16 steps of 125 uV instead of 32 of 62.5 uV | 106 to 62 | 45 s to 28 s at tt; 40 to 43 s to 22 to 24 s at fast, four runs at a time | `signoff sim signoff/lecsam.toml chopper --corner tt --samples 0 -j 1` and `--corner fast --samples 4 -j 4` on commit d0b4d19 (old ramps) and on the same commit with the new ramps |
 
 Attempt 2 did not hold. The first trial of the search must allow a start 120 steps from its
 level, which needs 26 shares instead of 16 (design note on the settling schedule), and the offset
@@ -38,6 +39,12 @@ settling bound, so no shorter schedule is left.
 Attempt 3 keeps the figure within the bench's own spread: static_linearity at tt reads 0.0389 %FS
 from 86 cycles with the extracted array, and the estimates of each two-cycle code agree within
 0.024 %FS. The planted circuit fault reruns the same bench, so it gains as much again.
+
+Attempt 7 moves the chopper's figures by less than one fine step (62.5 uV): at fast, draws 1 to
+4 gave offsets of -1.283, 0.230, 0.719 and 2.905 mV with the old ramps and -1.280, 0.244, 0.751
+and 2.924 mV with the new, and residues of -0.036, -0.004, 0.011 and -0.040 mV against -0.036,
+-0.005, 0.010 and -0.009 mV. The coarse range stays over 5 sigma of the largest sigma of the
+last CI run (2.17 mV at fast); a draw outside it stops the run, which fails the rows.
 
 Attempt 6 keeps every trim figure within 0.004 mV of the eight-share bench at tt, slow and fast
 (step 1.0638, 1.0921 and 1.0214 mV, DNL 0.049, 0.050 and 0.049 LSB, range 16.488, 16.928 and
