@@ -86,9 +86,9 @@ let period = 10n
 
 * set the ramps: coarse over +-12 mV with chop = 0 in 1 mV steps, then fine over +-1 mV
 * in each state in 125 uV steps. The coarse range is 4 sigma of the offset budget (3 mV)
-* and over 5 sigma of every corner's draws; a draw outside it stops the run with an
-* error. The coarse midpoint is within 0.5 mV, inside the fine span, and each fine
-* midpoint within 62.5 uV, a fifth of the residue's bound.
+* and twice the largest of the 120 draws (5.9 mV at fast); a draw outside it stops the
+* run with an error. The coarse midpoint is within 0.5 mV, inside the fine span, and each
+* fine midpoint within 62.5 uV, a fifth of the residue's bound.
 * Ramp down with chop = 0 and up with chop = 1, so the comparator sees the same
 * falling input in both states, as in the two calibration passes. The pair lags
 * the wanted level by three cycles, so every level is read on the pair itself.

@@ -280,8 +280,9 @@ runs at slow. Each case below was worked through with those runs.
      - Each output spine stands between two vss spines at mirrored places, every global track runs
        past both output spines, and the plate bands shield the output plates. outp now couples
        0.266 fF to vdd and outn 0.279 fF (design note on the drawn mixing array).
-     - ``ripple`` bench at tt through package, bond wire and decoupling: own rows
-       ``supply_balance`` (49 MHz, 47.6 dB before, 67.0 dB after) and ``supply_rejection``
+     - ``ripple`` bench at tt, slow and fast through package, bond wire and decoupling: own rows
+       ``supply_balance`` (49 MHz, 47.6 dB before and 67.0 dB after on the layout alone, 63.0
+       dB with the wider switches in the CI run of commit 9a3443f) and ``supply_rejection``
    * - A3
      - cal_mode and trim_in were read without synchronisation at the first engine edge after
        release. The state flops, START 00 and RELEASE 10, could resolve to DONE 11, and the engine

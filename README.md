@@ -24,50 +24,58 @@ codes into the one that centres the output offset.
 
 ## Results
 
-The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME)
-of commit 66a5d50, "Print each run's own CPU time at the end of every deck and sum that in the
-CI's per-bench report", on 2026-12-25, which ended SIGNOFF OPEN for lecsam and SIGNOFF PASS for
-lecsam_array, with exit 0. Every figure equals that of the two CI runs before it, of commit
-d20dc27 and of the commit "Hold the chopper's two mismatch rows at tt, slow and fast", since the
-only change to the decks since then is the CPU-time line at their end. Every bench of
-`signoff/lecsam.toml` simulates the mixing array's extracted netlist and the other blocks'
-schematics on transistors with the kit's models; `signoff/lecsam_array.toml` simulates the
-extracted array alone. Runs without a sample number are the nominal circuit, with no mismatch.
-The calibration rows are too long for CI on transistors (design note on the cost of the
-calibration rows); their figures come from `make cal-sweep` (below).
+The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME,
+on a machine that ran nothing else) of commit 9a3443f, "Chopper bench: coarse ramp over ±12 mV
+and fine ramps in 16 steps of 125 uV", on 2026-12-25. It ended SIGNOFF OPEN for lecsam, with
+every miss on the list of open items, and SIGNOFF PASS for lecsam_array, and exited 0. The
+commits after it change documents and comments only. Every bench of `signoff/lecsam.toml` that
+holds the mixing array simulates its extracted netlist, with the other blocks' schematics on
+transistors with the kit's models; the comparator and chopper benches hold no array (bench table
+below). `signoff/lecsam_array.toml` simulates the extracted array alone. Runs without a sample
+number are the nominal circuit, with no mismatch.
 
-The offset bench has changed since that CI run: it now reads the figure from a settled level and
-one trim ramp in 33 cycles, where the run above read it through pass 1 of the engine's search.
-Its figures in the table are those of the search. The new bench has run on draws 1 to 3 at each
-temperature only (commit 6515d90), where it agrees with the search within the bracket of either
-(design note on the CI's CPU budget, attempt 5). The cal_nominal figures come from `signoff sim
-signoff/lecsam.toml cal_nominal --corner tt -j 1` on commit 4185de4, 605 s of CPU.
+The calibration rows are too long for CI on transistors (design note on the cost of the
+calibration rows). Their figures come from `make cal-sweep` on commit e05c4ef, which is older
+than the repairs of the drawn array (wider switches, larger trim plates, mirrored output pair);
+the sweep has not been run on the present circuit. CI keeps the engine in the loop on
+transistors with one nominal calibration at tt (cal_nominal).
+
+The offset bench reads the total from the settled level at code 16 less the comparator's
+threshold, which it takes from the comparator's decisions against its input at each strobe of a
+trim ramp that falls about one step a cycle. Each total is therefore known to within half a
+bracket, about ±0.55 mV, and the 80 totals fall on a few levels about one trim step apart.
 
 | Row | Limit | Figure | Source | Bench and runs |
 |---|---|---|---|---|
-| mixing_typical | at least -10 dB at tt | -6.379 dB | extracted array | gain, tt |
-| conversion_gain | at least -10 dB | -6.379 dB tt, -6.649 dB slow, -6.371 dB fast | extracted array | gain, tt, slow, fast |
-| static_linearity | at most 1.5 %FS | 0.0393 % tt, 0.2260 % slow, 0.0432 % fast | extracted array | codes, tt, slow, fast |
-| power | at most 1.0 mW at tt | 0.334 mW | extracted array | gain, tt |
-| offset_before_cal | within ±14 mV | -0.63 to +3.81 mV at -40 C, -1.95 to +4.11 mV at 85 C | extracted array | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
-| cal_cycles | at most 300 | 173 in each of 120 draws | extracted array | cal (`make -j3 cal-sweep` on commit e05c4ef), draws 1 to 40 at tt, slow and fast |
-| cal_residual | within ±2 mV | -0.916 to +0.207 mV tt, +0.005 to +0.125 mV slow, -0.903 to +0.293 mV fast | extracted array | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
-| cal_residual_stretch | within ±1 mV | as cal_residual: -0.916 mV at the worst (tt sample 10) | extracted array | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
+| mixing_typical | at least -10 dB at tt | -6.184 dB | extracted array | gain, tt |
+| conversion_gain | at least -10 dB | -6.184 dB tt, -6.212 dB slow, -6.306 dB fast | extracted array | gain, tt, slow, fast |
+| static_linearity | at most 1.5 %FS | 0.178 % tt, 0.296 % slow, 0.122 % fast | extracted array | codes, tt, slow, fast |
+| power | at most 1.0 mW at tt | 0.450 mW | extracted array | gain, tt |
+| offset_before_cal | within ±14 mV | -0.93 to +3.44 mV at -40 C, -1.94 to +4.50 mV at 85 C | extracted array | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
+| cal_cycles | at most 300 | 173 in each of 120 draws | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), draws 1 to 40 at tt, slow and fast |
+| cal_residual | within ±2 mV | -0.916 to +0.207 mV tt, +0.005 to +0.125 mV slow, -0.903 to +0.293 mV fast | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
+| cal_residual_stretch | within ±1 mV | as cal_residual: -0.916 mV at the worst (tt sample 10) | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
 | logic_reset | 0 outputs | 0 | RTL | logic (Icarus) |
-| trim_step | 1.0 to 1.2 mV | 1.0626 tt, 1.0679 slow, 1.0613 fast | extracted array | trim, tt, slow, fast |
-| trim_monotonic | at least 0.5 mV | 0.9988 mV (tt, the least) | extracted array | trim, as above |
-| trim_dnl | at most 0.5 LSB | 0.132 LSB (fast, the worst) | extracted array | trim, as above |
-| trim_range | at least 15.5 mV | 16.451 mV (fast, the least) | extracted array | trim, as above |
-| comparator_decisions | 0 wrong at ±0.5 mV | 0 at tt, slow and fast (delay 1557, 2860 and 1075 ps) | schematic | comparator, tt, slow, fast |
-| chopper_residue | within ±0.3 mV | -0.040 to +0.030 mV tt, -0.024 to +0.045 mV slow, -0.100 to +0.087 mV fast | schematic | chopper, draws 1 to 40 at tt, slow and fast |
-| comparator_offset_sigma | sigma at most 3 mV | 1.29 mV tt, 0.95 mV slow, 2.17 mV fast | schematic | chopper, as above |
-| array_linearity | at most 1.5 %FS | 0.0414 % tt, 0.3130 % slow, 0.0419 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
-| cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array | weighting (`make weighting`), draws 1 to 40 at tt |
-| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch (not yet in a CI run, see above) |
-| cal_nominal_residual (own) | within ±2 mV | +0.149 mV | extracted array | cal_nominal, as above |
-| supply_rejection (own) | at least 40 dB at tt | 43.47 dB | extracted array | ripple, tt (`signoff sim` on commit 02f7fdc, not yet in a CI run) |
-| supply_balance (own) | at least 60 dB at tt | 67.04 dB | extracted array | ripple, as above |
+| trim_step | 1.0 to 1.2 mV | 1.0638 tt, 1.0921 slow, 1.0214 fast | extracted array | trim, tt, slow, fast |
+| trim_monotonic | at least 0.5 mV | 0.971 mV (fast, the least) | extracted array | trim, as above |
+| trim_dnl | at most 0.5 LSB | 0.050 LSB (slow, the worst) | extracted array | trim, as above |
+| trim_range | at least 15.5 mV | 15.831 mV (fast, the least) | extracted array | trim, as above |
+| comparator_decisions | 0 wrong at ±0.5 mV | 0 at tt, slow and fast (delay 1540, 2854 and 1073 ps) | schematic | comparator, tt, slow, fast |
+| chopper_residue | within ±0.3 mV | -0.063 to +0.066 mV tt, -0.044 to +0.087 mV slow, -0.076 to +0.069 mV fast | schematic | chopper, draws 1 to 40 at tt, slow and fast |
+| comparator_offset_sigma | sigma at most 3 mV | 1.37 mV tt, 0.94 mV slow, 2.43 mV fast | schematic | chopper, as above |
+| array_linearity | at most 1.5 %FS | 0.124 % tt, 0.259 % slow, 0.120 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
+| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch |
+| cal_nominal_residual (own) | within ±2 mV | -0.014 mV | extracted array | cal_nominal, as above |
+| supply_rejection (own) | at least 40 dB at tt | 40.58 dB (99 MHz tone; 45.83 dB at 2 MHz) | extracted array | ripple, tt |
+| supply_balance (own) | at least 60 dB at tt | 63.01 dB (49 MHz tone) | extracted array | ripple, as above |
+| sampling_time_constant (own) | at most 0.75 ns at slow | 0.732 ns at vcm 0.30 V, 0.803 ns at 0.35 V, 1.007 ns at 0.40 V (unmet, listed) | extracted array | switches, slow at vcm 0.30, 0.35 and 0.40 V |
+| share_time_constant (own) | at most 0.5 ns at slow | 0.106, 0.185 and 0.400 ns at vcm 0.30, 0.35 and 0.40 V | extracted array | switches, as above |
+| cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array, before the repairs | weighting (`make weighting` on the commit "Add make crossings and make weighting"), draws 1 to 40 at tt; not in CI |
 | hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
+
+The planted faults of the same run are caught at every corner: `unit8_polarity_line` (codes,
+static_linearity 6.679 to 6.685 %FS) and `array_unit8_share_track` (array_codes, array_linearity
+7.082 to 7.092 %FS), against 1.5 %FS.
 
 Outside CI, the crossings of `make -j7 crossings cal-sweep` on commit d20dc27 ran the comparator, chopper, trim
 and gain benches once, with no mismatch, at slow (ss, 1.08 V, -40 C, wcs passives), fast_low (ff,
@@ -85,12 +93,13 @@ tt, slow and fast, on the extracted array and the other blocks' schematics, and 
 cycles after release in each, and the residual offset, read as the mean over two LO periods with
 the 9.5 MHz word running, lies within -0.916 mV (tt sample 10) and +0.293 mV (fast sample 17),
 inside the ±1 mV of the stretch row with 0.08 mV to spare. The sweep shared the eight cores with
-the CI run above, which started a few minutes after it and ran 166 minutes, and took about 250 minutes in all (01:41 to 05:52 UTC).
+a CI run of commit 66a5d50 and took about 250 minutes in all (01:41 to 05:52 UTC). It ran on the
+circuit before the repairs of the drawn array, and its figures are that circuit's.
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
 The plot is generated by `benches/plot_spectrum.py` from the waveform of the gain bench at tt of
-the CI run above: the 500 kHz tone at -6.4 dB re the input, and near 19.5 MHz the sum
+the CI run above: the 500 kHz tone at -6.2 dB re the input, and near 19.5 MHz the sum
 product of the 10 MHz input and the 9.5 MHz word.
 
 ![Drawn mixing array](doc/array_layout.png)
@@ -221,40 +230,36 @@ so far has a note in `doc/notes`.
 
 ## Cost
 
-The CI run above took 583.6 CPU-minutes (user and system time of every process it started, from
-the shell's own account) and 166 minutes on eight cores, which it shared with `make -j3
-cal-sweep` (nine draws at once). Each deck prints its own run's user and system time at its end
-(`benches/cpu_time.sh`), and `.ci/run` sums these by bench (`benches/cpu_report.py`):
+The CI run above took 340.2 CPU-minutes (user and system time of every process it started, from
+the shell's own account) and 58 minutes on eight cores. Each deck prints its own run's user and
+system time at its end (`benches/cpu_time.sh`), and `.ci/run` sums these by bench
+(`benches/cpu_report.py`):
 
 | Configuration and bench | Runs | CPU-minutes |
 |---|---|---|
-| lecsam chopper | 120 | 69.4 |
-| lecsam codes | 3 | 12.6 |
-| lecsam comparator | 3 | 1.8 |
-| lecsam fault unit8_polarity_line, codes | 3 | 10.7 |
-| lecsam gain | 3 | 35.1 |
+| lecsam cal_nominal | 1 | 11.1 |
+| lecsam chopper | 120 | 53.1 |
+| lecsam codes | 3 | 14.9 |
+| lecsam comparator | 3 | 2.1 |
+| lecsam fault unit8_polarity_line, codes | 3 | 12.0 |
+| lecsam gain | 3 | 40.4 |
 | lecsam logic | 1 | 0.0 |
-| lecsam offset | 80 | 417.6 |
-| lecsam trim | 3 | 20.4 |
-| lecsam_array array_codes | 3 | 6.0 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.4 |
-| all benches | | 580.1 |
-| whole CI run, every process | | 583.6 |
+| lecsam offset | 80 | 165.6 |
+| lecsam ripple | 1 | 5.9 |
+| lecsam switches | 3 | 0.6 |
+| lecsam trim | 3 | 17.5 |
+| lecsam_array array_codes | 3 | 7.1 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.4 |
+| all benches | | 337.6 |
+| whole CI run, every process | | 340.2 |
 
-The ripple bench came after that run. It adds one whole-circuit run of 130 cycles at tt, about
-6 CPU-minutes.
+That is within the 400 CPU-minutes of CI. It is over the 240 CPU-minutes that would let CI pass
+on a machine with two cores, and that gap stays on the list of open items. The attempts to cut
+the benches' cycles are recorded in the design note on the CI's CPU budget.
 
 Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:
 an analysis pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user
-and system time (`tests/cases/analysis_time.sp`, run as its first lines say). The CI run of the
-commit "Hold the chopper's two mismatch rows at tt, slow and fast", which had the machine to
-itself, summed 588.2 minutes that way and took 594.3 CPU-minutes in all.
-
-CI must stay within 240 CPU-minutes so that it passes on a machine with two cores. It does not.
-The offset bench now reads its figure in 33 cycles a draw instead of 91, which brings its 80
-draws to about 165 CPU-minutes and the whole of CI to about 340 with the nominal calibration (an
-estimate from side-by-side runs, not yet a CI run). The attempts to cut the benches' cycles are
-recorded in the design note on the CI's CPU budget, and the gap stays on the list of open items.
+and system time (`tests/cases/analysis_time.sp`, run as its first lines say).
 
 ## Not done yet
 
@@ -273,21 +278,23 @@ Each item below also stands in `signoff/pending`, which CI prints.
   switches, the trim plates and the output pair were repaired, and the sweep has not been run on
   the present circuit. CI runs one nominal calibration at tt (cal_nominal), which keeps the
   engine in the loop on transistors.
-- The sampling time constant. At slow it is 0.800 ns at vcm 0.35 V and 1.003 ns at 0.40 V
+- The sampling time constant. At slow it is 0.803 ns at vcm 0.35 V and 1.007 ns at 0.40 V
   against the architecture's 0.75 ns, after three recorded attempts at sizing (design note on the
   starved switches). At the top of the swing the NMOS is in weak inversion and the PMOS is off,
   and more width loads the 200 ohm driver with more junction than it saves. A bootstrapped
   sampling switch or a lower common mode would close the gap. The conversion gain at slow is
   -6.32 dB at vcm 0.40 V.
 - The comparator at a common mode of 0.40 V, where it takes wrong decisions at slow.
-- The CPU budget of a two-core machine (below).
+- The CPU budget of a two-core machine: CI took 340.2 CPU-minutes against 240 (Cost, above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.81 mV at the
   largest tt step of 1.078 mV plus up to 0.085 step of settling, against its 1 mV, and the
   calibration word's weighting error adds up to 0.13 mV.
-- The output offset's supply sensitivity. The offset moves with vdd, which sets
-  supply_rejection at the 2 MHz and 99 MHz tones. The trim DAC brings about 2.5 mV/V of it, and
-  the rest is not separated yet. The ripple rows are held at tt.
+- The supply rejection at slow: 39.46 dB against the 40 dB of the own row, at the 99 MHz tone,
+  whose 1 MHz alias passes the output pair's recursion whole. The output offset moves with vdd
+  (about 5 mV/V at 2 MHz and 9.4 to 10.6 mV/V at 99 MHz), and the wider switches took slow from
+  41.31 to 39.46 dB. The trim DAC brings about 2.5 mV/V of it; the rest is not separated yet,
+  and no fix has been tried.
 - The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
   plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.
 - The MOS count, 689 against the architecture's 680. The nine over are in the kit cells that

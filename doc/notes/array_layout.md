@@ -104,25 +104,39 @@ either plate. The supply ripple bench reads the balance (design note on the supp
 
 `signoff run signoff/lecsam_array.toml -j 2` runs DRC (the kit's main and maximal KLayout decks,
 which hold LU.b), LVS against `build/netlist/lecsam_array.spice` and the bench `array_codes` on
-the extracted netlist, at the three corners of the array's limits file. With the switches of
-the design note on the starved switches, `signoff run signoff/lecsam_array.toml --only
-drc,lvs,pex -j 2` and `signoff sim signoff/lecsam_array.toml array_codes --corner tt,slow,fast
--j 2` on commit 4d3e79f gave (the whole `signoff run` was not repeated):
+the extracted netlist, at the three corners of the array's limits file. The CI run of commit 9a3443f
+ran the whole `signoff run signoff/lecsam_array.toml` on the present layout (wider switches,
+mirrored output pair, pb3 spare tied to vss, dummy rows one tile pitch away) and ended SIGNOFF
+PASS:
 
 | Check | Result |
 |---|---|
 | DRC | 0 errors |
-| LVS | circuits match uniquely, 386 devices and 129 nets a side |
-| array_linearity, tt | 0.1050 %FS (line gain 0.9918) |
-| array_linearity, slow | 0.2493 %FS (line gain 0.9863) |
-| array_linearity, fast | 0.1182 %FS (line gain 0.9785) |
+| LVS | pass |
+| area | 35410 um² |
+| array_linearity, tt | 0.1243 %FS |
+| array_linearity, slow | 0.2586 %FS |
+| array_linearity, fast | 0.1200 %FS |
 | fault array_unit8_share_track | caught at every corner (below) |
 
-Before the output pair was mirrored, the same run gave 0.0416, 0.3264 and 0.0415 %FS with line
-gains of 0.9635, 0.9347 and 0.9635. The line gain fell by 0.4 to 0.5 %, and its cause has not
-been traced. The mirrored layout adds 14.5 fF of wiring to outp and 24.3 fF to outn.
+The two repairs were first drawn apart, and each was checked on its own:
 
-The extracted wiring figures in the table above are the sums of the extracted capacitors on each
+| Layout | Commit | array_linearity tt, slow, fast (%FS) | Line gain tt, slow, fast |
+|---|---|---|---|
+| 2 um switches, output pair as first drawn | 6855dfd | 0.0416, 0.3264, 0.0415 | 0.9635, 0.9347, 0.9635 |
+| 2 um switches, mirrored output pair | d5d7931 | 0.0399, 0.3314, 0.0424 | 0.9596, 0.9301, 0.9602 |
+| wider switches, output pair as first drawn | 4d3e79f | 0.1050, 0.2493, 0.1182 | 0.9918, 0.9863, 0.9785 |
+| both, merged | 9a3443f (CI) | 0.1243, 0.2586, 0.1200 | 0.9803, 0.9769, 0.9662 |
+
+The run of d5d7931 was a whole `signoff run signoff/lecsam_array.toml -j 2`, which ended
+SIGNOFF PASS, and the figures of 6855dfd come from the same command on that commit; that of
+4d3e79f was `--only drc,lvs,pex` with `signoff sim signoff/lecsam_array.toml array_codes
+--corner tt,slow,fast -j 2`. The runs of d5d7931 and 4d3e79f gave 0 DRC errors and LVS matching
+uniquely with 386 devices and 129 nets a side. Mirroring lowered the line gain by 0.4
+to 0.5 %, and its cause has not been traced; the mirrored layout adds 14.5 fF of wiring to outp
+and 24.3 fF to outn.
+
+The extracted wiring figures in the tables above are the sums of the extracted capacitors on each
 net in that run's netlist, to every other net. No mismatch was simulated, since the array's
 limits file asks for none. Antenna rules are not run by the sign-off command, and density rules
 were not run because this configuration does not set density = true for the array.
@@ -198,4 +212,6 @@ and reruns array_linearity alone on the extracted copy. With the switches of com
 | slow | 7.088 | 8 |
 | fast | 7.086 | 8 |
 
-Each is far beyond the 1.5 %FS limit, so the fault is caught at every corner.
+In the CI run of commit 9a3443f, on the present layout, the fault gave 7.089, 7.082 and 7.092
+%FS at tt, slow and fast. Each is far beyond the 1.5 %FS limit, so the fault is caught at every
+corner.

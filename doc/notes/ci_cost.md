@@ -43,8 +43,9 @@ from 86 cycles with the extracted array, and the estimates of each two-cycle cod
 Attempt 7 moves the chopper's figures by less than one fine step (62.5 uV): at fast, draws 1 to
 4 gave offsets of -1.283, 0.230, 0.719 and 2.905 mV with the old ramps and -1.280, 0.244, 0.751
 and 2.924 mV with the new, and residues of -0.036, -0.004, 0.011 and -0.040 mV against -0.036,
--0.005, 0.010 and -0.009 mV. The coarse range stays over 5 sigma of the largest sigma of the
-last CI run (2.17 mV at fast); a draw outside it stops the run, which fails the rows.
+-0.005, 0.010 and -0.009 mV. The coarse range of ±12 mV is twice the largest offset of the
+120 draws in the CI run of commit 9a3443f (5.94 mV, at fast, where the sigma is 2.43 mV); a draw
+outside it stops the run, which fails the rows.
 
 Attempt 6 keeps every trim figure within 0.004 mV of the eight-share bench at tt, slow and fast
 (step 1.0638, 1.0921 and 1.0214 mV, DNL 0.049, 0.050 and 0.049 LSB, range 16.488, 16.928 and
@@ -106,32 +107,35 @@ more a cycle. The six draws of attempt 5, two at a time on the same shared machi
 
 ## Where it stands
 
-The CI run of the commit "Hold the chopper's two mismatch rows at tt, slow and fast, and add the trim
-figures with the extracted array" took 594.3 CPU-minutes in all, 81 minutes on eight cores:
+The CI run of commit 9a3443f ("Chopper bench: coarse ramp over ±12 mV and fine ramps in 16
+steps of 125 uV"), in a fresh clone with an empty HOME on a machine that ran nothing else, took
+340.2 CPU-minutes in all and 58 minutes on eight cores, and exited 0:
 
 | Configuration and bench | Runs | CPU-minutes |
 |---|---|---|
-| lecsam chopper | 120 | 90.1 |
-| lecsam codes | 3 | 13.1 |
-| lecsam comparator | 3 | 2.8 |
-| lecsam fault unit8_polarity_line, codes | 3 | 11.6 |
-| lecsam gain | 3 | 37.2 |
+| lecsam cal_nominal | 1 | 11.1 |
+| lecsam chopper | 120 | 53.1 |
+| lecsam codes | 3 | 14.9 |
+| lecsam comparator | 3 | 2.1 |
+| lecsam fault unit8_polarity_line, codes | 3 | 12.0 |
+| lecsam gain | 3 | 40.4 |
 | lecsam logic | 1 | 0.0 |
-| lecsam offset | 80 | 396.6 |
-| lecsam trim | 3 | 22.4 |
-| lecsam_array array_codes | 3 | 7.2 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.3 |
-| all benches, ngspice analysis time | | 588.2 |
-| whole CI run, every process | | 594.3 |
+| lecsam offset | 80 | 165.6 |
+| lecsam ripple | 1 | 5.9 |
+| lecsam switches | 3 | 0.6 |
+| lecsam trim | 3 | 17.5 |
+| lecsam_array array_codes | 3 | 7.1 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.4 |
+| all benches | | 337.6 |
+| whole CI run, every process | | 340.2 |
 
-That run's offset bench needed about 390 CPU-minutes, more than the whole budget. With attempts 4
-and 5 a draw costs 33 × 4.03 s against 91 × 3.74 s side by side, 0.39 times as much, so the 417.6
-CPU-minutes of the CI run of 66a5d50 become about 165. With the nominal calibration of cal_nominal
-(605 s in its one run) CI comes to about 340 CPU-minutes, an estimate until a CI run of the new
-bench. That is still above 240. Closing the rest of the gap needs a cheaper whole circuit a clock
-cycle (the array's 330 MOS and the decoder's 170 switch at every edge), or a calibration model
-that carries the offset row, as the specification allows for records too long for CI. The gap
-stays open in the list of open items (ci_cpu_budget).
+That meets the 400 CPU-minutes of CI and leaves about 60 for the model, its fault and the flow,
+against the 75 that they are expected to need; the 330 aimed at is missed by 10. The offset bench
+(2.07 CPU-minutes a draw) is just above its aim of 160. The run is still 100 CPU-minutes over the
+240 that a machine with two cores would need. Closing that gap needs a cheaper whole circuit a
+clock cycle (the array's 330 MOS and the decoder's 170 switch at every edge), or a calibration
+model that carries the offset row, as the specification allows for records too long for CI. The
+gap stays open in the list of open items (ci_cpu_budget).
 
 ## The per-bench figures are elapsed time
 

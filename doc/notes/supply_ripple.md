@@ -1,7 +1,7 @@
 # Supply ripple bench
 
 `benches/ripple.sp` runs the whole circuit (the extracted array and the other blocks'
-schematics) at tt with the mixer's vdd fed from a rippled source through a package and
+schematics) at tt, slow and fast with the mixer's vdd fed from a rippled source through a package and
 bond-wire impedance and a decoupling capacitor at the pin. The bench drivers (clock, word and
 reset buffers) have their own quiet supply, and vss is the ideal ground, so the ripple is that
 of vdd against vss. Every other bench feeds vdd from an ideal source and cannot see supply
@@ -106,7 +106,8 @@ the clock generator is the likely path, but it has not been separated yet.
 
 supply_rejection protects the IF. With 10 mV of ripple at the pin, 40 dB keeps the spur at
 0.1 mV, a tenth of the ±1 mV residual offset of the stretch row and 60 dB below the 96 mV output
-of a full-scale input. The layout does not limit it, and its margin is 3.5 dB.
+of a full-scale input. The layout does not limit it. With the switches of that time its margin
+was 3.5 dB at tt; the wider switches have used it up (below).
 
 supply_balance watches the output pair. At 49 MHz, 1 mV/V corresponds to about 5 fF of
 unbalanced coupling from vdd on the 5 pF held node, a quarter of the coupling that was found.
@@ -123,4 +124,29 @@ of CPU):
 | slow | 50.89, 66.31, 41.31 dB | 41.31 dB |
 | fast | 43.09, 63.37, 43.39 dB | 43.09 dB |
 
-Both rows would hold at every corner, supply_rejection by only 1.3 dB at slow.
+Both rows would then hold at every corner, supply_rejection by only 1.3 dB at slow.
+
+## After the switch work
+
+The wider sampling, share and mux switches of the design note on the starved switches were
+merged with the mirrored output pair afterwards. The CI run of commit 9a3443f ran the bench at
+tt, and `signoff sim signoff/lecsam.toml ripple --corner slow,fast --samples 0 -j 2` on the
+same commit ran it at slow and fast (376 s and 398 s of CPU):
+
+| Corner | Rejection at 2, 49 and 99 MHz | Output per volt at 99 MHz | supply_rejection_db |
+|---|---|---|---|
+| tt | 45.83, 63.01, 40.58 dB | 9.35e-3 | 40.58 dB |
+| slow | 47.58, 61.13, 39.46 dB | 10.64e-3 | 39.46 dB |
+| fast | 45.94, 63.34, 40.70 dB | 9.22e-3 | 40.70 dB |
+
+supply_balance holds at every corner, by 1.1 dB at slow. supply_rejection misses its 40 dB at
+slow by 0.54 dB and holds at tt and fast by less than 1 dB. The 99 MHz figure fell by about
+2.9 dB at tt and 1.9 dB at slow, while the 2 MHz figure hardly moved, so the wider switches
+raised the part of the offset's supply sensitivity that acts at the clock edges rather than the
+static part. A likely path, not yet shown by a run: the switches' charge follows their gate
+swing, which is vdd, and a tone near the clock frequency has nearly the same value at each edge
+cycle after cycle, so any imbalance in what the edges inject shifts like a slow offset. Which
+switches carry it has not been separated, and no fix has been tried.
+
+Since the switches' charge follows the corner, both rows now run at tt, slow and fast in CI,
+three runs of about 6 CPU-minutes, and supply_rejection stands in the list of open items.
