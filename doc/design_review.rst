@@ -349,3 +349,13 @@ runs at slow. Each case below was worked through with those runs.
      - The NOR gates of bits 3 and 4 are two and four times the minimum (design note on the trim
        MSB at fast). The DNL at fast is 0.049 LSB.
      - ``trim`` bench at tt, slow and fast (``trim_dnl``, ``trim_range``)
+   * - A12
+     - After the switch work the supply ripple bench gave 39.46 dB at slow against the 40 dB of
+       ``supply_rejection``, at the 99 MHz tone (41.31 dB before). Hand runs with one block at a
+       time on a quiet supply put about half of that output on the array's own vdd. The sn
+       track, moved away from sp to cut their coupling, now runs beside the unit's vdd track in
+       channel A, and the extraction couples sn 23.39 fF to vdd against 4.36 fF for sp.
+     - medium
+     - Not drawn yet: sp and sn need the same neighbours in every tile (design note on the
+       supply ripple bench). Listed as open.
+     - ``supply_rejection`` and ``supply_balance``, now at tt, slow and fast in CI

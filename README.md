@@ -77,14 +77,18 @@ The planted faults of the same run are caught at every corner: `unit8_polarity_l
 static_linearity 6.679 to 6.685 %FS) and `array_unit8_share_track` (array_codes, array_linearity
 7.082 to 7.092 %FS), against 1.5 %FS.
 
-Outside CI, the crossings of `make -j7 crossings cal-sweep` on commit d20dc27 ran the comparator, chopper, trim
-and gain benches once, with no mismatch, at slow (ss, 1.08 V, -40 C, wcs passives), fast_low (ff,
-1.08 V, 85 C), slow_bcs (as slow with bcs passives) and fast_wcs (ff, 1.32 V, 85 C, wcs
-passives); `doc/crossings.md` keeps their tables. Every row judged there is met: 0 wrong comparator decisions (delay at most 2860 ps, at
-slow), trim_step 1.054 to 1.077 mV, trim_monotonic at least 0.998 mV, trim_dnl at most 0.152 LSB,
-trim_range at least 16.338 mV, conversion gain -6.649 to -6.376 dB and power at most 0.419 mW
-(fast_wcs). The chopper's two rows are judged over mismatch draws, so none is judged at these
-nominal runs; its nominal offset is within ±0.031 mV and its residue within ±0.013 mV there.
+Outside CI, `make -j3 crossings SWEEP_JOBS=2` on commit 9a3443f ran the comparator, chopper,
+trim and gain benches once, with no mismatch, at slow (ss, 1.08 V, -40 C, wcs passives),
+fast_low (ff, 1.08 V, 85 C), slow_bcs (as slow with bcs passives) and fast_wcs (ff, 1.32 V,
+85 C, wcs passives), and the gain, codes, comparator and trim benches at slow with vcm at 0.30
+and 0.40 V; `doc/crossings.md` keeps their tables. At the four corner crossings every row judged
+is met: 0 wrong comparator decisions (delay at most 2854 ps, at slow), trim_step 1.045 to
+1.092 mV, trim_monotonic at least 0.854 mV, trim_dnl at most 0.192 LSB (slow_bcs), trim_range at
+least 16.200 mV, conversion gain -6.304 to -6.177 dB and power at most 0.570 mW (fast_wcs). The
+chopper's two rows are judged over mismatch draws, so none is judged at these nominal runs; its
+nominal offset is within ±0.052 mV and its residue within ±0.051 mV there. The vcm cases are
+described under Ports: the comparator at 0.40 V and the trim step and range at 0.30 and 0.40 V
+miss their rows there.
 
 The calibration rows come from `make -j3 cal-sweep` on commit e05c4ef, "Give the calibration
 sweep's draws a 60-minute run limit", which ran the cal bench on 40 mismatch draws at each of
@@ -126,12 +130,14 @@ supply ripple reaches both outputs alike (design note on the drawn mixing array)
 | ready | out | vdd | | high once the mixer is released |
 
 Every row is judged with vcm at 0.35 V. The benches at slow with vcm at 0.30 and 0.40 V
-(`make crossings`) bound the range around it, as the table of the crossings shows: the
-conversion gain and the static codes hold at both ends, the sampling time constant meets its
-0.75 ns budget only up to 0.32 V (listed), the comparator takes wrong decisions at 0.40 V
-(listed), and the trim step follows vcm, so at fast, where it is 1.021 mV at 0.35 V, it falls
-under its 1.0 mV floor below about 0.343 V. These runs therefore support vcm from about
-0.345 V to somewhat below 0.40 V, and only 0.35 V is judged at every corner.
+(`make crossings` on commit 9a3443f) bound the range around it, as the table of the crossings
+shows. The conversion gain (-6.168 and -6.322 dB) and the static codes (0.177 and 0.359 %FS)
+hold at both ends. The sampling time constant meets its 0.75 ns budget only up to 0.32 V
+(listed), and the comparator takes 4 wrong decisions at 0.40 V (listed). The trim step follows
+vcm: at slow it is 0.936 mV at 0.30 V, 1.092 mV at 0.35 V and 1.245 mV at 0.40 V, so it leaves
+its 1.0 to 1.2 mV window below about 0.32 V and above about 0.385 V, and at fast, where it is
+1.021 mV at 0.35 V, it falls under 1.0 mV below about 0.343 V. These runs therefore support vcm
+from about 0.345 V to about 0.385 V, and only 0.35 V is judged at every corner.
 
 The engine reads cal_mode and trim_in while its synchronised reset is low, that is until the
 second rising clk edge after the release, and ignores them afterwards.
@@ -283,7 +289,7 @@ Each item below also stands in `signoff/pending`, which CI prints.
   starved switches). At the top of the swing the NMOS is in weak inversion and the PMOS is off,
   and more width loads the 200 ohm driver with more junction than it saves. A bootstrapped
   sampling switch or a lower common mode would close the gap. The conversion gain at slow is
-  -6.32 dB at vcm 0.40 V.
+  -6.32 dB at vcm 0.40 V (`make crossings` on commit 9a3443f).
 - The comparator at a common mode of 0.40 V, where it takes wrong decisions at slow.
 - The CPU budget of a two-core machine: CI took 340.2 CPU-minutes against 240 (Cost, above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
@@ -291,10 +297,11 @@ Each item below also stands in `signoff/pending`, which CI prints.
   largest tt step of 1.078 mV plus up to 0.085 step of settling, against its 1 mV, and the
   calibration word's weighting error adds up to 0.13 mV.
 - The supply rejection at slow: 39.46 dB against the 40 dB of the own row, at the 99 MHz tone,
-  whose 1 MHz alias passes the output pair's recursion whole. The output offset moves with vdd
-  (about 5 mV/V at 2 MHz and 9.4 to 10.6 mV/V at 99 MHz), and the wider switches took slow from
-  41.31 to 39.46 dB. The trim DAC brings about 2.5 mV/V of it; the rest is not separated yet,
-  and no fix has been tried.
+  whose 1 MHz alias passes the output pair's recursion whole. About half of it comes through
+  the array's own vdd: in every tile the sn track runs beside the unit's vdd track, and the
+  extraction couples sn 23.39 fF to vdd against 4.36 fF for sp. Giving sp and sn the same
+  neighbours needs a redraw of the tiles, which has not been done (design note on the supply
+  ripple bench).
 - The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
   plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.
 - The MOS count, 689 against the architecture's 680. The nine over are in the kit cells that

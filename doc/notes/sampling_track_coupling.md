@@ -24,3 +24,8 @@ of another net. The coupling fell to 44.5 fF, nearly all of it in the spines, an
 time constant at vcm 0.35 V to 0.800 ns (`signoff sim signoff/lecsam.toml switches --corner
 slow --samples 0 -j 2 --at vcm=0.30,0.35` before commit 4d3e79f, with the sizes of that commit).
 A vss spine between the sp and sn spines would take off most of the rest.
+
+The move put sn beside the unit's vdd track in channel A (16.4 um against 17.5 um), and the
+extraction of the CI run of commit 9a3443f gives sn 23.39 fF to vdd against 4.36 fF for sp.
+That imbalance brings vdd ripple near the clock frequency onto the output; the design note on
+the supply ripple bench gives the runs, and the fix is not drawn yet.

@@ -143,10 +143,45 @@ supply_balance holds at every corner, by 1.1 dB at slow. supply_rejection misses
 slow by 0.54 dB and holds at tt and fast by less than 1 dB. The 99 MHz figure fell by about
 2.9 dB at tt and 1.9 dB at slow, while the 2 MHz figure hardly moved, so the wider switches
 raised the part of the offset's supply sensitivity that acts at the clock edges rather than the
-static part. A likely path, not yet shown by a run: the switches' charge follows their gate
-swing, which is vdd, and a tone near the clock frequency has nearly the same value at each edge
-cycle after cycle, so any imbalance in what the edges inject shifts like a slow offset. Which
-switches carry it has not been separated, and no fix has been tried.
+static part.
+
+To find the path, the run deck of the slow run above was copied eight times and run by hand
+(`ngspice -b` with the kit's .spiceinit, so without the sign-off's xtrtol of 3), once as it
+stands and once each with one block's vdd on a quiet 1.08 V supply:
+
+| Block on the quiet supply | Output per volt at 2 MHz | at 49 MHz | at 99 MHz | supply_rejection_db |
+|---|---|---|---|---|
+| none | 4.44e-3 | 7.76e-4 | 9.95e-3 | 40.05 dB |
+| clock generator | 0.48e-3 | 15.7e-4 | 12.71e-3 | 37.92 dB |
+| mixing array | 4.54e-3 | 8.74e-4 | 4.56e-3 | 46.83 dB |
+| input mux | 4.54e-3 | 7.72e-4 | 9.66e-3 | 40.30 dB |
+| decoder | 4.42e-3 | 7.81e-4 | 9.96e-3 | 40.03 dB |
+| trim DAC | 4.41e-3 | 7.76e-4 | 9.95e-3 | 40.04 dB |
+| chopper and comparator | 4.42e-3 | 7.79e-4 | 9.93e-3 | 40.06 dB |
+| engine's cells | 4.59e-3 | 8.14e-4 | 9.92e-3 | 40.07 dB |
+
+The hand run without a quiet block gives 40.05 dB where the sign-off run gave 39.46 dB; the
+difference is the truncation tolerance, and the rows of the table compare with the first row.
+
+- The slow path (2 MHz) lies almost wholly on the clock generator's supply: the phases swing
+  to vdd. The trim DAC, which hand runs before the switch work credited with about 2.5 mV/V,
+  now adds nothing measurable.
+- At 99 MHz the array's own vdd brings about half of the output. The extraction of the CI run
+  shows why: sn couples 23.39 fF to vdd and sp 4.36 fF. In channel A of every tile the sn
+  track runs at 16.4 um, next to the unit's vdd track at 17.5 um with only the short x10 and
+  x11 stubs between them, while sp at 15.3 um has the p track and the plates beside it. The
+  sn track moved there when the sp and sn tracks were pulled apart (design note on the sp and
+  sn tracks). In phase 1 the 19 fF difference feeds vdd ripple into sn through the 200 ohm
+  source, about 2 pi x 99 MHz x 19 fF x 210 ohm = 2.5e-3 of the ripple by a first-order
+  estimate, of the order of the 5.4e-3 that the quiet array removes, and a tone near the
+  clock frequency has nearly the same value at each sampling instant, so it lands like an
+  offset at its 1 MHz alias. At 2 MHz the same capacitance does nothing measurable.
+- With the clock generator on a quiet supply the 99 MHz figure gets worse, so its path there
+  partly cancels that of the array.
+
+The fix is in the drawn array: give sp and sn the same neighbours in channel A, or a vss
+track between sn and vdd, so that both couple alike to vdd. It has not been drawn yet, since it
+means a redraw of every tile and a rerun of every bench.
 
 Since the switches' charge follows the corner, both rows now run at tt, slow and fast in CI,
 three runs of about 6 CPU-minutes, and supply_rejection stands in the list of open items.
