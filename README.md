@@ -87,8 +87,8 @@ is met: 0 wrong comparator decisions (delay at most 2854 ps, at slow), trim_step
 least 16.200 mV, conversion gain -6.304 to -6.177 dB and power at most 0.570 mW (fast_wcs). The
 chopper's two rows are judged over mismatch draws, so none is judged at these nominal runs; its
 nominal offset is within ±0.052 mV and its residue within ±0.051 mV there. The vcm cases are
-described under Ports: the comparator at 0.40 V and the trim step and range at 0.30 and 0.40 V
-miss their rows there.
+described under Ports: the comparator at 0.40 V, the trim step at 0.30 and 0.40 V and the trim
+range at 0.30 V miss their rows there.
 
 The calibration rows come from `make -j3 cal-sweep` on commit e05c4ef, "Give the calibration
 sweep's draws a 60-minute run limit", which ran the cal bench on 40 mismatch draws at each of
