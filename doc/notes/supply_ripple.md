@@ -185,3 +185,117 @@ means a redraw of every tile and a rerun of every bench.
 
 Since the switches' charge follows the corner, both rows now run at tt, slow and fast in CI,
 three runs of about 6 CPU-minutes, and supply_rejection stands in the list of open items.
+
+## The sampling buses' supply coupling
+
+Two imbalances between the sampling buses were redrawn out of the tile, one at a time and
+together. No redraw is kept in the layout, because every one of them lowers the 49 MHz figure
+below the limit of supply_balance at slow, and those that balance the spines also lower the
+99 MHz figure.
+
+| Layout | Channel A above the sn track (16.4 um) | Spines beyond the outer vss spine |
+|---|---|---|
+| present | x10 and x11 stubs at 16.95 um, vdd at 17.5 um | sp, sn, phi1, phi1b, phi2b, vdd |
+| A | x10 and x11 at 16.95 um, a vss shield at 17.5 um, vdd at 18.05 um | as present |
+| B | as present | sp, vss, sn, vss, phi1, phi1b, phi2b, vdd |
+| A and B | as A | as B |
+
+A first form of A put the vss shield at 16.95 um and the x10 and x11 stubs above vdd at
+18.05 um. That gave sn 4.34 fF to vdd against 4.28 fF for sp, but the shield then ran 0.55 um
+from sn over the whole width and loaded sn with 38.5 fF more than sp (230.8 fF against
+192.3 fF), so it was dropped before any bench run.
+
+Every layout passed DRC and LVS where it was checked (A and B together, and the first form of
+A), and its couplings come from the extracted netlist of `make layout` followed by `signoff run
+signoff/lecsam_array.toml --only drc,lvs,pex -j 1`. The netlists of A and of B alone are the
+ones that the ripple runs below extracted. Each figure is the sum of the extracted capacitors
+between the two nets (fF):
+
+| Layout | sp to vdd | sn to vdd | sp to sn | sp to phi1 | sn to phi1 | outp, outn to vdd | sp, sn in all |
+|---|---|---|---|---|---|---|---|
+| present | 4.36 | 23.39 | 48.81 | 1.55 | 25.48 | 0.353, 0.355 | 191.5, 192.4 |
+| A | 3.88 | 4.14 | 48.92 | 1.54 | 25.48 | 0.321, 0.322 | 191.6, 192.3 |
+| B | 4.36 | 23.58 | 24.84 | 1.54 | 1.51 | 0.353, 0.355 | 192.0, 193.4 |
+| A and B | 3.84 | 3.88 | 24.94 | 1.54 | 1.51 | 0.321, 0.322 | 192.2, 193.5 |
+
+The present layout's extraction gives 48.8 fF between sp and sn and 0.353 and 0.355 fF from the
+outputs to vdd, where the design notes on the sp and sn tracks and on the drawn mixing array
+give 44.5 fF and 0.266 and 0.279 fF from earlier layouts. The spines hold the other imbalance
+of sn: its spine lay between those of sp and phi1, so sn coupled 25.5 fF to phi1 and sp 1.5 fF.
+
+The ripple bench ran at slow on each layout (`signoff sim signoff/lecsam.toml ripple --corner
+slow -j 1`, and `--corner slow,tt -j 2` for A and B together). The present figures are those of
+the section above:
+
+| Layout | Corner | Rejection at 2, 49 and 99 MHz | Output per volt at 99 MHz | supply_rejection_db |
+|---|---|---|---|---|
+| present | slow | 47.58, 61.13, 39.46 dB | 10.64e-3 | 39.46 dB |
+| A | slow | 47.52, 59.65, 40.87 dB | 9.04e-3 | 40.87 dB |
+| B | slow | 67.23, 56.17, 38.11 dB | 12.42e-3 | 38.11 dB |
+| A and B | slow | 66.69, 55.55, 38.82 dB | 11.45e-3 | 38.82 dB |
+| A and B | tt | 64.96, 55.33, 38.36 dB | 12.08e-3 | 38.36 dB |
+
+- A brings supply_rejection to 40.87 dB at slow, but supply_balance falls to 59.65 dB and
+  misses its 60 dB. The 99 MHz output fell by 1.6e-3 per volt, far less than the 5.4e-3 that
+  the quiet array removed in the hand runs above, so most of the array's own path does not
+  pass through the sn track.
+- B removes the offset's static supply sensitivity: the 2 MHz output falls from 4.2e-3 to
+  0.43e-3 per volt. The path that the hand runs put on the clock generator's supply is
+  therefore the phi1 swing coupling into sn through the spines. At 49 and 99 MHz, B makes the
+  output larger.
+- Both imbalances partly cancelled a larger path at 49 and 99 MHz that does not run through
+  the sp and sn couplings. With both removed, 49 MHz falls 4.45 dB below the limit of
+  supply_balance at slow, although the outputs' own coupling to vdd is balanced within
+  0.001 fF.
+
+The other checks were run on A and B together only, and all of them hold:
+
+| Check | Command | Result |
+|---|---|---|
+| array_linearity | `signoff sim signoff/lecsam_array.toml array_codes --corner tt,slow,fast -j 2` | 0.1267, 0.2671, 0.1205 %FS at tt, slow, fast |
+| line gain | same run | 0.9749, 0.9722, 0.9605 |
+| sampling_time_constant | `signoff sim signoff/lecsam.toml switches --corner slow -j 2` | 0.729, 0.800, 1.004 ns at vcm 0.30, 0.35, 0.40 V |
+| share_time_constant | same run | 0.106, 0.186, 0.400 ns |
+
+The halved coupling between sp and sn shortened the sampling time constant by 3 ps. The line
+gain is about 0.55 % below that of the CI run of commit 9a3443f (0.9803, 0.9769, 0.9662), and
+the cause was not traced. The ripple bench was not run at fast on any redraw, and array_codes
+and switches were not run on A or B alone.
+
+To find the path left on the layout with A and B, the run deck of its slow run was copied and
+run by hand (`ngspice -b` with the kit's .spiceinit and `set xtrtol=3`, which reproduces the
+sign-off figures exactly), once as it stands and once with the array's vdd on a quiet supply
+at the corner's 1.08 V:
+
+| Array's vdd | Rejection at 2, 49 and 99 MHz | Output per volt at 99 MHz |
+|---|---|---|
+| rippled | 66.69, 55.55, 38.82 dB | 11.45e-3 |
+| quiet | 76.18, 89.42, 76.43 dB | 0.15e-3 |
+
+With sp and sn balanced, the whole output at 49 and 99 MHz therefore comes through the array's
+own vdd, but not through the sp and sn tracks. On the present layout the quiet clock generator
+raised the 99 MHz output to 12.71e-3, about the size of this remaining array path.
+
+Two more hand runs of the same deck split the array's vdd inside its extracted netlist. One put
+the bulk of the sampling and dummy PMOS (the n-well under sp, sn, cp and cn) on the quiet
+supply, the other the sources and bulks of the gating PMOS:
+
+| On the quiet supply | Rejection at 2, 49 and 99 MHz | Output per volt at 99 MHz |
+|---|---|---|
+| sampling and dummy PMOS bulk | 69.07, 61.74, 44.54 dB | 5.93e-3 |
+| gating PMOS | 74.12, 62.00, 45.64 dB | 5.22e-3 |
+
+Each takes about half of the 99 MHz output away, and either block alone would let both rows hold
+at slow if it were quiet. Two leads for the next step follow from the extracted netlist:
+
+- The extraction lumps the whole diffusion area of a plate node (8.29 um² and 67.9 um of
+  perimeter) on one of its devices, the dummy PMOS for 25 of the 30 plate nodes, so that
+  junction goes to the n-well at vdd. In units 4 and 15 it lands on the PMOS for cp and on the dummy NMOS for cn, and in
+  unit 3 the other way round, so cp carries one unit's lumped junction more to vdd than cn.
+  The same holds in the present layout. The tracks do not set it, and whether the physical
+  junctions are as unbalanced as the lumped ones was not checked.
+- The gating logic drives the share switches' gates to vdd, so their charge at turn-off
+  follows the ripple at the end of every share.
+
+The two redraws therefore remove real imbalances of sp and sn, but the rows need these two
+paths balanced as well before either redraw can be kept.
