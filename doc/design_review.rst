@@ -279,7 +279,8 @@ runs at slow. Each case below was worked through with those runs.
      - high
      - Each output spine stands between two vss spines at mirrored places, every global track runs
        past both output spines, and the plate bands shield the output plates. outp now couples
-       0.266 fF to vdd and outn 0.279 fF (design note on the drawn mixing array).
+       0.266 fF to vdd and outn 0.279 fF (design note on the drawn mixing array), and 0.353
+       and 0.355 fF in the extraction of the merged layout (commit 9a3443f).
      - ``ripple`` bench at tt, slow and fast through package, bond wire and decoupling: own rows
        ``supply_balance`` (49 MHz, 47.6 dB before and 67.0 dB after on the layout alone, 63.0
        dB with the wider switches in the CI run of commit 9a3443f) and ``supply_rejection``
@@ -354,8 +355,11 @@ runs at slow. Each case below was worked through with those runs.
        ``supply_rejection``, at the 99 MHz tone (41.31 dB before). Hand runs with one block at a
        time on a quiet supply put about half of that output on the array's own vdd. The sn
        track, moved away from sp to cut their coupling, now runs beside the unit's vdd track in
-       channel A, and the extraction couples sn 23.39 fF to vdd against 4.36 fF for sp.
+       channel A, and the extraction couples sn 23.39 fF to vdd against 4.36 fF for sp. The sn
+       spine also lies beside the phi1 spine (25.5 fF against 1.5 fF for sp).
      - medium
-     - Not drawn yet: sp and sn need the same neighbours in every tile (design note on the
-       supply ripple bench). Listed as open.
+     - None kept. A vss shield between sn and vdd, vss spines beside sp and sn, and both
+       together balance the extracted couplings, but the best gives 40.87 dB at slow and takes
+       ``supply_balance`` to 59.65 dB. The rest of the path runs through the PMOS wells and the
+       gating logic of the array (design note on the supply ripple bench). Listed as unmet.
      - ``supply_rejection`` and ``supply_balance``, now at tt, slow and fast in CI

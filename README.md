@@ -297,11 +297,12 @@ Each item below also stands in `signoff/pending`, which CI prints.
   largest tt step of 1.078 mV plus up to 0.085 step of settling, against its 1 mV, and the
   calibration word's weighting error adds up to 0.13 mV.
 - The supply rejection at slow: 39.46 dB against the 40 dB of the own row, at the 99 MHz tone,
-  whose 1 MHz alias passes the output pair's recursion whole. About half of it comes through
-  the array's own vdd: in every tile the sn track runs beside the unit's vdd track, and the
-  extraction couples sn 23.39 fF to vdd against 4.36 fF for sp. Giving sp and sn the same
-  neighbours needs a redraw of the tiles, which has not been done (design note on the supply
-  ripple bench).
+  whose 1 MHz alias passes the output pair's recursion whole. Three redraws that balance the
+  extracted couplings of sp and sn to vdd and phi1 were tried, and the best gives 40.87 dB but
+  takes supply_balance under its 60 dB, so the layout is unchanged. Most of the remaining path
+  runs through the array's own vdd, about half through the wells of the sampling and dummy
+  PMOS and half through the gating logic that drives the share gates to vdd (design note on the
+  supply ripple bench).
 - The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
   plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.
 - The MOS count, 689 against the architecture's 680. The nine over are in the kit cells that

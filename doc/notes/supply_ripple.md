@@ -179,9 +179,8 @@ difference is the truncation tolerance, and the rows of the table compare with t
 - With the clock generator on a quiet supply the 99 MHz figure gets worse, so its path there
   partly cancels that of the array.
 
-The fix is in the drawn array: give sp and sn the same neighbours in channel A, or a vss
-track between sn and vdd, so that both couple alike to vdd. It has not been drawn yet, since it
-means a redraw of every tile and a rerun of every bench.
+Balancing sp and sn in the drawn array was tried next, and it is not enough on its own (the
+section on the sampling buses' supply coupling, below).
 
 Since the switches' charge follows the corner, both rows now run at tt, slow and fast in CI,
 three runs of about 6 CPU-minutes, and supply_rejection stands in the list of open items.
