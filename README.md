@@ -24,11 +24,13 @@ codes into the one that centres the output offset.
 
 ## Results
 
-The figures of the CI rows come from one CI run (`.ci/run` in a fresh clone with an empty HOME,
-on a machine that ran nothing else) of commit 9a3443f, "Chopper bench: coarse ramp over ±12 mV
-and fine ramps in 16 steps of 125 uV", on 2026-12-25. It ended SIGNOFF OPEN for lecsam, with
-every miss on the list of open items, and SIGNOFF PASS for lecsam_array, and exited 0. The
-commits after it change documents and comments only. Every bench of `signoff/lecsam.toml` that
+The figures of the CI rows come from the CI run (`.ci/run` in a fresh clone with an empty HOME)
+of commit 559198b, "README: name which vcm cases miss their rows", on 2026-12-25. It ended
+SIGNOFF OPEN for lecsam, with every miss on the list of open items, and SIGNOFF PASS for
+lecsam_array, and exited 0. Every figure equals that of the CI run of commit 9a3443f ("Chopper
+bench: coarse ramp over ±12 mV and fine ramps in 16 steps of 125 uV") a few hours before, which
+held the ripple rows at tt alone. The commits after 559198b change documents and the wording of
+the open items only. Every bench of `signoff/lecsam.toml` that
 holds the mixing array simulates its extracted netlist, with the other blocks' schematics on
 transistors with the kit's models; the comparator and chopper benches hold no array (bench table
 below). `signoff/lecsam_array.toml` simulates the extracted array alone. Runs without a sample
@@ -66,8 +68,8 @@ bracket, about ±0.55 mV, and the 80 totals fall on a few levels about one trim 
 | array_linearity | at most 1.5 %FS | 0.124 % tt, 0.259 % slow, 0.120 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
 | cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch |
 | cal_nominal_residual (own) | within ±2 mV | -0.014 mV | extracted array | cal_nominal, as above |
-| supply_rejection (own) | at least 40 dB at tt | 40.58 dB (99 MHz tone; 45.83 dB at 2 MHz) | extracted array | ripple, tt |
-| supply_balance (own) | at least 60 dB at tt | 63.01 dB (49 MHz tone) | extracted array | ripple, as above |
+| supply_rejection (own) | at least 40 dB | 40.58 dB tt, 39.46 dB slow (unmet, listed), 40.70 dB fast, each at the 99 MHz tone | extracted array | ripple, tt, slow, fast |
+| supply_balance (own) | at least 60 dB | 63.01 dB tt, 61.13 dB slow, 63.34 dB fast (49 MHz tone) | extracted array | ripple, as above |
 | sampling_time_constant (own) | at most 0.75 ns at slow | 0.732 ns at vcm 0.30 V, 0.803 ns at 0.35 V, 1.007 ns at 0.40 V (unmet, listed) | extracted array | switches, slow at vcm 0.30, 0.35 and 0.40 V |
 | share_time_constant (own) | at most 0.5 ns at slow | 0.106, 0.185 and 0.400 ns at vcm 0.30, 0.35 and 0.40 V | extracted array | switches, as above |
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array, before the repairs | weighting (`make weighting` on the commit "Add make crossings and make weighting"), draws 1 to 40 at tt; not in CI |
@@ -236,32 +238,34 @@ so far has a note in `doc/notes`.
 
 ## Cost
 
-The CI run above took 340.2 CPU-minutes (user and system time of every process it started, from
-the shell's own account) and 58 minutes on eight cores. Each deck prints its own run's user and
-system time at its end (`benches/cpu_time.sh`), and `.ci/run` sums these by bench
-(`benches/cpu_report.py`):
+The CI run above took 316.1 CPU-minutes (user and system time of every process it started, from
+the shell's own account) and 61 minutes on eight cores, which it shared with layout runs that
+held up to two cores. The run of 9a3443f, alone on the machine and with one ripple run instead
+of three, took 340.2 CPU-minutes and 58 minutes, so the same decks vary by about 10 % between
+runs. Each deck prints its own run's user and system time at its end (`benches/cpu_time.sh`),
+and `.ci/run` sums these by bench (`benches/cpu_report.py`):
 
-| Configuration and bench | Runs | CPU-minutes |
-|---|---|---|
-| lecsam cal_nominal | 1 | 11.1 |
-| lecsam chopper | 120 | 53.1 |
-| lecsam codes | 3 | 14.9 |
-| lecsam comparator | 3 | 2.1 |
-| lecsam fault unit8_polarity_line, codes | 3 | 12.0 |
-| lecsam gain | 3 | 40.4 |
-| lecsam logic | 1 | 0.0 |
-| lecsam offset | 80 | 165.6 |
-| lecsam ripple | 1 | 5.9 |
-| lecsam switches | 3 | 0.6 |
-| lecsam trim | 3 | 17.5 |
-| lecsam_array array_codes | 3 | 7.1 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.4 |
-| all benches | | 337.6 |
-| whole CI run, every process | | 340.2 |
+| Configuration and bench | Runs | CPU-minutes, 559198b | CPU-minutes, 9a3443f |
+|---|---|---|---|
+| lecsam cal_nominal | 1 | 10.0 | 11.1 |
+| lecsam chopper | 120 | 47.8 | 53.1 |
+| lecsam codes | 3 | 13.4 | 14.9 |
+| lecsam comparator | 3 | 2.3 | 2.1 |
+| lecsam fault unit8_polarity_line, codes | 3 | 10.7 | 12.0 |
+| lecsam gain | 3 | 35.3 | 40.4 |
+| lecsam logic | 1 | 0.0 | 0.0 |
+| lecsam offset | 80 | 146.3 | 165.6 |
+| lecsam ripple | 3 (1 in 9a3443f) | 16.6 | 5.9 |
+| lecsam switches | 3 | 0.4 | 0.6 |
+| lecsam trim | 3 | 17.1 | 17.5 |
+| lecsam_array array_codes | 3 | 6.8 | 7.1 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.9 | 7.4 |
+| all benches | | 313.7 | 337.6 |
+| whole CI run, every process | | 316.1 | 340.2 |
 
-That is within the 400 CPU-minutes of CI. It is over the 240 CPU-minutes that would let CI pass
-on a machine with two cores, and that gap stays on the list of open items. The attempts to cut
-the benches' cycles are recorded in the design note on the CI's CPU budget.
+Both are within the 400 CPU-minutes of CI. Both are over the 240 CPU-minutes that would let CI
+pass on a machine with two cores, and that gap stays on the list of open items. The attempts to
+cut the benches' cycles are recorded in the design note on the CI's CPU budget.
 
 Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:
 an analysis pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user
@@ -291,7 +295,7 @@ Each item below also stands in `signoff/pending`, which CI prints.
   sampling switch or a lower common mode would close the gap. The conversion gain at slow is
   -6.32 dB at vcm 0.40 V (`make crossings` on commit 9a3443f).
 - The comparator at a common mode of 0.40 V, where it takes wrong decisions at slow.
-- The CPU budget of a two-core machine: CI took 340.2 CPU-minutes against 240 (Cost, above).
+- The CPU budget of a two-core machine: CI took 316.1 and 340.2 CPU-minutes in its last two runs, against 240 (Cost, above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.81 mV at the
   largest tt step of 1.078 mV plus up to 0.085 step of settling, against its 1 mV, and the

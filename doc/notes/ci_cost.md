@@ -129,10 +129,16 @@ steps of 125 uV"), in a fresh clone with an empty HOME on a machine that ran not
 | all benches | | 337.6 |
 | whole CI run, every process | | 340.2 |
 
-That meets the 400 CPU-minutes of CI and leaves about 60 for the model, its fault and the flow,
-against the 75 that they are expected to need; the 330 aimed at is missed by 10. The offset bench
-(2.07 CPU-minutes a draw) is just above its aim of 160. The run is still 100 CPU-minutes over the
-240 that a machine with two cores would need. Closing that gap needs a cheaper whole circuit a
+The CI run of commit 559198b, which holds the ripple rows at tt, slow and fast, gave the same
+figures in 316.1 CPU-minutes and 61 minutes, with the offset bench at 146.3 and the three ripple
+runs at 16.6 CPU-minutes. It shared the machine with layout runs that held up to two cores. The
+two runs show that the same decks vary by about 10 % in CPU time from run to run.
+
+Both meet the 400 CPU-minutes of CI. The run of 559198b leaves about 84 for the model, its fault
+and the flow, against the 75 that they are expected to need, and meets the 330 aimed at; the
+run of 9a3443f, with two ripple runs fewer, would not, so the margin is within the spread of
+the machine. The offset bench (1.83 and 2.07 CPU-minutes a draw) is close to its aim of 160.
+Both runs are 76 to 100 CPU-minutes over the 240 that a machine with two cores would need. Closing that gap needs a cheaper whole circuit a
 clock cycle (the array's 330 MOS and the decoder's 170 switch at every edge), or a calibration
 model that carries the offset row, as the specification allows for records too long for CI. The
 gap stays open in the list of open items (ci_cpu_budget).
