@@ -87,7 +87,7 @@ cal-sweep-%: build
 	  || echo "signoff sim at $* exited with an error; its table is recorded as it stands"
 	tail -n 4 build/cal_sweep/$*.log
 
-# each block's shortest bench at the corner crossings, no mismatch, outside CI; gain and codes
+# each block's shortest bench at the corner crossings, no mismatch, outside CI; gain, codes,
 # the comparator and the trim DAC also run at slow with the input common mode at both ends of its range
 CROSSING_CORNERS := slow,fast_low,slow_bcs,fast_wcs
 CROSSING_BENCHES := comparator chopper trim gain

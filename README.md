@@ -295,6 +295,8 @@ Each item below also stands in `signoff/pending`, which CI prints.
   sampling switch or a lower common mode would close the gap. The conversion gain at slow is
   -6.32 dB at vcm 0.40 V (`make crossings` on commit 9a3443f).
 - The comparator at a common mode of 0.40 V, where it takes wrong decisions at slow.
+- The trim step at the ends of the vcm range. It follows vcm, the trim DAC's reference, and at
+  slow leaves its 1.0 to 1.2 mV at vcm 0.30 and 0.40 V (Ports, above).
 - The CPU budget of a two-core machine: CI took 316.1 and 340.2 CPU-minutes in its last two runs, against 240 (Cost, above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.81 mV at the
