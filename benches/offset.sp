@@ -59,11 +59,11 @@ vtrim4 trim_in4 0 0
 
 * Engine outputs, as its output bridges would drive them. The control block sets their
 * waveforms. ngspice solves the operating point with the DC values, so these give the state
-* at time 0: code 16, latch reset, inputs on vcm, word 8 forced, chopper straight.
-vtrim_n0 trim_n0 0 {vdd}
-vtrim_n1 trim_n1 0 {vdd}
-vtrim_n2 trim_n2 0 {vdd}
-vtrim_n3 trim_n3 0 {vdd}
+* at time 0: code 31, latch reset, inputs on vcm, word 8 forced, chopper straight.
+vtrim_n0 trim_n0 0 0
+vtrim_n1 trim_n1 0 0
+vtrim_n2 trim_n2 0 0
+vtrim_n3 trim_n3 0 0
 vtrim_n4 trim_n4 0 0
 vchop_n chop_n 0 {vdd}
 vcomp_en_n comp_en_n 0 {vdd}
@@ -81,32 +81,30 @@ xdut inp inn vcm outp outn clk lo0 lo1 lo2 lo3 rst_n cal_mode
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
-* Start the output pair at its common mode with no differential offset. 0.343 V is the common
-* mode at code 16 in the whole-circuit offset bench at tt and 1.08 V.
-.ic v(outp)=0.343 v(outn)=0.343
+* Start the output pair 24 mV above its common mode, differentially, so that the first strobes
+* already see levels above the top of the ramp's window. 0.343 V is the common mode at code 16
+* in the whole-circuit offset bench at tt and 1.08 V.
+.ic v(outp)=0.355 v(outn)=0.331
 
 .control
-* Schedule, one entry a clock cycle: seven shares at code 16 with the comparator idle, three at
-* code 31 to lift the pair, then a ramp down one code a cycle from code 22 with a strobe in every
-* cycle after its first share. The strobes see the pair fall about one step a cycle from 8 steps
-* above its level at code 16 to 12 steps below it, so totals from about -8 to +12 steps are
-* bracketed. The window is centred on the systematic total of about +2 mV.
-let cycles = 33
-let settle_cycles = 7
-let lift_cycles = 3
-let ramp_start = 22
+* Schedule, one entry a clock cycle: a ramp from code 31 down to code 0, two codes a cycle with
+* three single steps near code 23, then code 0 held for eight shares, with a strobe in every
+* cycle from the first share to the last share at code 0. The strobed levels fall from above
+* 15 steps to below -14 steps of the level at code 16, at most two steps apart. Nine shares at
+* code 16 with the comparator idle then give that level. The ramp runs first because the pair
+* needs about eleven shares at code 31 to climb from its level at code 16 to the top of the window.
+compose ramp_codes values 31 29 27 25 24 23 22 20 18 16 14 12 10 8 6 4 2 0 0 0 0 0 0 0 0
+let ramp_cycles = length(ramp_codes)
+let cycles = ramp_cycles + 9
 let code = vector(cycles)
 let strobe = vector(cycles)
 let k = 0
 while k < cycles
   let code[k] = 16
-  if k ge settle_cycles
-    let code[k] = 31
+  if k lt ramp_cycles
+    let code[k] = ramp_codes[k]
   end
-  if k ge settle_cycles + lift_cycles
-    let code[k] = ramp_start - (k - settle_cycles - lift_cycles)
-  end
-  let strobe[k] = k gt settle_cycles + lift_cycles
+  let strobe[k] = (k gt 0) * (k le ramp_cycles)
   let k = k + 1
 end
 
@@ -199,7 +197,7 @@ while line < 10
 end
 .endc
 
-.tran 0.5n 330n
+.tran 0.5n 335n
 .control
 save v(outp) v(outn) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(q) v(clk) v(strobeb) v(comp_en) v(vdd)
 run

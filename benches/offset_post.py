@@ -17,6 +17,7 @@ NAMES = ["outp", "outn", "t0", "t1", "t2", "t3", "t4", "q", "clk", "strobeb", "c
 # widest bracket allowed is two trim steps at the largest step of 1.2 mV.
 MAX_SETTLE_RESIDUAL = 20e-6
 MAX_BRACKET = 2.4e-3
+MIN_SETTLE_SAMPLES = 6
 
 
 def main():
@@ -40,13 +41,18 @@ def main():
     strobe_delay = float(np.median(instants - np.asarray(strobes) * CLOCK_PERIOD))
     print(f"strobe_delay_ns = {strobe_delay * 1e9:.3f}")
 
-    # settled level at code 16, read at the strobe's place in each cycle with the comparator idle
-    changed = np.nonzero(codes != 16)[0]
-    if changed.size == 0 or changed[0] < 6:
-        raise MeasureError("the trim code does not stay at 16 for the settling cycles")
-    if strobes[0] <= changed[0]:
-        raise MeasureError(f"the comparator was strobed in cycle {strobes[0]}, inside the settling cycles")
-    settling = np.arange(1, changed[0] + 1)
+    # settled level at code 16 after the ramp, read at the strobe's place in each idle cycle
+    ramp = np.nonzero(codes != 16)[0]
+    if ramp.size == 0:
+        raise MeasureError("the trim code never leaves 16, so the deck ran no ramp")
+    settle_start = int(ramp[-1]) + 1
+    settling = np.arange(settle_start + 1, last_cycle + 1)
+    settling = settling[settling * CLOCK_PERIOD + strobe_delay <= time[-1]]
+    if settling.size < MIN_SETTLE_SAMPLES:
+        raise MeasureError(f"the record holds {settling.size} shares at code 16 after the ramp, "
+                           f"fewer than {MIN_SETTLE_SAMPLES}")
+    if strobes[-1] > settle_start:
+        raise MeasureError(f"the comparator was strobed in cycle {strobes[-1]}, inside the settling cycles")
     samples = sample(time, differential, settling * CLOCK_PERIOD + strobe_delay)
     level16, residual = settled_level(samples, MAX_SETTLE_RESIDUAL)
     print(f"level16_mv = {level16 * 1e3:.4f}")
