@@ -21,11 +21,19 @@ and vcm 0.40 V with a delay of 4291 ps, so the switch work did not cause it.
 
 ## Cause
 
-Not analysed. The delay grows from 2.5 ns to 4.1 ns between 0.30 V and 0.40 V, which points to
-the input pair: its source sits about one PMOS threshold above the inputs, so a higher common
-mode leaves it less overdrive at slow.
+The decision outlasts the strobe. At slow with vcm 0.40 V the StrongARM takes 4.10 ns to
+regenerate (`signoff sim benches/crossings.toml comparator --corner slow_high_vcm --samples 0`
+on commit 73a921e: 4 wrong decisions, delay 4097 ps), and the strobe lasts only while phi1 is
+high, about 4.1 ns at slow. When the strobe ends first, the reset pulls both StrongARM outputs
+low, which is the hold state of the NOR latch, so q keeps the previous decision. The delay
+grows from 2.5 ns at 0.30 V because the input pair's source sits about one PMOS threshold above
+its gates, and a higher common mode leaves the 30 um pair less overdrive from the 1.08 V supply
+at -40 C.
 
 ## Fix
 
-None yet. The comparator limits the common mode at slow to below 0.40 V, and its bench does not
-run at other common modes in CI.
+None in the circuit. A faster decision at that corner needs more pair current, which the tail
+switch and the pair's W/L set, and both also set the offset at fast, where comparator_offset_sigma
+has the least margin (2.43 mV against 3 mV). The common mode must therefore stay below 0.40 V at
+slow, which is stated under Ports in the README, and the case stays listed as
+comparator_high_vcm. The comparator bench runs at vcm 0.40 V in `make crossings`, not in CI.
