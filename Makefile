@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: help all build netlist logic layout layout-plot gain mos-count cal-sweep crossings weighting test clean
+.PHONY: help all build netlist logic layout layout-plot flow flow-plot gain mos-count cal-sweep crossings weighting test clean
 .DEFAULT_GOAL := help
 
 # list the targets
@@ -15,6 +15,8 @@ help:
 	@echo "make all          build, then the gain bench at tt and its spectrum plot"
 	@echo "make test         unit tests, the engine's testbench and every sign-off configuration (CI)"
 	@echo "make layout-plot  draw doc/array_layout.png from the array's GDS (needs PYTHON_EXE with klayout)"
+	@echo "make flow         calibration engine through the stock OpenROAD flow to a routed GDS, in build/flow"
+	@echo "make flow-plot    draw doc/engine_layout.png from the engine's GDS (needs PYTHON_EXE with klayout)"
 	@echo "make mos-count    MOS count of every block"
 	@echo "make crossings    each block's shortest bench at the corner crossings, gain, codes, comparator and trim at slow with vcm 0.30 and 0.40 V, to doc/crossings.md (-j4 runs them side by side)"
 	@echo "make weighting    offset weighting of the calibration word, 40 draws at tt"
@@ -49,6 +51,17 @@ build/layout/lecsam_array.gds: layout/lecsam_array.tcl
 # plot of the drawn array for the documentation
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/lecsam_array.gds doc/array_layout.png
+
+# calibration engine through the stock OpenROAD flow, slow and fast corners
+FLOW_GDS := build/flow/results/ihp-sg13g2/lecsam_cal/base/6_final.gds
+
+flow:
+	bash flow/run_flow.sh
+
+# plot of the routed engine for the documentation
+flow-plot:
+	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) doc/engine_layout.png
 
 # compile the calibration engine for d_cosim
 logic: build/logic/lecsam_cal.vvp
