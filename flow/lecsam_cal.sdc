@@ -29,9 +29,10 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk -max 4.0 $data_inputs
 set_input_delay -clock clk -min 0.2 $data_inputs
 
-# Outputs reach the analog blocks within the cycle
-set_output_delay -clock clk -max 2.0 [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+# Outputs settle in phase 1, 1 ns ahead of the falling clk edge that starts the
+# share, which leaves time for the bridge inverters and the switch drivers.
+set_output_delay -clock clk -clock_fall -max 1.0 [all_outputs]
+set_output_delay -clock clk -clock_fall -min 0.0 [all_outputs]
 
 # rst_n is asynchronous and its release passes a two-stage synchroniser, so
 # only a bound on its wire to the synchroniser is kept.
