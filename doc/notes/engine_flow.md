@@ -1,7 +1,9 @@
 # Calibration engine through the stock OpenROAD flow
 
 The calibration engine (`rtl/lecsam_cal.sv`) is synthesized to sg13g2_stdcell and placed and
-routed by the stock ORFS platform ihp-sg13g2 in `$FLOW_HOME`, with no step of its own.
+routed by the stock ORFS platform ihp-sg13g2 in `$FLOW_HOME`. The project adds settings
+(`flow/config.mk`), the constraints and two small scripts that replace the platform's routing
+tracks and layer adjustment, and no flow step of its own.
 `flow/run_flow.sh` runs it from synthesis to `6_final.gds` and prints the three flow figures.
 You can run it as `make flow` (work folder `build/flow`) or as the `flow` bench of
 `signoff/lecsam.toml`, which runs it once in its own run folder. `make flow-plot` then draws
@@ -76,8 +78,8 @@ hold both corners.
 The block holds 421 cells (6076 um², 53 of them sequential, 60 added by timing repair) in a
 167.8 um square die with 38 % utilization of the core.
 
-These figures are from `signoff sim signoff/lecsam.toml flow -j 2` on the commit that added
-this note, and `make flow` gave the same figures. It took 95 s of wall time and 114 CPU-seconds
+These figures are from `signoff sim signoff/lecsam.toml flow -j 2` on commit 25ee77e, and
+`make flow` on the same commit gave the same figures. It took 95 s of wall time and 114 CPU-seconds
 (the script's own account of make and every tool it started) on two cores, while the rest of
 the machine was busy with other runs. Detailed routing is most of it, 57 s of wall time.
 
