@@ -25,7 +25,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk phi1 rst_n cal_mo
 set_load 0.010 [all_outputs]
 
 # The comparator's decision is valid at most 4 ns after the rising clk edge
-# (strobe in phase 1) and holds until the next one.
+# (strobe in phase 1) and holds until the next one. cal_mode and trim_in are
+# held around the reset release and take the same budget.
 set_input_delay -clock clk -max 4.0 $data_inputs
 set_input_delay -clock clk -min 0.2 $data_inputs
 
