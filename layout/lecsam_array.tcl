@@ -9,8 +9,8 @@ set cap_pitch 11.0
 set unit_width 22.0
 set tile_height 36.7
 set unit_plate 8.16
-set output_plate 24.6
-set output_pitch 26.4
+set output_plate 28.9
+set output_pitch 30.7
 set array_right [expr {4 * $unit_width + 2 * $cap_pitch}]
 
 # Unit order on the 4 x 4 grid: unit k at {row column}. Units are added in point-symmetric
@@ -214,9 +214,9 @@ set mirror_net {sp sn cp cn outp outn outn outp phi1 phi1 phi1b phi1b gs gs gx g
 # Polarity gating in the middle of the unit
 set logic_devices {
     M9N  n 0.3  8.2 p   vss  pb
-    M10NA n 0.5 9.6 gs  vss  phi2b
+    M10NA n 2   9.6 gs  vss  phi2b
     M10NB n 0.5 11.0 gs vss  pb
-    M11NA n 0.5 12.4 gx vss  phi2b
+    M11NA n 2   12.4 gx vss  phi2b
     M11NB n 0.5 13.8 gx vss  p
     M9P  p 0.6  8.2 p   vdd  pb
     M10PA p 2   9.6 x10 vdd  phi2b

@@ -195,36 +195,36 @@ C {lab_pin.sym} 940 1770 0 1 {name=l147 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 940 1790 0 1 {name=l148 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 940 1810 0 1 {name=l149 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 1830 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {retained output pair, 45 Ci per side as five plates of 9 Ci} 260 2090 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2150 0 0 {name=Cp0 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+T {retained output pair, 45 unit values per side as five plates of 9} 260 2090 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2150 0 0 {name=Cp0 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2120 0 0 {name=l151 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 2180 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {24.6 um: 9 Ci including perimeter} 330 2160 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 580 2150 0 0 {name=Cp1 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+T {28.9 um, 1.25 pF: 9 unit values of 139 fF, each the 100 fF plate and the switch junction and overlap on it, so a = 0.75} 330 2160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 580 2150 0 0 {name=Cp1 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 580 2120 0 0 {name=l153 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 2180 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 860 2150 0 0 {name=Cp2 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 2150 0 0 {name=Cp2 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 2120 0 0 {name=l155 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 860 2180 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1140 2150 0 0 {name=Cp3 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 2150 0 0 {name=Cp3 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 2120 0 0 {name=l157 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1140 2180 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 2260 0 0 {name=Cp4 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 2260 0 0 {name=Cp4 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2230 0 0 {name=l159 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 2290 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 2260 0 0 {name=Cn0 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 2260 0 0 {name=Cn0 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 580 2230 0 0 {name=l161 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 2290 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {24.6 um: 9 Ci including perimeter} 610 2270 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 860 2260 0 0 {name=Cn1 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+T {matched to Cp0} 610 2270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 860 2260 0 0 {name=Cn1 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 2230 0 0 {name=l163 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 860 2290 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1140 2260 0 0 {name=Cn2 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 2260 0 0 {name=Cn2 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 2230 0 0 {name=l165 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1140 2290 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 2370 0 0 {name=Cn3 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 2370 0 0 {name=Cn3 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2340 0 0 {name=l167 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 300 2400 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 2370 0 0 {name=Cn4 model=cap_cmim w=24.6e-6 l=24.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 2370 0 0 {name=Cn4 model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 580 2340 0 0 {name=l169 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 2400 0 0 {name=l170 sig_type=std_logic lab=vss}

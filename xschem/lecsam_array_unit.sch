@@ -86,17 +86,18 @@ C {lab_pin.sym} 600 480 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 540 0 1 {name=l42 sig_type=std_logic lab=p}
 C {lab_pin.sym} 560 510 0 0 {name=l43 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 600 510 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 510 0 0 {name=M10NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 510 0 0 {name=M10NA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 480 0 1 {name=l45 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 880 540 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 510 0 0 {name=l47 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 880 510 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {drives two 6 um share gates} 900 520 0 0 0.15 0.15 {}
+T {2 um: pulls two 6 um share gates and the gs track below threshold before phi1 rises at fast (0.5 um left no gap at ff, 1.32 V, 85 C)} 900 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 510 0 0 {name=M10NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 480 0 1 {name=l49 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 1160 540 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 510 0 0 {name=l51 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1160 510 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {0.5 um: only holds gs low, since pb changes in phase 1 while phi2b already pulls gs down} 1180 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 620 0 0 {name=M10PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 590 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 650 0 1 {name=l54 sig_type=std_logic lab=M10_x}
@@ -107,12 +108,12 @@ C {lab_pin.sym} 600 590 0 1 {name=l57 sig_type=std_logic lab=M10_x}
 C {lab_pin.sym} 600 650 0 1 {name=l58 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 560 620 0 0 {name=l59 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 600 620 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 620 0 0 {name=M11NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 620 0 0 {name=M11NA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 590 0 1 {name=l61 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 880 650 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 620 0 0 {name=l63 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 880 620 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {matched to M10} 900 630 0 0 0.15 0.15 {}
+T {matched to M10NA: same load on gx} 900 630 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 620 0 0 {name=M11NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 590 0 1 {name=l65 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 1160 650 0 1 {name=l66 sig_type=std_logic lab=vss}
