@@ -76,20 +76,21 @@ xcomparator cmp_p cmp_n strobeb comp_rst q vdd 0 lecsam_comparator
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
-* The held outputs start 40 mV beyond the swing's ends. The units sample vcm in cycle 0, and
-* their share then ends near the ends of the swing, where the share switches are weakest.
+* The held outputs start 40 mV beyond the swing's ends. The units sample vcm in cycle 0, so
+* their first share starts from 140 mV, far above the settled floor, and ends near the ends of
+* the swing, where the share switches are weakest.
 .ic v(outp)={vcm + 0.14} v(outn)={vcm - 0.14}
 
-.tran 0.1n 16n
+.tran 0.02n 26n
 
 .control
-save v(phi1) v(phi2b) v(inp_src) v(outp) v(xarray.xu1.cp) v(xarray.xu8.cp)
+save v(phi1) v(phi2b) v(inp_src) v(outp) v(xarray.xu1.cp) v(xarray.xu8.cp) v(xarray.xu1.gs) v(xarray.xu8.gs)
 run
 rusage
 
-* Each time constant is the area under the remaining error over its window, divided by the
-* drop of the error across that window, which is exact for a single exponential and stays
-* clear of the noise floor of a settled tail.
+* The sampling time constant is the area under the remaining error over its window, divided
+* by the drop of the error across that window, which is exact for a single exponential. The
+* window stays clear of the settled tail because the input steps 0.1 V inside phase 1.
 
 * sampling: error against the source, from 0.5 ns after the input step at 12 ns to 14.8 ns
 let sample_start = 12.5e-9
@@ -105,30 +106,21 @@ foreach node xarray.xu1.cp xarray.xu8.cp
   let unit = unit + 1
 end
 
-* share: error against the held output, from 0.5 ns to 3.5 ns after phi2b falls
+* held output 3.5 ns into the first share
 let edge_mid = 0.5 * @vdd[dc]
 meas tran share_phase when v(phi2b)=$&edge_mid td=3n fall=1
-let share_start = share_phase + 0.5e-9
 let share_end = share_phase + 3.5e-9
-let share_tau = vector(2)
-let unit = 0
-foreach node xarray.xu1.cp xarray.xu8.cp
-  let error = v(outp) - v($node)
-  meas tran error_start find error at=$&share_start
-  meas tran error_end find error at=$&share_end
-  meas tran error_area integ error from=$&share_start to=$&share_end
-  let share_tau[unit] = error_area / (error_start - error_end)
-  let unit = unit + 1
-end
 meas tran held_end find v(outp) at=$&share_end
 
 * report the slower of the centre unit and the corner unit, and the held output's level
 let sample_tau_ns = 1e9 * max(sample_tau[0], sample_tau[1])
-let share_tau_ns = 1e9 * max(share_tau[0], share_tau[1])
 let share_level_v = held_end
 echo "sample_tau_ns = $&sample_tau_ns"
-echo "share_tau_ns = $&share_tau_ns"
 echo "share_level_v = $&share_level_v"
+
+* share and phase waveforms for benches/switches_post.py
+wrdata switches.txt v(phi1) v(outp) v(xarray.xu1.cp) v(xarray.xu8.cp) v(xarray.xu1.gs) v(xarray.xu8.gs)
+
 * this run's own CPU time, for the CI's cost report
 shell sh $ROOT/benches/cpu_time.sh
 .endc

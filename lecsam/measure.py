@@ -450,3 +450,69 @@ def ripple_transfer(time, outp, outn, supply, frequency, clock_period, first_cyc
     if ripple < 1e-6:
         raise MeasureError(f"no supply ripple at {frequency / 1e6:.4g} MHz ({ripple:.3g} V)")
     return output, ripple
+
+
+# Switch timing
+
+def share_time_constant(time, error, edge, stop, min_start):
+    """Time from a share gate's edge until the share's error has fallen to 1/e of its value there.
+
+    The error is the held output less the unit's plate, read from edge to stop. The reading
+    fails when the error at the edge is under min_start, or when it has not fallen under a
+    tenth of that start by stop, because the 1/e point cannot then be told from the floor.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time.size != error.size or time.size < 2 or not np.all(np.isfinite(error)):
+        raise MeasureError("the share error is not a finite waveform on the time grid")
+    if not stop > edge:
+        raise MeasureError(f"empty share window {edge:.4g} to {stop:.4g} s")
+    start, floor = sample(time, error, [edge, stop])
+    if abs(start) < min_start:
+        raise MeasureError(f"the share starts from {abs(start) * 1e3:.3f} mV, under the "
+                           f"{min_start * 1e3:.3f} mV that can be read")
+    if abs(floor) > 0.1 * abs(start):
+        raise MeasureError(f"the share error is still {floor / start:.3f} of its start at "
+                           f"{stop:.4g} s")
+
+    inside = (time > edge) & (time <= stop)
+    window_time = np.concatenate(([edge], time[inside]))
+    normalised = np.concatenate(([1.0], error[inside] / start))
+    crossings = falling_edges(window_time, normalised, np.exp(-1.0))
+    if crossings.size == 0:
+        raise MeasureError("the share error never falls to 1/e of its start")
+    return float(crossings[0] - edge)
+
+
+def slowest_share(time, errors, edges, stops, min_start):
+    """Largest share time constant of several units and the index of its unit"""
+    if not len(errors) == len(edges) == len(stops) or not len(errors):
+        raise MeasureError("one error, edge and stop are needed for every unit")
+    constants = [share_time_constant(time, error, edge, stop, min_start)
+                 for error, edge, stop in zip(errors, edges, stops)]
+    worst = int(np.argmax(constants))
+    return constants[worst], worst
+
+
+def narrowest_gap(time, gates, phase, threshold, max_distance):
+    """Smallest gap from a share gate falling to the phase's next rise, both through threshold.
+
+    Each fall of each gate is paired with the phase's nearest rise, so a gate still above
+    threshold when the phase rises gives a negative gap. Returns the gap and the gate's index.
+    """
+    rises = rising_edges(time, phase, threshold)
+    if rises.size == 0:
+        raise MeasureError("the phase never rises through the threshold")
+    worst, worst_gate = np.inf, -1
+    for index, gate in enumerate(gates):
+        falls = falling_edges(time, gate, threshold)
+        if falls.size == 0:
+            raise MeasureError(f"share gate {index} never falls through the threshold")
+        for fall in falls:
+            gap = rises[np.argmin(np.abs(rises - fall))] - fall
+            if abs(gap) > max_distance:
+                raise MeasureError(f"share gate {index} falls at {fall:.4g} s with no phase "
+                                   f"edge within {max_distance:.3g} s")
+            if gap < worst:
+                worst, worst_gate = gap, index
+    return float(worst), worst_gate

@@ -4,10 +4,10 @@ import numpy as np
 import pytest
 
 from lecsam.measure import (MeasureError, cycle_codes, dac_steps, falling_edges, final_code, gain_db,
-                            offset_total, pass_offset, ramp_offset, read_wrdata, ripple_transfer, rising_edges,
-                            sample, sar_passes, settle_fit, settle_known_pole, settled_level, strobe_cycles,
-                            strobe_instants, sweep_segments, sweep_weights, threshold_bracket, tone, trial_codes,
-                            weight_line, window_mean)
+                            narrowest_gap, offset_total, pass_offset, ramp_offset, read_wrdata, ripple_transfer,
+                            rising_edges, sample, sar_passes, settle_fit, settle_known_pole, settled_level,
+                            share_time_constant, slowest_share, strobe_cycles, strobe_instants, sweep_segments,
+                            sweep_weights, threshold_bracket, tone, trial_codes, weight_line, window_mean)
 
 
 # tone extraction
@@ -440,3 +440,95 @@ def test_ripple_transfer_refuses_bad_input():
         ripple_transfer(time, outp, outn, supply, 49e6, 10e-9, 30, 120, 4e-9)
     with pytest.raises(MeasureError):
         ripple_transfer(time, outp, outn, np.full_like(time, 1.2), 49e6, 10e-9, 30, 100, 4e-9)
+
+
+# switch timing
+
+def share_error(start, tau, edge=1e-9, stop=5e-9, step=1e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    error = np.where(time < edge, start, start * np.exp(-(time - edge) / tau))
+    return time, error
+
+
+@pytest.mark.parametrize("start", [0.14, -0.14])
+def test_share_time_constant_of_a_known_exponential(start):
+    time, error = share_error(start, 0.3e-9)
+    tau = share_time_constant(time, error, 1e-9, 4e-9, 0.02)
+    assert tau == pytest.approx(0.3e-9, rel=0.01)
+
+
+def test_share_time_constant_counts_from_the_edge():
+    time, error = share_error(0.14, 0.2e-9, edge=1.5e-9)
+    assert share_time_constant(time, error, 1.5e-9, 4e-9, 0.02) == pytest.approx(0.2e-9, rel=0.01)
+    assert share_time_constant(time, error, 1.3e-9, 4e-9, 0.02) == pytest.approx(0.4e-9, rel=0.01)
+
+
+def test_share_time_constant_refuses_a_small_start():
+    time, error = share_error(0.005, 0.3e-9)
+    with pytest.raises(MeasureError, match="under"):
+        share_time_constant(time, error, 1e-9, 4e-9, 0.02)
+
+
+def test_share_time_constant_refuses_an_unsettled_share():
+    time, error = share_error(0.14, 2e-9)
+    with pytest.raises(MeasureError, match="still"):
+        share_time_constant(time, error, 1e-9, 4e-9, 0.02)
+
+
+def test_share_time_constant_refuses_garbled_input():
+    time, error = share_error(0.14, 0.3e-9)
+    error[2500] = np.nan
+    with pytest.raises(MeasureError):
+        share_time_constant(time, error, 1e-9, 4e-9, 0.02)
+    with pytest.raises(MeasureError):
+        share_time_constant(time, error[:-10], 1e-9, 4e-9, 0.02)
+    with pytest.raises(MeasureError):
+        share_time_constant(time, np.abs(error[::-1]), 1e-9, 4e-9, 0.02)
+    with pytest.raises(MeasureError):
+        share_time_constant(time, error, 4e-9, 1e-9, 0.02)
+
+
+@pytest.mark.parametrize("taus, slowest", [((0.2e-9, 0.35e-9), 1), ((0.35e-9, 0.2e-9), 0)])
+def test_slowest_share_in_either_order(taus, slowest):
+    time, first = share_error(0.14, taus[0])
+    _, second = share_error(0.14, taus[1])
+    tau, index = slowest_share(time, [first, second], [1e-9, 1e-9], [4e-9, 4e-9], 0.02)
+    assert index == slowest
+    assert tau == pytest.approx(0.35e-9, rel=0.01)
+
+
+def gate_falling_at(time, instant, vdd=1.2, edge=0.1e-9):
+    return vdd * np.clip((instant + edge / 2 - time) / edge, 0.0, 1.0)
+
+
+def phase_rising_at(time, instants, vdd=1.2, edge=0.1e-9):
+    return vdd * np.clip(sum(np.clip((time - t + edge / 2) / edge, 0.0, 1.0) for t in instants), 0.0, 1.0)
+
+
+@pytest.mark.parametrize("falls, narrowest", [((9.9e-9, 9.95e-9), 1), ((9.95e-9, 9.9e-9), 0)])
+def test_narrowest_gap_in_either_order(falls, narrowest):
+    time = np.arange(0.0, 12e-9, 1e-12)
+    phase = phase_rising_at(time, [10e-9])
+    gates = [gate_falling_at(time, fall) for fall in falls]
+    gap, index = narrowest_gap(time, gates, phase, 0.6, 2.5e-9)
+    assert index == narrowest
+    assert gap == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_narrowest_gap_reads_an_overlap_as_negative():
+    time = np.arange(0.0, 12e-9, 1e-12)
+    phase = phase_rising_at(time, [10e-9])
+    gap, _ = narrowest_gap(time, [gate_falling_at(time, 10.03e-9)], phase, 0.6, 2.5e-9)
+    assert gap == pytest.approx(-30e-12, abs=1e-12)
+
+
+def test_narrowest_gap_fails_without_edges():
+    time = np.arange(0.0, 12e-9, 1e-12)
+    phase = phase_rising_at(time, [10e-9])
+    with pytest.raises(MeasureError):
+        narrowest_gap(time, [np.full(time.size, 1.2)], phase, 0.6, 2.5e-9)
+    with pytest.raises(MeasureError):
+        narrowest_gap(time, [gate_falling_at(time, 9.9e-9)], np.zeros(time.size), 0.6, 2.5e-9)
+    with pytest.raises(MeasureError, match="no phase"):
+        narrowest_gap(time, [gate_falling_at(time, 5e-9)], phase, 0.6, 2.5e-9)
+
