@@ -16,7 +16,7 @@ UNITS = (1, 8)
 SWITCH_THRESHOLD = 0.6
 
 # The first share starts 140 mV from the held output; a start under 20 mV leaves its 1/e
-# point within a few times the settled floor (up to 0.65 mV), so it is not read.
+# point within a few times the settled floor (under 0.5 mV), so it is not read.
 MIN_START = 0.02
 
 # the first share follows the phi2b fall after 3 ns, as in benches/switches.sp

@@ -15,7 +15,9 @@ The 15 units sit on a 4 by 4 grid of tiles. A tile is 22 um wide and 36.7 um tal
 unit: its two 8.16 um plates (cp on the left, cn on the right) on an 11 um pitch, and below them
 the switch strip. The cn half of the strip is the mirror image of the cp half, so both plates see
 the same switches and the same stubs. The polarity gating (the inverter and both NOR2 gates)
-sits in the middle of the strip.
+sits in the middle of the strip. The phi2b pull-downs of both NOR2 gates are 2 um tall, and the
+other gating devices 0.3 to 0.6 um (NMOS) and 0.6 to 2 um (PMOS), as in the unit's schematic
+(design note on the share gates at fast).
 
 | Strip, bottom to top | Contents |
 |---|---|
@@ -32,7 +34,7 @@ Units are placed in point-symmetric pairs about the grid centre, in the order of
 code, so the centroid of the units that are straight at any word stays near the centre:
 
 | Row | Column 0 | Column 1 | Column 2 | Column 3 |
-|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | 3 (top) | 8 | 14 | 10 | 6 |
 | 2 | 12 | 4 | 2 | spare |
 | 1 | 15 | 1 | 3 | 11 |
@@ -56,7 +58,7 @@ beyond the outer vss spine at the left:
 Every global track (phases, sp, sn, vdd, the polarity lines and the vss shields) runs on past
 the outer vss spine at the right, so both output spines are crossed by the same tracks. The
 output tracks are mirror images too, and each has vss on both sides. The output pair is five
-24.6 um plates a side in a column beyond the outermost spine, outp on the left and outn on the
+28.9 um plates a side on a 30.7 um pitch in a column beyond the outermost spine, outp on the left and outn on the
 right. The Metal5 bottom band of each column is widened toward its output spine, so the plates
 and their tabs have vss under them where the other nets' spines run.
 
@@ -65,40 +67,47 @@ row of a tile is 15.5 um from the tie row of the tile above.
 
 | Figure | Value |
 |---|---|
-| cell, with spines and output pair | 183.0 um x 193.5 um, 0.0354 mm² |
+| cell, with spines and output pair | 191.6 um x 193.5 um, 0.0371 mm² |
 | core: units, spare and dummy ring | 110 um x 192.9 um, 0.0212 mm² |
 | devices | 330 MOS, 30 unit plates, 10 output plates, 30 dummy plates |
-| extracted wiring on outp and outn | 273 fF and 263 fF |
-| extracted wiring on phi1, phi1b and phi2b | 265 fF, 358 fF and 318 fF |
+| output plates a side | 6.264 pF (45 unit values of 139 fF, design note on the output pole) |
+| extracted wiring on outp and outn | 291.7 fF and 291.6 fF |
+| extracted wiring on phi1, phi1b and phi2b | 293 fF, 391 fF and 349 fF |
 
 ## Coupling of the output pair
 
 The table gives the extracted capacitance from each output to each net, summed over the
 extracted capacitors between the two. Before is the layout of commit 6855dfd, after that of
-commit d5d7931, each from `signoff run signoff/lecsam_array.toml --only drc,lvs,pex`.
+commit d5d7931, each from `signoff run signoff/lecsam_array.toml --only drc,lvs,pex`. Now is
+the present layout (28.9 um output plates, 2 um share-gate pull-downs) from the same command.
 
-| Net (fF) | outp, before | outn, before | outp, after | outn, after |
-|---|---|---|---|---|
-| vss | 164.620 | 178.560 | 201.860 | 202.550 |
-| vdd | 21.937 | 0.286 | 0.266 | 0.279 |
-| the other output | 1.190 | 1.190 | 0.467 | 0.467 |
-| phi1 | 0.399 | 0.229 | 0.414 | 0.412 |
-| phi1b | 0.477 | 0.186 | 0.297 | 0.296 |
-| phi2b | 0.627 | 0.028 | 0.386 | 0.385 |
-| sp | 0.560 | 0.547 | 0.467 | 0.465 |
-| sn | 0.619 | 0.542 | 0.453 | 0.453 |
-| pb1 to pb15 | 0.606 | 0.420 | 0.988 | 0.988 |
-| floating pb3 track of the spare position | 0.048 | 0.005 | | |
-| unit plates cp and cn, 15 units | 28.016 | 35.066 | 28.016 | 35.066 |
-| gs and gx of the units | 2.497 | 2.483 | 2.497 | 2.483 |
-| p of the units | 0.805 | 0.849 | 0.805 | 0.849 |
-| total | 222.40 | 220.39 | 236.92 | 244.69 |
+| Net (fF) | outp, before | outn, before | outp, after | outn, after | outp, now | outn, now |
+|---|---|---|---|---|---|---|
+| vss | 164.620 | 178.560 | 201.860 | 202.550 | 208.57 | 208.47 |
+| vdd | 21.937 | 0.286 | 0.266 | 0.279 | 0.406 | 0.407 |
+| the other output | 1.190 | 1.190 | 0.467 | 0.467 | 1.038 | 1.038 |
+| phi1 | 0.399 | 0.229 | 0.414 | 0.412 | 0.438 | 0.437 |
+| phi1b | 0.477 | 0.186 | 0.297 | 0.296 | 0.317 | 0.318 |
+| phi2b | 0.627 | 0.028 | 0.386 | 0.385 | 0.351 | 0.350 |
+| sp | 0.560 | 0.547 | 0.467 | 0.465 | 0.573 | 0.570 |
+| sn | 0.619 | 0.542 | 0.453 | 0.453 | 0.535 | 0.534 |
+| pb1 to pb15 | 0.606 | 0.420 | 0.988 | 0.988 | 0.958 | 0.958 |
+| floating pb3 track of the spare position | 0.048 | 0.005 | | |  |  |
+| unit plates cp and cn, 15 units | 28.016 | 35.066 | 28.016 | 35.066 | 73.881 | 73.798 |
+| gs and gx of the units | 2.497 | 2.483 | 2.497 | 2.483 | 3.805 | 3.774 |
+| p of the units | 0.805 | 0.849 | 0.805 | 0.849 | 0.850 | 0.906 |
+| total | 222.40 | 220.39 | 236.92 | 244.69 | 291.72 | 291.56 |
 
 The supply, phase, input and polarity couplings now agree within 0.013 fF. The unit plates
 remain 7.05 fF heavier on outn, 0.47 fF a unit, and set the difference of the totals. That
 coupling lies in the tile (the outn track runs 2.2 um from the cp and cn track, the outp track
 3.3 um), where each output couples equally to cp and cn, so it loads outn more without favouring
 either plate. The supply ripple bench reads the balance (design note on the supply ripple bench).
+On the present layout the unit plates couple 73.88 fF to outp and 73.80 fF to outn, and the two
+totals agree within 0.2 fF. The same command on commit 295df54, before the output pair and the
+pull-downs were redrawn, gives the same plate couplings (73.881 and 73.798 fF) and totals of
+287.39 and 287.24 fF, so the plates were balanced before this redraw. The layouts between
+d5d7931 and 295df54 were not extracted for this table.
 
 ## Checks
 
