@@ -128,6 +128,19 @@ PASS:
 | array_linearity, fast | 0.1200 %FS |
 | fault array_unit8_share_track | caught at every corner (below) |
 
+The layout of commit 1e2aa9c (28.9 um output plates, 2 um share-gate pull-downs) ended SIGNOFF
+PASS in a whole `signoff run signoff/lecsam_array.toml -j 2`:
+
+| Check | tt | slow | fast |
+|---|---|---|---|
+| DRC | 0 errors | | |
+| LVS | 370 devices and 24 ports match | | |
+| area | 37075 um² | | |
+| array_linearity | 0.0361 %FS | 0.2075 %FS | 0.0464 %FS |
+| line gain | 0.9864 | 0.9734 | 0.9902 |
+| settling pole | 0.7502 | 0.7518 | 0.7468 |
+| fault array_unit8_share_track | 7.0674 %FS | 7.0669 %FS | 7.0628 %FS |
+
 The two repairs were first drawn apart, and each was checked on its own:
 
 | Layout | Commit | array_linearity tt, slow, fast (%FS) | Line gain tt, slow, fast |
@@ -160,8 +173,8 @@ generator and the input mux in front, the trim DAC at code 16, the chopper and t
 comparator behind, and 0.2 pF a side. The polarity lines come from kit inverters. The input is
 ±200 mV differential through 200 ohm a side. Codes 0 to 15 run at +200 mV and back at -200 mV,
 two cycles a code. The first code of each sweep runs for eight cycles, and the post script fits
-the settling pole of the output pair there (0.732 at tt). It then takes each two-cycle code's
-final value from that pole, using the sample before the code as well. The two estimates of a
+the settling pole of the output pair there (0.750 at tt with the present output pair). It then
+takes each two-cycle code's final value from that pole, using the sample before the code as well. The two estimates of a
 code differ by at most 0.089 %FS at tt, 1.044 %FS at slow and 0.121 %FS at fast
 (settle_spread_pct). The bench costs 78 clock cycles, 131 s of CPU at tt, 158 s at slow and
 137 s at fast.

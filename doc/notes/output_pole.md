@@ -41,7 +41,7 @@ The extracted figures come from `signoff run signoff/lecsam_array.toml --only lv
 layout, and the wiring is the sum of the extracted capacitors on each output.
 
 `signoff sim signoff/lecsam.toml codes --corner tt,slow,fast --samples 0 -j 3` on the redrawn
-array gave:
+array (the circuits of commit 1e2aa9c) gave:
 
 | Corner | settling_pole | Pass 2 level above the trial code | worst_deviation_pct |
 |---|---|---|---|
@@ -52,5 +52,13 @@ array gave:
 The row output_pole (0.74 to 0.76 at every corner) holds the pole from now on. A first cut with
 28.66 um plates gave 0.7474, 0.7493 and 0.7446, and the plates were enlarged by 0.8 % to centre
 the pole. The trim step is the trim charge over the capacitance that the units reset each cycle,
-so to first order it does not follow Cout (design note on the trim step and the array switches);
-the trim bench figures on this array are in the table below.
+so to first order it does not follow Cout (design note on the trim step and the array switches).
+
+`signoff sim signoff/lecsam.toml trim --corner tt,slow,fast --samples 0 -j 3` on the same array
+met every trim row, so the trim plates keep their size:
+
+| Corner | Step | Smallest step | Largest step | DNL | Range |
+|---|---|---|---|---|---|
+| tt | 1.070 mV | 1.017 mV | 1.085 mV | 0.050 LSB | 16.59 mV |
+| slow | 1.088 mV | 1.035 mV | 1.106 mV | 0.048 LSB | 16.86 mV |
+| fast | 1.047 mV | 0.996 mV | 1.062 mV | 0.049 LSB | 16.23 mV |

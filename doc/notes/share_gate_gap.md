@@ -26,14 +26,22 @@ unchanged: it sets when a share starts, not the gap to phi1. Each size is given 
 device in the unit's schematic, and the tile's gating is redrawn with the taller devices.
 
 The switches bench now prints share_gap_ps, the smallest time from gs of units 1 and 8 falling
-through 0.6 V to phi1 rising through 0.6 V, over both ends of a share in its record. The row
-share_gate_gap asks for at least 50 ps at every corner, a third of phi1's own 10 to 90 % rise at
+through 0.6 V to phi1 rising through 0.6 V, over the three falls of each gate in its 26 ns
+record. The row share_gate_gap asks for at least 50 ps at every corner, about a third of phi1's
+own 10 to 90 % rise at
 fast (158 ps), so that a unit's share switch is off while its sampling switch turns on.
 
-| Run | Pull-downs | tt | slow | fast |
-|---|---|---|---|---|
-| `signoff sim signoff/lecsam.toml switches --corner tt,slow,fast --samples 0 -j 3` | 2 um | 150.3 ps | 251.6 ps | 100.8 ps |
-| `signoff sim signoff/lecsam.toml switches --corner fast --samples 0 -j 1`, on a copy with 0.5 um | 0.5 um | not run | not run | BEFORE ps |
+| Pull-downs | tt | slow | fast |
+|---|---|---|---|
+| 2 um | 150.3 ps | 251.6 ps | 100.8 ps |
+| 0.5 um | not run | not run | -0.6 ps |
 
-Both runs hold the redrawn output pair. The gap varies by less than 1 ps with vcm from 0.30 to
-0.40 V.
+The 2 um figures come from `signoff sim signoff/lecsam.toml switches --corner tt,slow,fast
+--samples 0 -j 3` on commit 1e2aa9c, and vary by less than 1 ps with vcm from 0.30 to 0.40 V.
+The 0.5 um figure comes from `signoff sim signoff/lecsam.toml switches --corner fast --samples 0
+-j 3` on a copy of that commit with M10NA and M11NA at 0.5 um in the schematic and the layout.
+There the post script stops with no figure, because the sampling switch has already pulled the
+plate away from the held output when the share gate falls (the share error is still -0.134 of
+its start). The gap was read from that run's waveforms with the same function, and gives -0.6
+ps at vcm 0.35 V, -1.5 ps at 0.30 V and 0.5 ps at 0.40 V. Both copies hold the redrawn output
+pair.

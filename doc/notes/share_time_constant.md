@@ -36,8 +36,8 @@ here at the end of a share). The tests in `tests/test_measure.py` give known exp
 and from 5 mV (refused), an edge taken 0.2 ns early (read as twice the time constant), a share
 that has not settled, the worst of two units in both orders, and garbled waveforms.
 
-`signoff sim signoff/lecsam.toml switches --corner tt,slow,fast --samples 0 -j 3` on the redrawn
-array gave, in ns:
+`signoff sim signoff/lecsam.toml switches --corner tt,slow,fast --samples 0 -j 3` on commit
+1e2aa9c gave, in ns:
 
 | vcm | tt | slow | fast |
 |---|---|---|---|
