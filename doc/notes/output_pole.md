@@ -62,3 +62,10 @@ met every trim row, so the trim plates keep their size:
 | tt | 1.070 mV | 1.017 mV | 1.085 mV | 0.050 LSB | 16.59 mV |
 | slow | 1.088 mV | 1.035 mV | 1.106 mV | 0.048 LSB | 16.86 mV |
 | fast | 1.047 mV | 0.996 mV | 1.062 mV | 0.049 LSB | 16.23 mV |
+
+`signoff sim signoff/lecsam.toml gain --corner tt --samples 0 -j 1` on the same array gave a
+conversion gain of -6.159 dB and 0.466 mW, against -6.184 dB and 0.450 mW in the CI run of
+commit 559198b. The pole hardly moves the gain at 500 kHz, where the recursion's loss is
+(1 - a)/|1 - a e^(-j 2 pi 0.005)|, that is -0.03 dB at a = 0.69 and -0.05 dB at a = 0.75. The
+gain rests on the units' share of the charge, which the output pair does not change. The rise
+of 0.016 mW in power was not traced.
