@@ -51,3 +51,10 @@ a fit of the error's logarithm between 30 % and 3 % of its start gives 0.56 ns, 
 the switch's own resistance and not the rise of its gate (0.15 ns from 0.6 V to 90 % of vdd). At
 vcm 0.35 V the same fit gives 0.21 ns. The sampling switch misses its row at the same point for
 the same reason (design note on the starved switches).
+
+The deck's step cap is 0.02 ns, against 0.1 ns before, so that the 1/e point falls between close
+time points, and its record runs to 26 ns to hold three falls of the share gates (design note on
+the share gates at fast). A run now takes 15 to 20 s of CPU, about twice as long. The sampling
+time constant, read as before, moved with the finer steps to 0.738, 0.810 and 1.019 ns at slow
+and vcm 0.30, 0.35 and 0.40 V, against 0.732, 0.803 and 1.007 ns in the CI run of commit
+559198b.
