@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: help all build netlist logic layout layout-plot gain mos-count cal-sweep crossings weighting test clean
+.PHONY: help all build netlist logic model model-spectrum layout layout-plot gain mos-count cal-sweep crossings weighting test clean
 .DEFAULT_GOAL := help
 
 # list the targets
@@ -14,6 +14,7 @@ help:
 	@echo "make build        netlist the leaf cells, compile the engine, draw the array"
 	@echo "make all          build, then the gain bench at tt and its spectrum plot"
 	@echo "make test         unit tests, the engine's testbench and every sign-off configuration (CI)"
+	@echo "make model-spectrum  model bench at tt, then the model's 2^16-cycle spectrum to doc/model_spectrum.png"
 	@echo "make layout-plot  draw doc/array_layout.png from the array's GDS (needs PYTHON_EXE with klayout)"
 	@echo "make mos-count    MOS count of every block"
 	@echo "make crossings    each block's shortest bench at the corner crossings, gain, codes, comparator and trim at slow with vcm 0.30 and 0.40 V, to doc/crossings.md (-j4 runs them side by side)"
@@ -24,7 +25,17 @@ help:
 # build everything and run the typical-corner gain bench with its spectrum plot
 all: build gain
 
-build: netlist logic layout
+build: netlist logic layout model
+
+# real-number model, compiled by Verilator (about a hundred times faster than Icarus here)
+model: build/model/Vlecsam_model_tb
+
+build/model/Vlecsam_model_tb: model/lecsam_model.sv model/lecsam_model_tb.sv
+	@mkdir -p build/model
+	verilator --binary -O3 --top-module lecsam_model_tb -Mdir build/model/obj \
+	  model/lecsam_model.sv model/lecsam_model_tb.sv > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vlecsam_model_tb $@
 
 netlist: $(NETLISTS)
 
@@ -61,6 +72,12 @@ build/logic/lecsam_cal.vvp: rtl/lecsam_cal.sv
 gain: build
 	signoff sim signoff/lecsam.toml gain --corner tt
 	python3 benches/plot_spectrum.py build/signoff/lecsam.sim.gain/spec/gain/tt/gain.txt doc/gain_spectrum.png
+
+# model bench at tt and the model's long spectrum with its parameters
+model-spectrum: build
+	signoff sim signoff/lecsam.toml model --corner tt --samples 0
+	python3 benches/model_spectrum.py build/signoff/lecsam.sim.model/spec/model/tt/gain.par doc/model_spectrum.png \
+	  "parameters of the model bench at tt (make model-spectrum on commit $$(git describe --always --dirty))"
 
 # MOS count of every block and of the whole circuit
 mos-count: build

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Model bench: block run, real-number model and transistor gain at one corner"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from lecsam.measure import MeasureError, gain_db, read_wrdata, sample, tone  # noqa: E402
+from lecsam.model import (fit_block, low_percentile, model_parameters, read_capacitances,  # noqa: E402
+                          tone_amplitudes, word_weights, worst_rejection)
+
+CLOCK_PERIOD = 10e-9
+READ_DELAY = 4e-9
+BLOCK_TONES = (10e6, 29e6)
+BLOCK_PEAK = 0.1  # differential peak of each tone
+GAIN_PEAK = 0.2
+GAIN_FIRST, GAIN_WINDOW = 30, 200
+HR3_CYCLES, HR3_WINDOW = 230, 200
+MODEL_BINARY = os.path.join(ROOT, "build", "model", "Vlecsam_model_tb")
+SEED_FILE = os.path.join(ROOT, "tests", "cases", "model_seeds.txt")
+
+
+def progress(message):
+    print(f"model bench: {message}", file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run the bench from signoff")
+    return value
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# Deck assembly: the sign-off header and cells, the kit's standard cells, then the deck
+# itself with its project includes made absolute. Files that name $ROOT are copied with the
+# path written out, since ngspice does not expand it.
+def assemble(deck, folder, header, netlist):
+    with open(header, encoding="utf-8") as handle:
+        header_text = handle.read()
+    kit = re.search(r"^\.lib\s+(\S+)/libs\.tech/", header_text, re.MULTILINE)
+    if not kit:
+        raise MeasureError(f"{header} names no kit model library")
+    stdcells = os.path.join(kit.group(1), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    with open(os.path.join(ROOT, deck), encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".include"] and words[1].startswith("build/netlist/"):
+            continue
+        if words[:1] == [".include"]:
+            source = os.path.join(ROOT, words[1])
+            with open(source, encoding="utf-8") as handle:
+                text = handle.read()
+            if "$ROOT" in text:
+                source = os.path.join(folder, os.path.basename(words[1]))
+                with open(source, "w", encoding="utf-8") as handle:
+                    handle.write(text.replace("$ROOT", ROOT))
+            line = f".include {source}"
+        body.append(line)
+    path = os.path.join(folder, os.path.basename(deck))
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join([lines[0], header_text.rstrip(), f".include {netlist}",
+                                f".include {stdcells}"] + body) + "\n")
+    return path
+
+
+def run_ngspice(deck, name, header, netlist):
+    folder = os.path.join(environment("SIGNOFF_DIR"), name)
+    os.makedirs(folder, exist_ok=True)
+    path = assemble(deck, folder, header, netlist)
+    progress(f"simulating {deck} in {folder}")
+    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, ROOT=ROOT), check=False)
+    with open(os.path.join(folder, "ngspice.log"), encoding="utf-8", errors="replace") as log:
+        text = log.read()
+    failed = re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*timestep too small)", text, re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}); see {folder}/ngspice.log")
+    return folder
+
+
+def deck_words(deck):
+    with open(os.path.join(ROOT, deck), encoding="utf-8") as handle:
+        match = re.search(r"^compose lo_word values ([\d ]+)$", handle.read(), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{deck} has no word list")
+    return np.array([int(word) for word in match.group(1).split()])
+
+
+def read_seeds():
+    settings = {}
+    with open(SEED_FILE, encoding="utf-8") as handle:
+        for line in handle:
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                settings[words[0]] = int(words[1])
+    for key in ("base", "draws", "phases"):
+        if key not in settings:
+            raise MeasureError(f"{SEED_FILE} gives no {key}")
+    return settings
+
+
+def run_model(parameters, folder, name):
+    path = os.path.join(folder, f"{name}.par")
+    with open(path, "w", encoding="utf-8") as handle:
+        for key, value in parameters.items():
+            if isinstance(value, (list, np.ndarray)):
+                for index, item in enumerate(value):
+                    handle.write(f"{key}{index + (1 if key.startswith('unit') else 0)} {item:.12g}\n")
+            else:
+                handle.write(f"{key} {value:.12g}\n")
+    output = os.path.join(folder, f"{name}.txt")
+    result = subprocess.run([MODEL_BINARY, f"+parameters={path}", f"+output={output}"], cwd=folder,
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise MeasureError(f"the model stopped on {name}: {result.stdout[-400:]} {result.stderr[-400:]}")
+    values = np.fromfile(output, sep=" ")
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"the model wrote no usable record to {output}")
+    return values
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner_cap = environment("SIGNOFF_CAP")
+    vcm = float(environment("SIGNOFF_VCM"))
+    folder = environment("SIGNOFF_DIR")
+    if not os.access(MODEL_BINARY, os.X_OK):
+        raise MeasureError(f"no model binary {MODEL_BINARY}; run make build")
+
+    # capacitances from the extracted array and the trim schematic
+    caps = read_capacitances(netlist, corner_cap)
+    unit_all = np.concatenate([caps["unit_p"], caps["unit_n"]])
+    progress(f"unit plates {unit_all.min() * 1e15:.2f} to {unit_all.max() * 1e15:.2f} fF, "
+             f"output pair {caps['pair_p'] * 1e12:.3f} and {caps['pair_n'] * 1e12:.3f} pF")
+
+    # block run: pole, sampling loss at both tones and the word's latency
+    start = children_cpu()
+    block = run_ngspice("benches/model_block.sp", "block", header, netlist)
+    waves = read_wrdata(os.path.join(block, "block.txt"), ["outp", "outn", "ready"])
+    words = deck_words("benches/model_block.sp")
+    instants = np.arange(words.size) * CLOCK_PERIOD + READ_DELAY
+    outputs = sample(waves["time"], waves["outp"] - waves["outn"], instants)
+    ready = sample(waves["time"], waves["ready"], instants) > 0.5 * waves["ready"].max()
+    if not ready.any() or waves["ready"].max() < 0.5:
+        raise MeasureError("the block run never released the mixer")
+    first = int(np.argmax(ready)) + 2
+    fit = fit_block(outputs, words, BLOCK_TONES, first, word_weights(caps["unit_p"], caps["unit_n"]))
+
+    # model parameters of this corner; the capacitance that the pole adds to every plate
+    # changes the word's weights where a plate is short, so the fit is made again with it
+    parameters, derived = model_parameters(caps, fit, BLOCK_PEAK, vcm)
+    fit = fit_block(outputs, words, BLOCK_TONES, first, word_weights(parameters["unit_p"], parameters["unit_n"]))
+    parameters, derived = model_parameters(caps, fit, BLOCK_PEAK, vcm)
+    cpu_block = children_cpu() - start
+    pole = fit["pole"]
+    parameters.update({"word_periods": 19, "word_cycles": 200, "frequency": BLOCK_TONES[0], "harmonic_frequency": BLOCK_TONES[1]})
+    unit_p = parameters["unit_p"]
+
+    # model conversion gain under the gain bench's stimulus
+    start = children_cpu()
+    record = run_model(dict(parameters, mode=0, cycles=GAIN_FIRST + GAIN_WINDOW, input_amplitude=GAIN_PEAK,
+                            input_phase=0.0), folder, "gain")
+    model_gain = gain_db(tone(record[GAIN_FIRST - 1:GAIN_FIRST - 1 + GAIN_WINDOW], 1)[0], GAIN_PEAK)
+
+    # HR3 over the drawn array and the mismatch draws, at every input phase
+    seeds = read_seeds()
+    records = run_model(dict(parameters, mode=1, cycles=HR3_CYCLES, window=HR3_WINDOW, draws=seeds["draws"],
+                             phases=seeds["phases"], seed=seeds["base"], unit_sigma=caps["unit_sigma"],
+                             pair_sigma=caps["pair_sigma"], input_amplitude=1.0, input_phase=0.0), folder, "hr3")
+    expected = (seeds["draws"] + 1) * seeds["phases"] * 2 * HR3_WINDOW
+    if records.size != expected:
+        raise MeasureError(f"the HR3 record holds {records.size} values, not {expected}")
+    amplitudes = tone_amplitudes(records.reshape(seeds["draws"] + 1, seeds["phases"], 2, HR3_WINDOW))
+    _, worst, worst_phase = worst_rejection(amplitudes[:, :, 0], amplitudes[:, :, 1])
+    cpu_model = children_cpu() - start
+
+    # figures of the block run and the model
+    print(f"pole = {pole:.5f}")
+    print(f"latency_cycles = {fit['latency']}")
+    print(f"fit_residual_pct = {100 * fit['residual']:.3f}")
+    print(f"sampling_gain_10mhz = {parameters['sampling_gain']:.5f}")
+    print(f"sampling_gain_29mhz = {parameters['harmonic_sampling_gain']:.5f}")
+    print(f"unit_extra_ff = {1e15 * derived['unit_extra']:.3f}")
+    print(f"unit_plate_ff = {1e15 * unit_p.mean():.3f}")
+    print(f"unit_spread_pct = {100 * (unit_all.max() - unit_all.min()) / unit_all.mean():.3f}")
+    print(f"unit_offset_mv = {1e3 * parameters['unit_offset']:.4f}")
+    print(f"fixed_offset_mv = {1e3 * parameters['fixed_offset']:.4f}")
+    print(f"hr3_drawn_db = {worst[0]:.3f}")
+    print(f"hr3_drawn_worst_phase_deg = {360 * worst_phase[0] / seeds['phases']:.1f}")
+    print(f"hr3_min_db = {worst[1:].min():.3f}")
+    print(f"hr3_p1_db = {low_percentile(worst[1:], 1):.3f}")
+    print(f"gain_db = {model_gain:.4f}")
+    sys.stdout.flush()
+
+    # transistor conversion gain of this corner, from the gain bench's own deck and script
+    start = children_cpu()
+    gain_folder = run_ngspice("benches/gain.sp", "gain", header, netlist)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gain_post.py")], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=gain_folder), capture_output=True, text=True, check=False)
+    match = re.search(r"^conv_gain_db = (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not match:
+        raise MeasureError(f"gain_post failed: {result.stderr.strip()}")
+    transistor_gain = float(match.group(1))
+    cpu_gain = children_cpu() - start
+
+    print(f"transistor_gain_db = {transistor_gain:.4f}")
+    print(f"gain_error_db = {model_gain - transistor_gain:.4f}")
+    print(f"cpu_block_s = {cpu_block:.1f}")
+    print(f"cpu_model_s = {cpu_model:.1f}")
+    print(f"cpu_gain_s = {cpu_gain:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"CPU time of this run (seconds) = {children_cpu() + own.ru_utime + own.ru_stime:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
