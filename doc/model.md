@@ -29,6 +29,10 @@ The model runs in Verilator, which is about 100 times faster than Icarus on the 
 | Offsets | a unit's sampled charge (follows the word), the fixed charge of the switches and trim, the comparator offset behind the chopper | block run; comparator offset 0 in this bench |
 | Unit mismatch | seeded Gaussian draw of every plate | kit's cap_cmim matching, 1 % at 1 um², on the 8.16 um unit plate (0.123 %) and the output pair's 24.6 um plates |
 
+A draw scales the whole unit plate, the capacitance added for the pole included, so the
+spread in the model is a quarter to a third larger than that of the capacitors alone, which errs on
+the safe side for HR3.
+
 The capacitance figures come from the SG13G2 Process Specification (Rev. 1.2, section 2.12,
 MIM Capacitor). Its matching coefficient KCMIM is left blank there, so the mismatch is the one
 in the kit's own ngspice statistical model of cap_cmim.
@@ -70,6 +74,23 @@ takes the 1st percentile of the 500 draws (the 5th lowest). Last, the bench simu
 | unit_plate_ff, unit_extra_ff, unit_spread_pct | mean unit plate in the model, capacitance added to each plate, spread of the extracted plates |
 | unit_offset_mv, fixed_offset_mv | offsets in the model |
 | cpu_block_s, cpu_model_s, cpu_gain_s | CPU time of the parts |
+
+## Results
+
+`signoff sim signoff/lecsam.toml model --corner tt` and `--corner slow,fast` (no mismatch in the
+transistor runs) on commit e598bdb gave the figures below. The model's figures come from the
+model with the extracted array's capacitances; the transistor gain comes from the whole
+circuit with the extracted array and the other blocks' schematics.
+
+| Corner | Pole | Latency | Sampling gain 10 / 29 MHz | Model gain | Transistor gain | Error | HR3, drawn array | HR3, 1st percentile | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.6942 | 1 | 1.025 / 1.010 | -6.165 dB | -6.184 dB | +0.019 dB | 35.13 dB | 35.04 dB | 663 |
+| slow | 0.6976 | 1 | 1.023 / 1.006 | -6.184 dB | -6.212 dB | +0.028 dB | 35.16 dB | 35.08 dB | 733 |
+| fast | 0.6875 | 1 | 1.010 / 0.995 | -6.283 dB | -6.306 dB | +0.023 dB | 35.11 dB | 35.02 dB | 649 |
+
+The worst input phase of the drawn array is 135 degrees at every corner. Of each run's CPU
+time, the block run takes 90 to 106 s, the model's 500 draws under 1 s and the transistor gain
+557 to 625 s.
 
 ## Long spectrum
 
