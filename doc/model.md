@@ -10,9 +10,10 @@ the held pair keeps its charge. On each side
     V[k] = V[k-1] + (1 - e) (Vshare - V[k-1])
 
 where Q[k] is the charge of the units and trim plates that share onto that side, Cshared their
-capacitance and e the share residue. With equal units, no trim and e = 0, the difference of the two sides is exactly
-Vout[k] = a Vout[k-1] + (1 - a) w[k] Vin[k], with w = (2A - 15)/15, which the unit tests check.
-The model runs in Verilator, which is about 100 times faster than Icarus on the same record
+capacitance and e the share residue. With equal units, no trim and e = 0, the difference of
+the two sides is exactly Vout[k] = a Vout[k-1] + (1 - a) w[k] Vin[k], with w = (2A - 15)/15,
+which the unit tests check. The model runs in Verilator, which is about 130 times faster than
+Icarus on the same record
 (design note on the model's simulator).
 
 ## What the model holds
@@ -30,8 +31,8 @@ The model runs in Verilator, which is about 100 times faster than Icarus on the 
 | Unit mismatch | seeded Gaussian draw of every plate | kit's cap_cmim matching, 1 % at 1 um², on the 8.16 um unit plate (0.123 %) and the output pair's 24.6 um plates |
 
 A draw scales the whole unit plate, the capacitance added for the pole included, so the
-spread in the model is a quarter to a third larger than that of the capacitors alone, which errs on
-the safe side for HR3.
+spread in the model is a quarter to a third larger than that of the capacitors alone, which
+errs on the safe side for HR3.
 
 The capacitance figures come from the SG13G2 Process Specification (Rev. 1.2, section 2.12,
 MIM Capacitor). Its matching coefficient KCMIM is left blank there, so the mismatch is the one
@@ -91,6 +92,24 @@ circuit with the extracted array and the other blocks' schematics.
 The worst input phase of the drawn array is 135 degrees at every corner. Of each run's CPU
 time, the block run takes 90 to 106 s, the model's 500 draws under 1 s and the transistor gain
 557 to 625 s.
+
+## Planted fault
+
+The planted fault `unit8_plates_open` (tests/faults/unit8_plates_open.patch) leaves out the
+TopVia1 cuts of unit 8 in the array's layout script, so both its capacitors hang unconnected
+and its plates keep 12.7 fF of switches and wiring before the capacitance the pole adds. The
+fault entry rebuilds the layout and must fail the hr3 row. On a copy of commit e598bdb with the
+patch applied and `make layout` run, `signoff sim signoff/lecsam.toml model --corner tt` and
+`--corner slow,fast` gave:
+
+| Corner | HR3, 1st percentile | Model gain | Transistor gain | Error | CPU s |
+|---|---|---|---|---|---|
+| tt | 27.28 dB | -6.323 dB | -6.316 dB | -0.008 dB | 628 |
+| slow | 27.24 dB | -6.342 dB | -6.336 dB | -0.006 dB | 739 |
+| fast | 27.43 dB | -6.441 dB | -6.447 dB | +0.005 dB | 654 |
+
+Each is under the 28 dB of the row by 0.57 dB or more, and the model keeps following the
+transistor gain under the fault.
 
 ## Long spectrum
 
