@@ -187,6 +187,7 @@ def main():
     if records.size != expected:
         raise MeasureError(f"the HR3 record holds {records.size} values, not {expected}")
     amplitudes = tone_amplitudes(records.reshape(seeds["draws"] + 1, seeds["phases"], 2, HR3_WINDOW))
+    os.remove(os.path.join(folder, "hr3.txt"))
     _, worst, worst_phase = worst_rejection(amplitudes[:, :, 0], amplitudes[:, :, 1])
     cpu_model = children_cpu() - start
 

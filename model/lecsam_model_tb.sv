@@ -39,7 +39,7 @@ module lecsam_model_tb;
     model.start(dds_word(0));
     for (int k = 0; k < total; k++) begin
       model.step(dds_word(k));
-      if (k >= total - kept) $fwrite(out, "%.9e\n", model.differential());
+      if (k >= total - kept) $fwrite(out, "%.8e\n", model.differential());
     end
   endtask
 

@@ -58,8 +58,8 @@ short unit does not spoil the fit.
 
 The model then runs the gain bench's stimulus (10 MHz at 200 mV differential peak, 9.5 MHz word
 from DDS phase 0, the tone over cycles 30 to 229) and the HR3 set: the drawn array and 500
-mismatch draws (`tests/cases/model_seeds.txt`), each at 8 input phases, with a 10 MHz and a
-29 MHz input of the same amplitude. HR3 is the worst rejection over the phases, and the row
+mismatch draws (`tests/cases/model_seeds.txt`), each at 24 input phases 15 degrees apart, with
+a 10 MHz and a 29 MHz input of the same amplitude. HR3 is the worst rejection over the phases, and the row
 takes the 1st percentile of the 500 draws (the 5th lowest). Last, the bench simulates
 `benches/gain.sp` at the same corner and reads it with `benches/gain_post.py`.
 
@@ -79,19 +79,24 @@ takes the 1st percentile of the 500 draws (the 5th lowest). Last, the bench simu
 ## Results
 
 `signoff sim signoff/lecsam.toml model --corner tt` and `--corner slow,fast` (no mismatch in the
-transistor runs) on commit e598bdb gave the figures below. The model's figures come from the
-model with the extracted array's capacitances; the transistor gain comes from the whole
-circuit with the extracted array and the other blocks' schematics.
+transistor runs) on commit e598bdb gave the figures below, with HR3 at 8 input phases. The
+model's figures come from the model with the extracted array's capacitances, and the
+transistor gain comes from the whole circuit with the extracted array and the other blocks'
+schematics. The 8 phases, 45 degrees apart, missed the worst phase of the drawn array (about
+120 degrees) and read HR3 0.4 dB high, so the bench now takes 24. The HR3 columns give the
+24-phase figures: at tt from the bench itself (`signoff sim ... model --corner tt` again, with
+the same gain figures), at slow and fast from the same model binary and seeds run on the
+parameter files that those corners' bench runs wrote.
 
 | Corner | Pole | Latency | Sampling gain 10 / 29 MHz | Model gain | Transistor gain | Error | HR3, drawn array | HR3, 1st percentile | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.6942 | 1 | 1.025 / 1.010 | -6.165 dB | -6.184 dB | +0.019 dB | 35.13 dB | 35.04 dB | 663 |
-| slow | 0.6976 | 1 | 1.023 / 1.006 | -6.184 dB | -6.212 dB | +0.028 dB | 35.16 dB | 35.08 dB | 733 |
-| fast | 0.6875 | 1 | 1.010 / 0.995 | -6.283 dB | -6.306 dB | +0.023 dB | 35.11 dB | 35.02 dB | 649 |
+| tt | 0.6942 | 1 | 1.025 / 1.010 | -6.165 dB | -6.184 dB | +0.019 dB | 34.73 dB | 34.64 dB | 695 |
+| slow | 0.6976 | 1 | 1.023 / 1.006 | -6.184 dB | -6.212 dB | +0.028 dB | 34.76 dB | 34.67 dB | 733 |
+| fast | 0.6875 | 1 | 1.010 / 0.995 | -6.283 dB | -6.306 dB | +0.023 dB | 34.72 dB | 34.63 dB | 649 |
 
-The worst input phase of the drawn array is 135 degrees at every corner. Of each run's CPU
-time, the block run takes 90 to 106 s, the model's 500 draws under 1 s and the transistor gain
-557 to 625 s.
+With 8 phases the 1st percentile was 35.04, 35.08 and 35.02 dB. The worst input phase of the
+drawn array is 120 degrees at every corner. Of each run's CPU time, the block run takes 90 to
+106 s, the model under 3 s and the transistor gain 557 to 625 s.
 
 ## Planted fault
 
@@ -108,6 +113,7 @@ patch applied and `make layout` run, `signoff sim signoff/lecsam.toml model --co
 | slow | 27.24 dB | -6.342 dB | -6.336 dB | -0.006 dB | 739 |
 | fast | 27.43 dB | -6.441 dB | -6.447 dB | +0.005 dB | 654 |
 
+These HR3 figures are at 8 phases. The tt run with 24 phases gave 26.85 dB (686 s of CPU).
 Each is under the 28 dB of the row by 0.57 dB or more, and the model keeps following the
 transistor gain under the fault.
 
