@@ -23,8 +23,8 @@ added capacitance (about 12 fF a plate, as the switches' junctions would give) w
 scale factor on every plate, which left unit 8 under the fault at 14 fF instead of 26 fF and
 the fit at 1.0 %. It is now the same capacitance added to each plate.
 
-Under the fault the model then gives 27.28 dB of HR3 at the 1st percentile at tt, under the
-28 dB of the hr3 row, and agrees with the transistor gain (-6.316 dB) within 0.008 dB.
+Under the fault the model then gives 27.28 dB of HR3 at the 1st percentile at tt with 8 input
+phases, and 26.85 dB with the 24 that the bench now takes, under the 28 dB of the hr3 row, and agrees with the transistor gain (-6.316 dB) within 0.008 dB.
 
 Runs: `signoff sim signoff/lecsam.toml model --corner tt --samples 0`, on the worktree and on a
 copy with tests/faults/unit8_plates_open.patch applied and `make layout` run.

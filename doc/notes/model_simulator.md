@@ -3,8 +3,9 @@
 The model runs in Verilator. On one record of 2^16 cycles (the long-spectrum record with the
 model bench's tt parameters, 10 MHz input) Icarus 13 took 3.86 s of user time and Verilator
 5.046 took 0.03 s, about 130 times less, after a compile of about 7 s that `make build` does
-once. The 500 draws of the HR3 set (8 phases, 2 tones, 230 cycles each, 1.85 million cycles)
-take under 1 s of CPU in the model bench with Verilator, where Icarus would take about 100 s.
+once. The HR3 set of the model bench (the drawn array and 500 draws, 24 phases, 2 tones, 230
+cycles each, 5.5 million cycles) takes 2.7 s of CPU with Verilator, writing and reading the
+record included, where Icarus would take about 5 minutes.
 
 The first long record differed between the two simulators from cycle 1101 on, by up to 6.5 mV.
 The word was computed as floor(8 + 7.5 sin(2 pi f T k)) with the product of frequency, clock
