@@ -24,9 +24,11 @@ vtrim3 trim_in3 0 0
 vtrim4 trim_in4 0 {vdd}
 
 .control
-* 9.5 MHz word from a DDS starting at phase 0
-let lo_word = vector(232)
-let lo_word = floor(8 + 7.5 * sin(2 * pi * 0.095 * lo_word))
+* 9.5 MHz word from a DDS starting at phase 0. The phase is counted in whole
+* steps of 2 pi / 200, so the zero crossing at cycle 200 gives word 8 exactly as at cycle 0.
+let lo_cycle = vector(232)
+let lo_step = 19 * lo_cycle - 200 * floor(19 * lo_cycle / 200)
+let lo_word = floor(8 + 7.5 * sin(2 * pi * lo_step / 200))
 .endc
 
 .include benches/harness.spice
