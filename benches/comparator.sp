@@ -108,7 +108,10 @@ while attempt < 3
   end
   alter @vwanted[pwl] = wave
   let tstop = (nstrobes + 1)*period + 5n
-  tran 0.5n $&tstop
+
+  * cap the step at 0.05 ns: with the sign-off step control alone, gear integration damps the
+  * latch's regeneration at slow with vcm 0.40 V and delays or flips decisions
+  tran 0.5n $&tstop 0 0.05n
 
   * strobe time within its cycle, from the first strobe
   meas tran tfirst when v(strobeb)=$&half fall=1

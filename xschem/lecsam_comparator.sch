@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=strobeb}
-T {tail switch: at fast the pair, not the tail, sets the current} 60 -10 0 0 0.2 0.2 {}
+T {tail switch, 4 um: 6 um saves 0.25 ns at slow with vcm 0.40 V but raises the latch referral at fast by about 14 %} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 150 0 0 {name=M2 l=0.5u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 120 0 1 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -130 180 0 1 {name=l13 sig_type=std_logic lab=da}
@@ -84,30 +84,30 @@ C {lab_pin.sym} 470 430 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 470 400 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 430 400 0 0 {name=l51 sig_type=std_logic lab=strobeb}
 T {matches M10} 510 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l53 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 820 0 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l55 sig_type=std_logic lab=outa}
-T {small gate load on outa, at the supply end of the stack} 860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 um, like the rest of the stack: small gate load on outa, at the supply end} 860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l56 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 820 130 0 1 {name=l57 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 820 100 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 100 0 0 {name=l59 sig_type=std_logic lab=rst}
 T {rst clears q} 860 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l60 sig_type=std_logic lab=q2}
 C {lab_pin.sym} 820 230 0 1 {name=l61 sig_type=std_logic lab=q}
 C {lab_pin.sym} 820 200 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l63 sig_type=std_logic lab=qb}
-T {q rises in 1 ns into 5 fF at slow} 860 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 350 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three-high stack at 1 um: q rises 0.4 ns after qb falls at slow, against 1 ns at 0.3 um} 860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 350 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 320 0 1 {name=l64 sig_type=std_logic lab=q}
 C {lab_pin.sym} 720 380 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 350 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 350 0 0 {name=l67 sig_type=std_logic lab=outa}
-T {small gate load on outa} 760 340 0 0 0.2 0.2 {}
+T {0.5 um: pulls q low against the wider stack, small gate load on outa} 760 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 320 0 1 {name=l68 sig_type=std_logic lab=q}
 C {lab_pin.sym} 820 380 0 1 {name=l69 sig_type=std_logic lab=vss}
@@ -118,18 +118,18 @@ C {lab_pin.sym} 920 320 0 1 {name=l72 sig_type=std_logic lab=q}
 C {lab_pin.sym} 920 380 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 350 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 350 0 0 {name=l75 sig_type=std_logic lab=rst}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 30 0 1 {name=l77 sig_type=std_logic lab=qb1}
 C {lab_pin.sym} 1320 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l79 sig_type=std_logic lab=outb}
 T {same load on outb as M12 on outa} 1360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l80 sig_type=std_logic lab=qb1}
 C {lab_pin.sym} 1320 130 0 1 {name=l81 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1320 100 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 100 0 0 {name=l83 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 350 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 350 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 320 0 1 {name=l84 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1220 380 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 350 0 1 {name=l86 sig_type=std_logic lab=vss}
@@ -140,13 +140,13 @@ C {lab_pin.sym} 1320 320 0 1 {name=l88 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1320 380 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 350 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 350 0 0 {name=l91 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=M22 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 520 0 1 {name=l92 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 720 580 0 1 {name=l93 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 720 550 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 550 0 0 {name=l95 sig_type=std_logic lab=outa}
 T {half of M15 with drain and source on the opposite state: cancels the state-dependent gate load (hysteresis)} 760 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 550 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 550 0 0 {name=M23 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 520 0 1 {name=l96 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 580 0 1 {name=l97 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1220 550 0 1 {name=l98 sig_type=std_logic lab=vss}
