@@ -119,7 +119,10 @@ while pass < 3
   rusage
   reset
   let tstop = (ncycles + 2)*period
-  tran 0.5n $&tstop
+
+  * cap the step at 0.05 ns: with the sign-off step control alone, a decision near the
+  * threshold depended on the run's history by more than the fine ramp's reach
+  tran 0.5n $&tstop 0 0.05n
 
   * strobe time within its cycle, from the first strobe
   meas tran tfirst when v(strobeb)=$&half fall=1

@@ -109,8 +109,8 @@ while attempt < 3
   alter @vwanted[pwl] = wave
   let tstop = (nstrobes + 1)*period + 5n
 
-  * cap the step at 0.05 ns: with the sign-off step control alone, gear integration damps the
-  * latch's regeneration at slow with vcm 0.40 V and delays or flips decisions
+  * cap the step at 0.05 ns: with the sign-off step control alone, the step grows to about
+  * 0.3 ns while the latch regenerates, and at slow with vcm 0.40 V decisions came late or wrong
   tran 0.5n $&tstop 0 0.05n
 
   * strobe time within its cycle, from the first strobe
