@@ -84,19 +84,21 @@ save v(q) v(outp) v(outn) v(strobeb)
 let half = @vdd[dc]/2
 let period = 10n
 
-* set the ramps: coarse over +-12 mV with chop = 0 in 1 mV steps, then fine over +-1 mV
+* set the ramps: coarse over +-12 mV with chop = 0 in 1 mV steps, then fine over +-1.5 mV
 * in each state in 125 uV steps. The coarse range is 4 sigma of the offset budget (3 mV)
 * and twice the largest of the 120 draws (5.9 mV at fast); a draw outside it stops the
-* run with an error. The coarse midpoint is within 0.5 mV, inside the fine span, and each
-* fine midpoint within 62.5 uV, a fifth of the residue's bound.
+* run with an error. The coarse midpoint is within 0.5 mV of the threshold, and each fine
+* midpoint within 62.5 uV, a fifth of the residue's bound. The fine span is wider than
+* twice 0.5 mV because the pair lags the ramp: with +-1 mV, a threshold just under a
+* coarse level was out of reach at the last strobe.
 * Ramp down with chop = 0 and up with chop = 1, so the comparator sees the same
 * falling input in both states, as in the two calibration passes. The pair lags
 * the wanted level by three cycles, so every level is read on the pair itself.
 * The fine pass with chop = 1 starts from the threshold with chop = 0, reversed.
 let ncoarse = 24
-let nfine = 16
+let nfine = 24
 let span_coarse = 24m
-let span_fine = 2m
+let span_fine = 3m
 let threshold = vector(2)
 
 * find the flip: coarse and fine with chop = 0, fine with chop = 1
