@@ -144,6 +144,10 @@ span of ±1 mV is what falls short. The fine ramps now cover ±1.5 mV in 24 step
 (commit da4eade). Draw 18 then flips at strobe 21 and gives an offset of 1.153 mV and a residue
 of +0.022 mV. The longer ramps add about a quarter to the bench's CPU time.
 
+On commit da4eade, `signoff sim signoff/lecsam.toml chopper --corner slow -j 2` ran all 40
+draws at slow: sigma 0.94 mV, offsets from -1.86 to +2.39 mV, residue from -0.056 to
++0.076 mV. Tt and fast were not rerun with the wider ramps.
+
 `make crossings` was not rerun, so the comparator sections of the corner crossings record still
 show commit 9a3443f.
 
@@ -152,4 +156,5 @@ show commit 9a3443f.
 The comparator bench takes 52 to 54 s of CPU a corner with the step cap, against about 40 s
 without it. The chopper bench took 21.6 s a draw without the cap (863 s for 40 draws at fast)
 and 28.2, 29.0 and 28.8 s a draw with it at tt, slow and fast (1127, 1133 and 1151 s), with
-the fine ramps over ±1 mV.
+the fine ramps over ±1 mV. With the ramps over ±1.5 mV it took 35.1 s a draw at slow (1404 s
+for 40 draws).
