@@ -363,3 +363,87 @@ runs at slow. Each case below was worked through with those runs.
        ``supply_balance`` to 59.65 dB. The rest of the path runs through the PMOS wells and the
        gating logic of the array (design note on the supply ripple bench). Listed as unmet.
      - ``supply_rejection`` and ``supply_balance``, now at tt, slow and fast in CI
+
+Review of the repaired array
+----------------------------
+
+The circuit with the repaired array (commit 295df54) was reviewed again with block runs of its
+own. Each case below was worked through with those runs, and each fix is shown by the run or
+test in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The codes bench fitted an output pole of 0.687 to 0.697 over the corners, not 0.75. The
+       wider switches put about 30 fF of junction and overlap on each unit plate, so an output
+       pair of 45 plates no longer held three times the units' charge. Pass 2's half-step
+       pattern then strobed 0.56 to 0.58 step above its trial code instead of 0.497, and the
+       residual bound grew to about 0.78 step.
+     - medium
+     - The unit value counts the switch capacitance on its plate (139 fF), and the output pair
+       is 45 of those: plates of 28.9 um square, 6.26 pF a side, 38 % more plate (design note
+       on the output pole). The engine and the trim plates are unchanged. Pass 2 strobes
+       (1 - a)(1 + a + a^5) steps above its trial code, 0.497, 0.494 and 0.500 step at tt,
+       slow and fast.
+     - Own row ``output_pole`` (0.74 to 0.76, codes bench at tt, slow and fast): 0.7502,
+       0.7520 and 0.7474 in ``signoff sim`` on commit 1e2aa9c
+   * - R2
+     - At ff, 1.32 V and 85 C the share gates of units 1 and 8 fell through 0.6 V at the instant
+       phi1 rose through it, because 0.5 um NOR pull-downs discharged 12 um of share gate. The
+       share and sampling switches of a unit were on together.
+     - medium
+     - The phi2b pull-downs of the unit's NOR gates (M10NA, M11NA) are 2 um. The polarity
+       pull-downs stay at 0.5 um, since the polarity lines move only while phi2b holds the gates
+       low (design note on the share gates at fast).
+     - Own row ``share_gate_gap`` (at least 50 ps, switches bench at tt, slow and fast): 150.3,
+       251.6 and 100.8 ps on commit 1e2aa9c, and -0.6 ps at fast on a copy with the 0.5 um
+       pull-downs
+   * - R3
+     - With the measured pole, the offset bench's ramp bracketed totals only from about -9.3 to
+       +13.5 mV, so a draw with a legal total of -12 mV would have stopped the run.
+     - medium
+     - The output pair starts 24 mV high, the ramp runs from code 31 to code 0 two codes a cycle
+       and holds code 0, and the level at code 16 is fitted from nine idle shares after the
+       ramp. The deck runs 34 cycles instead of 33 (design note on the offset bench's window).
+     - ``tests/test_offset_reading.py`` (known totals of ±14.5, ±14.0, -9.3, 0, 2.3 and 13.5 mV
+       at steps of 1.021 and 1.2 mV and poles of 0.69 to 0.76, and a total of 19 mV that must
+       fail); ``offset_before_cal``
+   * - R4
+     - The switches bench read the share time constant over a window that opened after the
+       share was over, so it divided noise by noise: -0.078 ns at tt with vcm 0.40 V and
+       1.039 ns on a mismatch draw, against 0.185 ns at slow.
+     - medium
+     - The share is timed from the unit's own share gate rising through 0.6 V until its error
+       falls to 1/e, from an error of at least 20 mV, and the reading fails below that or when
+       the share does not settle (design note on the share time constant). The honest reading
+       at slow with vcm 0.40 V is 0.591 ns, over the 0.5 ns budget, and is listed.
+     - Own row ``share_time_constant`` (switches bench at slow with vcm 0.30, 0.35 and 0.40 V):
+       0.282, 0.376 and 0.591 ns, and 0.181 ns at tt and 0.100 ns at fast with vcm 0.40 V;
+       tests of the reading on known exponentials in ``tests/test_measure.py``
+   * - R5
+     - At slow with vcm 0.40 V the comparator bench took 4 wrong decisions with a delay of
+       4097 ps against a strobe of about 4.1 ns.
+     - low
+     - Two causes (design note on the comparator at a common mode of 0.40 V). The sign-off step
+       control lets ngspice take 0.3 ns steps while the latch regenerates, and the same deck with
+       the step capped at 0.05 ns decided right in 3392 ps. The NOR latch's three 0.3 um PMOS in
+       series took 1 ns of that, and its gates are now 1 um (pull-downs 0.5 um). The comparator
+       and chopper benches cap their step at 0.05 ns, and the chopper's fine ramps span ±1.5 mV.
+     - ``comparator_decisions`` at tt, slow and fast (1218, 2294 and 866 ps); the comparator at
+       slow with vcm 0.40 V (0 wrong, 2835 ps) and 0.30 V (0 wrong, 2047 ps) in ``signoff sim
+       benches/crossings.toml`` on commit b929efb; ``chopper_residue`` and
+       ``comparator_offset_sigma``
+   * - R6
+     - The gain and cal benches built the DDS word in floating point, and the sine's zero at
+       cycle 200 rounded to word 7 where the DDS gives 8. The model, which counts the DDS phase
+       exactly, found it.
+     - low
+     - The benches count the DDS phase in whole steps of 2 pi / 200.
+     - ``model_agreement``
