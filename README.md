@@ -44,8 +44,14 @@ transistors with one nominal calibration at tt (cal_nominal).
 
 The offset bench reads the total from the settled level at code 16 less the comparator's
 threshold, which it takes from the comparator's decisions against its input at each strobe of a
-trim ramp that falls about one step a cycle. Each total is therefore known to within half a
-bracket, about ±0.55 mV, and the 80 totals fall on a few levels about one trim step apart.
+trim ramp that falls about two steps a cycle. Each total is therefore known to within half a
+bracket, about ±1.0 mV (brackets of 2.02 to 2.04 mV in the nominal runs below), and the 80
+totals fall on a few levels about two trim steps apart. With the fitted pole of 0.750 and the
+tt step of 1.070 mV, the strobes of the nominal run at 1.08 V reach from 21.5 mV above the
+level at code 16 to 16.2 mV below it, so totals from -21.5 to +16.2 mV are bracketed, and a
+worked recursion with the smallest step of the three corners (1.047 mV at fast) and levels at
+code 16 within ±8 mV keeps the window beyond ±15.9 mV (design note on the offset bench's
+window).
 
 | Row | Limit | Figure | Source | Bench and runs |
 |---|---|---|---|---|
@@ -111,7 +117,7 @@ product of the 10 MHz input and the 9.5 MHz word.
 ![Drawn mixing array](doc/array_layout.png)
 
 The array is drawn by `layout/lecsam_array.tcl` in Magic: 15 units common-centroid in a ring of
-dummies, 0.0354 mm² with its spines and output pair, which are drawn as mirror images so that
+dummies, 0.0371 mm² with its spines and output pair, which are drawn as mirror images so that
 supply ripple reaches both outputs alike (design note on the drawn mixing array).
 `make layout-plot` draws the picture from the GDS.
 
@@ -132,14 +138,18 @@ supply ripple reaches both outputs alike (design note on the drawn mixing array)
 | ready | out | vdd | | high once the mixer is released |
 
 Every row is judged with vcm at 0.35 V. The benches at slow with vcm at 0.30 and 0.40 V
-(`make crossings` on commit 9a3443f) bound the range around it, as the table of the crossings
-shows. The conversion gain (-6.168 and -6.322 dB) and the static codes (0.177 and 0.359 %FS)
-hold at both ends. The sampling time constant meets its 0.75 ns budget only up to 0.32 V
-(listed), and the comparator takes 4 wrong decisions at 0.40 V (listed). The trim step follows
-vcm: at slow it is 0.936 mV at 0.30 V, 1.092 mV at 0.35 V and 1.245 mV at 0.40 V, so it leaves
-its 1.0 to 1.2 mV window below about 0.32 V and above about 0.385 V, and at fast, where it is
-1.021 mV at 0.35 V, it falls under 1.0 mV below about 0.343 V. These runs therefore support vcm
-from about 0.345 V to about 0.385 V, and only 0.35 V is judged at every corner.
+(`make crossings` on commit 9a3443f, before the output pair and the comparator's latch were
+redrawn) bound the range around it, as the table of the crossings shows. The conversion gain
+(-6.168 and -6.322 dB) and the static codes (0.177 and 0.359 %FS) hold at both ends. The
+sampling time constant meets its 0.75 ns budget only up to 0.32 V, and the share time constant
+its 0.5 ns budget only up to about 0.38 V (0.591 ns at 0.40 V, switches bench on commit 1e2aa9c),
+both listed. The comparator decides within its strobe at 0.40 V since its NOR latch was widened
+(0 wrong decisions, 2835 ps, and 2047 ps at 0.30 V, `signoff sim benches/crossings.toml
+comparator` on commit b929efb). The trim step follows vcm: at slow it was 0.936 mV at 0.30 V,
+1.092 mV at 0.35 V and 1.245 mV at 0.40 V, so it leaves its 1.0 to 1.2 mV window below about
+0.32 V and above about 0.385 V, and at fast, where it was 1.021 mV at 0.35 V (1.047 mV with the
+larger output pair), it falls under 1.0 mV below about 0.343 V. These runs therefore support
+vcm from about 0.345 V to about 0.38 V, and only 0.35 V is judged at every corner.
 
 The engine reads cal_mode and trim_in while its synchronised reset is low, that is until the
 second rising clk edge after the release, and ignores them afterwards.
@@ -147,18 +157,22 @@ second rising clk edge after the release, and ignores them afterwards.
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's
-OSDI models, xschem, Magic, Icarus Verilog 13, Python 3 with numpy, scipy, matplotlib and
-pytest, and the sign-off command `signoff`. Only a `signoff run` that ends with SIGNOFF PASS is
+OSDI models, xschem, Magic, Icarus Verilog 13, Verilator 5 for the model, Yosys and OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for the engine's flow,
+Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. Only a `signoff run` that ends with SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every miss is on the list of open items in
 `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | lists the targets |
-| `make build` | netlists the leaf cells, compiles the calibration engine and draws the array |
+| `make build` | netlists the leaf cells, compiles the calibration engine and the model, and draws the array |
 | `make all` | builds, runs the gain bench at tt and plots its spectrum to `doc/gain_spectrum.png` |
 | `make test` | runs the unit tests of the measurement code, the engine's Icarus testbench and `signoff run` on every configuration in `signoff/` |
 | `make layout-plot` | draws `doc/array_layout.png` from the array's GDS (needs `PYTHON_EXE` with the klayout module) |
+| `make flow` | takes the calibration engine through the stock OpenROAD flow to a routed GDS in `build/flow` |
+| `make flow-plot` | draws `doc/engine_layout.png` from the engine's GDS (needs `PYTHON_EXE` with the klayout module) |
+| `make model-spectrum` | runs the model bench at tt, then the model's 2^16-cycle spectrum to `doc/model_spectrum.png` |
 | `make mos-count` | prints the MOS count of each block |
 | `make crossings` | runs each block's shortest bench at the corner crossings, and gain and codes at slow with vcm at 0.30 and 0.40 V, and writes `doc/crossings.md` |
 | `make weighting` | runs the weighting bench of the calibration word, 40 draws at tt |
@@ -173,13 +187,13 @@ signoff/lecsam.toml BENCH --corner tt`.
 
 | Block | Kind | Function | MOS |
 |---|---|---|---|
-| lecsam_array | xschem, drawn in Magic | 15 units of two 100 fF cap_cmim, sampling gates of an 8.5 um NMOS and a 2 um PMOS with half-size dummies, 6 um share switches behind NOR2 polarity gating, output pair of 45 unit values a side | 330 |
+| lecsam_array | xschem, drawn in Magic | 15 units of two 100 fF cap_cmim, sampling gates of an 8.5 um NMOS and a 2 um PMOS with half-size dummies, 6 um share switches behind NOR2 polarity gating with 2 um phi2b pull-downs, output pair of five 28.9 um plates a side, 45 unit values of 139 fF (plate and switch capacitance) | 330 |
 | lecsam_trim | xschem | 5-bit binary trim DAC of repeated 1.32 um plates, bit k switched by 2^(k+1) fingers, the share-gate NOR gates of bits 3 and 4 two and four times the minimum | 80 |
 | lecsam_decoder | xschem | word register on the falling clk edge and after phase 1 rises, thermometer gates, force to 8 or 7 during calibration | 170 |
 | lecsam_clkgen | xschem | NAND non-overlap generator, phase drivers (phi1 20/40 um, phi1b 16/32 um), comparator strobe in phase 1 | 22 |
 | lecsam_inmux | xschem | input or vcm to the sampling switches, 200 um NMOS | 6 |
 | lecsam_chopper | xschem | TG swap of the comparator inputs | 10 |
-| lecsam_comparator | xschem | PMOS-input StrongARM (30 um / 0.5 um pair) with a NOR SR latch reset to q = 0 | 23 |
+| lecsam_comparator | xschem | PMOS-input StrongARM (30 um / 0.5 um pair) with a NOR SR latch of 1 um PMOS stacks, reset to q = 0 | 23 |
 | lecsam_logic | SPICE | the engine in d_cosim, the kit inverters that load its bridges and drive its outputs | 48 |
 | whole circuit | SPICE | `spice/lecsam.spice` | 689 |
 | driven circuit | SPICE | `spice/lecsam_driven.spice`: the whole circuit without the engine, whose kit inverters the offset bench drives | 689 |
@@ -189,8 +203,11 @@ the trim code twice, the second time with the chopper swapped. Before each decis
 least number of shares that leaves at most 0.08 step of the previous trim change, with the output
 pair keeping a = 0.75 of its charge each cycle: 26 shares before the first trial, 17, 14, 12 and
 9 before the others of pass 1, and 19, 17, 15, 12 and 11 in pass 2 (design note on the settling
-schedule). Pass 2 judges levels half a step above its trial codes, and the final code is (c1 + c2
-+ 2) >> 1, held at 31. With a comparator offset the residual is then at most 0.75 step plus
+schedule). Pass 2 judges levels half a step above its trial codes: it holds code + 1 in the
+shares 0, 1 and 5 before its strobe, which puts the strobed level (1 - a)(1 + a + a^5) steps
+above the trial code, 0.497, 0.494 and 0.500 step at the poles of 0.7502, 0.7520 and 0.7474 that
+the codes bench fits at tt, slow and fast (`signoff sim` on commit 1e2aa9c). The final code is
+(c1 + c2 + 2) >> 1, held at 31. With a comparator offset the residual is then at most 0.75 step plus
 settling, the least that two passes can guarantee, and ±0.5 step without one (design note on the
 final-code rule). Ready rises 173 cycles after release.
 
@@ -199,20 +216,41 @@ offsets then reach the output with weights of +1, 0 and -1, not with the weights
 word, so the offset trimmed out differs from the one left while mixing. The weighting bench
 measures the difference (design note on the calibration word's offset weighting).
 
+The real-number model (`model/lecsam_model.sv`, run in Verilator) is the array's recursion
+written as charge sharing on each side, with the 15 unit capacitances a side and the output pair
+read from the extracted array, the trim plates, the sampling loss, pole and word latency from a
+37-cycle block run of the whole circuit at the same corner, and the offsets of the units, the
+switches and the comparator behind the chopper. Unit mismatch is drawn from the kit's cap_cmim
+matching (1 % at 1 um², 0.123 % on the 8.16 um plate) with fixed seeds. The model bench takes HR3
+as the worst of 24 input phases for each of 500 draws and gives the 1st percentile (`doc/model.md`).
+
+![Model output spectrum, 2^16 cycles](doc/model_spectrum.png)
+
+The calibration engine is synthesized to sg13g2_stdcell and placed and routed by the stock
+OpenROAD flow for ihp-sg13g2 (`flow/run_flow.sh`), with clk at 100 MHz, phi1 as a second clock
+for the trim register, a 5 % derate and the slow and fast Liberty corners. Its clock gate is an
+sg13g2_dllrq_1 latch, open while clk is low, and an sg13g2_nand2_1 that feeds the gated clock
+tree, because the kit's integrated clock gate sg13g2_lgcp_1 is on the platform's don't-use list
+(design note on the engine's flow).
+
+![Routed calibration engine](doc/engine_layout.png)
+
 ## Benches
 
 | Bench | Deck | Circuit | Prints |
 |---|---|---|---|
 | gain | `benches/gain.sp` | whole circuit with the engine | conv_gain_db, power_mw |
 | codes | `benches/codes.sp` | whole circuit with the engine | worst_deviation_pct and the weight of each code, from two cycles a code |
-| offset | `benches/offset.sp` | whole circuit, the engine's cells driven from the bench (`spice/lecsam_driven.spice`) | total_mv, level16_mv and threshold_mv from the settled level at code 16 and one trim ramp |
+| offset | `benches/offset.sp` | whole circuit, the engine's cells driven from the bench (`spice/lecsam_driven.spice`) | total_mv, level16_mv and threshold_mv from one trim ramp from code 31 to code 0 and the settled level at code 16 after it |
 | ripple | `benches/ripple.sp` | whole circuit with the engine | for 2, 49 and 99 MHz on vdd through package and bond wire: the pin ripple, the differential output at its alias per volt and in dB, supply_rejection_db |
 | cal_nominal | `benches/cal.sp` | whole circuit with the engine, once at tt with no mismatch | cycles, residual_mv, code1, code2, pre_offset_mv |
 | trim | `benches/trim.sp` | array, trim, clock generator, input mux, chopper and comparator | every level of the 32 codes, step_mv, min_step_mv, max_step_mv, dnl_max, range_mv |
-| switches | `benches/switches.sp` | array, trim, clock generator, input mux, chopper and comparator | sample_tau_ns and share_tau_ns at the top of the swing (vcm + 0.1 V), share_level_v |
+| switches | `benches/switches.sp` | array, trim, clock generator, input mux, chopper and comparator | sample_tau_ns at the top of the swing (vcm + 0.1 V), share_tau_ns timed from the unit's own share gate, share_gap_ps from the share gates falling to phi1 rising |
 | comparator | `benches/comparator.sp` | clock generator, chopper and comparator, with MIM units and output pair | wrong_decisions at ±0.5 mV, delay_ps |
 | chopper | `benches/chopper.sp` | as comparator | offset_mv in each chopper state, residue_mv |
 | logic | `benches/logic_reset.sh` | engine RTL in Icarus | unknown_outputs after reset |
+| model | `benches/model_bench.py` with `benches/model_block.sp`, `benches/gain.sp` | the model in Verilator; the whole circuit for the block run and the transistor gain | gain_db, transistor_gain_db, gain_error_db, hr3_p1_db and the model's parameters (`doc/model.md`) |
+| flow | `flow/run_flow.sh` | engine RTL through the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns, worst of slow and fast |
 | array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | array, trim, clock generator, input mux, chopper and comparator | worst_deviation_pct, the phase edges |
 | cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | whole circuit with the engine | as cal_nominal, 40 draws at each corner |
 | weighting | `benches/weighting.sp`, in `benches/weighting.toml` | whole circuit with the engine | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
@@ -223,16 +261,19 @@ sim` alike, and the other blocks' schematics with their estimated wire loads.
 Every bench runs with the sign-off settings of `signoff/lecsam.toml`: Gear integration, reltol
 1e-3, a truncation tolerance of 3 (trtol, and xtrtol where the engine's XSPICE devices are in the
 circuit) and a 1e12 ohm shunt on every node. Looser truncation made the comparator take wrong
-decisions (design note on simulator accuracy). The chopper bench also sets a charge tolerance of
-1e-15, without which about one draw in 50 stopped with a time step too small. The comparator and
+decisions (design note on simulator accuracy). The comparator and chopper benches also cap the
+time step at 0.05 ns, since the sign-off step control let the latch regenerate over 0.3 ns steps
+and resolve late or the wrong way at slow with vcm 0.40 V (design note on the comparator at a
+common mode of 0.40 V). The chopper bench also sets a charge tolerance of 1e-15, without which
+about one draw in 50 stopped with a time step too small. The comparator and
 chopper benches drive the comparator as the circuit does, from a retained output pair that takes
 the sampled charge each cycle, with the strobe from the clock generator. The residual of the cal
 bench is read with the 9.5 MHz word running, as the mean over two whole LO periods that start 15
 cycles after ready. The offset bench reads the comparator's threshold from its decisions against
-its input at each strobe of a trim ramp that falls about one step a cycle. It fails when the ramp
-does not bracket the threshold, when the bracket is wider than 2.4 mV, or when the settled level
-does not fit a first-order settling within 0.02 mV rms. The ramp brackets totals from about -8.5
-to +12.7 mV, and the design note on the CI's CPU budget says how to widen it. The design review's
+its input at each strobe of a trim ramp from code 31 to code 0, from an output pair started
+24 mV high. It fails when the ramp does not bracket the threshold, when the bracket is wider
+than 2.4 mV, or when the settled level after the ramp does not fit a first-order settling within
+0.02 mV rms. The design review's
 findings and the runs that cover them are in `doc/design_review.rst`, and each design failure met
 so far has a note in `doc/notes`.
 

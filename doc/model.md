@@ -28,7 +28,7 @@ Icarus on the same record
 | Pole | from the capacitances above | block run |
 | Word latency | cycles from launch to action, and the calibration word 8/7 | block run |
 | Offsets | a unit's sampled charge (follows the word), the fixed charge of the switches and trim, the comparator offset behind the chopper | block run; comparator offset 0 in this bench |
-| Unit mismatch | seeded Gaussian draw of every plate | kit's cap_cmim matching, 1 % at 1 um², on the 8.16 um unit plate (0.123 %) and the output pair's 24.6 um plates |
+| Unit mismatch | seeded Gaussian draw of every plate | kit's cap_cmim matching, 1 % at 1 um², on the 8.16 um unit plate (0.123 %) and the output pair's 28.9 um plates |
 
 A draw scales the whole unit plate, the capacitance added for the pole included, so the
 spread in the model is a quarter to a third larger than that of the capacitors alone, which

@@ -46,3 +46,11 @@ Both brackets hold totals from 0.70 to 1.69 mV, and the new strobes ran from +21
 around the level at code 16. `tests/test_offset_reading.py` feeds the post script synthetic
 records of a first-order pair with known totals of ±14.5, ±14.0, -9.3, 0, 2.3 and 13.5 mV at
 steps of 1.021 and 1.2 mV and poles of 0.69, 0.75 and 0.76, and a total of 19 mV that must fail.
+
+On the array with the larger output pair and the widened comparator latch (commit 484783d),
+`signoff sim signoff/lecsam.toml offset --corner tt --samples 0 --at vdd=1.08 --at temp=-40,85
+-j 2` gave level16_mv 1.054 and 1.052, brackets of 2.037 and 2.024 mV and totals of 1.356 and
+1.361 mV at -40 and 85 C. The strobes ran from 22.5 to -15.2 mV, that is from 21.5 mV above the
+level at code 16 to 16.2 mV below it. The same run on the larger output pair with the
+comparator's old latch (commit 58d7d0d) gave totals of 1.357 and 1.361 mV, brackets of 2.037 and
+2.024 mV.
