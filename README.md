@@ -25,29 +25,28 @@ codes into the one that centres the output offset.
 ## Results
 
 The figures of the CI rows come from the CI run (`.ci/run` in a fresh clone with an empty HOME)
-of commit 559198b, "README: name which vcm cases miss their rows", on 2026-12-25. It ended
-SIGNOFF OPEN for lecsam, with every miss on the list of open items, and SIGNOFF PASS for
-lecsam_array, and exited 0. Every figure equals that of the CI run of commit 9a3443f ("Chopper
-bench: coarse ramp over ±12 mV and fine ramps in 16 steps of 125 uV") a few hours before, which
-held the ripple rows at tt alone. The commits after 559198b change documents and the wording of
-the open items only. Every bench of `signoff/lecsam.toml` that
-holds the mixing array simulates its extracted netlist, with the other blocks' schematics on
-transistors with the kit's models; the comparator and chopper benches hold no array (bench table
-below). `signoff/lecsam_array.toml` simulates the extracted array alone. Runs without a sample
-number are the nominal circuit, with no mismatch.
+of commit eec6792, "Design review rows of the repaired array", on 2026-12-25. It ended SIGNOFF
+OPEN for lecsam, with every miss on the list of open items, and SIGNOFF PASS for lecsam_array,
+and exited 0. The commits after eec6792 change documents, plots and the wording of the open
+items only. Every bench of `signoff/lecsam.toml` that holds the mixing array simulates its
+extracted netlist, with the other blocks' schematics on transistors with the kit's models; the
+comparator and chopper benches hold no array (bench table below). `signoff/lecsam_array.toml`
+simulates the extracted array alone. The model's figures come from the real-number model with
+the capacitances of the extracted array and the parameters of a block run of the whole circuit
+at the same corner. Runs without a sample number are the nominal circuit, with no mismatch.
 
 The calibration rows are too long for CI on transistors (design note on the cost of the
 calibration rows). Their figures come from `make cal-sweep` on commit e05c4ef, which is older
-than the repairs of the drawn array (wider switches, larger trim plates, mirrored output pair);
-the sweep has not been run on the present circuit. CI keeps the engine in the loop on
-transistors with one nominal calibration at tt (cal_nominal).
+than both rounds of repairs of the drawn array, and the sweep has not been run on the present
+circuit. CI keeps the engine in the loop on transistors with one nominal calibration at tt
+(cal_nominal).
 
 The offset bench reads the total from the settled level at code 16 less the comparator's
 threshold, which it takes from the comparator's decisions against its input at each strobe of a
 trim ramp that falls about two steps a cycle. Each total is therefore known to within half a
-bracket, about ±1.0 mV (brackets of 2.02 to 2.04 mV in the nominal runs below), and the 80
-totals fall on a few levels about two trim steps apart. With the fitted pole of 0.750 and the
-tt step of 1.070 mV, the strobes of the nominal run at 1.08 V reach from 21.5 mV above the
+bracket, about ±1.0 mV (brackets of 2.02 to 2.04 mV in the nominal runs of the design note), and
+the 80 totals fall on a few levels about two trim steps apart. With the fitted pole of 0.750 and
+the tt step of 1.070 mV, the strobes of the nominal run at 1.08 V reach from 21.5 mV above the
 level at code 16 to 16.2 mV below it, so totals from -21.5 to +16.2 mV are bracketed, and a
 worked recursion with the smallest step of the three corners (1.047 mV at fast) and levels at
 code 16 within ±8 mV keeps the window beyond ±15.9 mV (design note on the offset bench's
@@ -55,58 +54,65 @@ window).
 
 | Row | Limit | Figure | Source | Bench and runs |
 |---|---|---|---|---|
-| mixing_typical | at least -10 dB at tt | -6.184 dB | extracted array | gain, tt |
-| conversion_gain | at least -10 dB | -6.184 dB tt, -6.212 dB slow, -6.306 dB fast | extracted array | gain, tt, slow, fast |
-| static_linearity | at most 1.5 %FS | 0.178 % tt, 0.296 % slow, 0.122 % fast | extracted array | codes, tt, slow, fast |
-| power | at most 1.0 mW at tt | 0.450 mW | extracted array | gain, tt |
-| offset_before_cal | within ±14 mV | -0.93 to +3.44 mV at -40 C, -1.94 to +4.50 mV at 85 C | extracted array | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
+| mixing_typical | at least -10 dB at tt | -6.148 dB | extracted array | gain, tt |
+| conversion_gain | at least -10 dB | -6.148 dB tt, -6.255 dB slow, -6.093 dB fast | extracted array | gain, tt, slow, fast |
+| static_linearity | at most 1.5 %FS | 0.031 % tt, 0.242 % slow, 0.035 % fast | extracted array | codes, tt, slow, fast |
+| power | at most 1.0 mW at tt | 0.466 mW | extracted array | gain, tt |
+| offset_before_cal | within ±14 mV | -0.70 to +3.44 mV at -40 C, -2.63 to +3.43 mV at 85 C | extracted array | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
 | cal_cycles | at most 300 | 173 in each of 120 draws | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), draws 1 to 40 at tt, slow and fast |
 | cal_residual | within ±2 mV | -0.916 to +0.207 mV tt, +0.005 to +0.125 mV slow, -0.903 to +0.293 mV fast | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
 | cal_residual_stretch | within ±1 mV | as cal_residual: -0.916 mV at the worst (tt sample 10) | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
+| hr3 | at least 28 dB | 34.64 dB tt, 34.66 dB slow, 34.63 dB fast | model | model, 500 draws at each corner, worst of 24 input phases |
+| hr3_stretch | at least 34 dB (stretch) | as hr3 | model | as hr3 |
+| model_agreement | within ±0.5 dB | +0.008 dB tt, +0.010 dB slow, +0.009 dB fast (model -6.139, -6.245 and -6.084 dB) | model against the extracted array | model, tt, slow, fast |
 | logic_reset | 0 outputs | 0 | RTL | logic (Icarus) |
-| trim_step | 1.0 to 1.2 mV | 1.0638 tt, 1.0921 slow, 1.0214 fast | extracted array | trim, tt, slow, fast |
-| trim_monotonic | at least 0.5 mV | 0.971 mV (fast, the least) | extracted array | trim, as above |
-| trim_dnl | at most 0.5 LSB | 0.050 LSB (slow, the worst) | extracted array | trim, as above |
-| trim_range | at least 15.5 mV | 15.831 mV (fast, the least) | extracted array | trim, as above |
-| comparator_decisions | 0 wrong at ±0.5 mV | 0 at tt, slow and fast (delay 1540, 2854 and 1073 ps) | schematic | comparator, tt, slow, fast |
-| chopper_residue | within ±0.3 mV | -0.063 to +0.066 mV tt, -0.044 to +0.087 mV slow, -0.076 to +0.069 mV fast | schematic | chopper, draws 1 to 40 at tt, slow and fast |
-| comparator_offset_sigma | sigma at most 3 mV | 1.37 mV tt, 0.94 mV slow, 2.43 mV fast | schematic | chopper, as above |
-| array_linearity | at most 1.5 %FS | 0.124 % tt, 0.259 % slow, 0.120 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
-| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch |
-| cal_nominal_residual (own) | within ±2 mV | -0.014 mV | extracted array | cal_nominal, as above |
-| supply_rejection (own) | at least 40 dB | 40.58 dB tt, 39.46 dB slow (unmet, listed), 40.70 dB fast, each at the 99 MHz tone | extracted array | ripple, tt, slow, fast |
-| supply_balance (own) | at least 60 dB | 63.01 dB tt, 61.13 dB slow, 63.34 dB fast (49 MHz tone) | extracted array | ripple, as above |
-| sampling_time_constant (own) | at most 0.75 ns at slow | 0.732 ns at vcm 0.30 V, 0.803 ns at 0.35 V, 1.007 ns at 0.40 V (unmet, listed) | extracted array | switches, slow at vcm 0.30, 0.35 and 0.40 V |
-| share_time_constant (own) | at most 0.5 ns at slow | 0.106, 0.185 and 0.400 ns at vcm 0.30, 0.35 and 0.40 V | extracted array | switches, as above |
+| flow_route | 0 violations | 0 | routed engine | flow (stock OpenROAD flow, slow and fast) |
+| flow_setup | at least 0 ns | 1.839 ns | routed engine | flow, worst of slow and fast with a 5 % derate |
+| flow_hold | at least 0 ns | 0.195 ns | routed engine | flow, as above |
+| trim_step | 1.0 to 1.2 mV | 1.0701 tt, 1.0876 slow, 1.0473 fast | extracted array | trim, tt, slow, fast |
+| trim_monotonic | at least 0.5 mV | 0.996 mV (fast, the least) | extracted array | trim, as above |
+| trim_dnl | at most 0.5 LSB | 0.050 LSB (tt, the worst) | extracted array | trim, as above |
+| trim_range | at least 15.5 mV | 16.233 mV (fast, the least) | extracted array | trim, as above |
+| comparator_decisions | 0 wrong at ±0.5 mV | 0 at tt, slow and fast (delay 1218, 2294 and 866 ps) | schematic | comparator, tt, slow, fast |
+| chopper_residue | within ±0.3 mV | -0.074 to +0.057 mV tt, -0.056 to +0.076 mV slow, -0.076 to +0.116 mV fast | schematic | chopper, draws 1 to 40 at tt, slow and fast |
+| comparator_offset_sigma | sigma at most 3 mV | 1.37 mV tt, 0.94 mV slow, 2.42 mV fast | schematic | chopper, as above |
+| array_linearity | at most 1.5 %FS | 0.036 % tt, 0.208 % slow, 0.046 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
+| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch (codes 14 and 14, final code 15) |
+| cal_nominal_residual (own) | within ±2 mV | +0.065 mV | extracted array | cal_nominal, as above |
+| output_pole (own) | 0.74 to 0.76 | 0.7502 tt, 0.7520 slow, 0.7474 fast | extracted array | codes, tt, slow, fast |
+| share_gate_gap (own) | at least 50 ps | 150.3 ps tt, 251.6 ps slow, 100.8 ps fast | extracted array | switches, tt, slow, fast |
+| supply_rejection (own) | at least 40 dB | 40.51 dB tt, 39.56 dB slow (unmet, listed), 40.45 dB fast, each at the 99 MHz tone | extracted array | ripple, tt, slow, fast |
+| supply_balance (own) | at least 60 dB | 64.32 dB tt, 63.16 dB slow, 64.63 dB fast (49 MHz tone) | extracted array | ripple, as above |
+| sampling_time_constant (own) | at most 0.75 ns at slow | 0.738 ns at vcm 0.30 V, 0.810 ns at 0.35 V, 1.019 ns at 0.40 V (unmet, listed) | extracted array | switches, slow at vcm 0.30, 0.35 and 0.40 V |
+| share_time_constant (own) | at most 0.5 ns at slow | 0.282, 0.376 and 0.591 ns at vcm 0.30, 0.35 and 0.40 V (unmet at 0.40 V, listed) | extracted array | switches, as above |
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array, before the repairs | weighting (`make weighting` on the commit "Add make crossings and make weighting"), draws 1 to 40 at tt; not in CI |
-| hr3, hr3_stretch, model_agreement, logic_bench, flow_route, flow_setup, flow_hold | | not built yet | | |
+| logic_bench | | not built yet | | |
 
 The planted faults of the same run are caught at every corner: `unit8_polarity_line` (codes,
-static_linearity 6.679 to 6.685 %FS) and `array_unit8_share_track` (array_codes, array_linearity
-7.082 to 7.092 %FS), against 1.5 %FS.
+static_linearity 6.674 to 6.679 %FS against 1.5 %FS), `unit8_plates_open` (unit 8's plates left
+unconnected in the layout, model, hr3 27.03 to 27.11 dB against 28 dB) and
+`array_unit8_share_track` (array_codes, array_linearity 7.063 to 7.067 %FS against 1.5 %FS).
 
-Outside CI, `make -j3 crossings SWEEP_JOBS=2` on commit 9a3443f ran the comparator, chopper,
+Outside CI, `make -j3 crossings SWEEP_JOBS=2` on commit 9a3443f, before the output pair, the
+share-gate pull-downs and the comparator's latch were redrawn, ran the comparator, chopper,
 trim and gain benches once, with no mismatch, at slow (ss, 1.08 V, -40 C, wcs passives),
 fast_low (ff, 1.08 V, 85 C), slow_bcs (as slow with bcs passives) and fast_wcs (ff, 1.32 V,
 85 C, wcs passives), and the gain, codes, comparator and trim benches at slow with vcm at 0.30
 and 0.40 V; `doc/crossings.md` keeps their tables. At the four corner crossings every row judged
-is met: 0 wrong comparator decisions (delay at most 2854 ps, at slow), trim_step 1.045 to
+was met: 0 wrong comparator decisions (delay at most 2854 ps, at slow), trim_step 1.045 to
 1.092 mV, trim_monotonic at least 0.854 mV, trim_dnl at most 0.192 LSB (slow_bcs), trim_range at
 least 16.200 mV, conversion gain -6.304 to -6.177 dB and power at most 0.570 mW (fast_wcs). The
 chopper's two rows are judged over mismatch draws, so none is judged at these nominal runs; its
-nominal offset is within ±0.052 mV and its residue within ±0.051 mV there. The vcm cases are
-described under Ports: the comparator at 0.40 V, the trim step at 0.30 and 0.40 V and the trim
-range at 0.30 V miss their rows there.
+nominal offset was within ±0.052 mV and its residue within ±0.051 mV there. The crossings have
+not been run on the present circuit. The vcm cases are described under Ports.
 
 The calibration rows come from `make -j3 cal-sweep` on commit e05c4ef, "Give the calibration
 sweep's draws a 60-minute run limit", which ran the cal bench on 40 mismatch draws at each of
 tt, slow and fast, on the extracted array and the other blocks' schematics, and wrote
-`doc/cal_sweep.md`. Every draw of the 120 gave a figure, and every row is met: ready rose 173
+`doc/cal_sweep.md`. Every draw of the 120 gave a figure, and every row was met: ready rose 173
 cycles after release in each, and the residual offset, read as the mean over two LO periods with
-the 9.5 MHz word running, lies within -0.916 mV (tt sample 10) and +0.293 mV (fast sample 17),
-inside the ±1 mV of the stretch row with 0.08 mV to spare. The sweep shared the eight cores with
-a CI run of commit 66a5d50 and took about 250 minutes in all (01:41 to 05:52 UTC). It ran on the
-circuit before the repairs of the drawn array, and its figures are that circuit's.
+the 9.5 MHz word running, lay within -0.916 mV (tt sample 10) and +0.293 mV (fast sample 17).
+It ran on the circuit before the repairs of the drawn array, and its figures are that circuit's.
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
@@ -279,34 +285,39 @@ so far has a note in `doc/notes`.
 
 ## Cost
 
-The CI run above took 316.1 CPU-minutes (user and system time of every process it started, from
-the shell's own account) and 61 minutes on eight cores, which it shared with layout runs that
-held up to two cores. The run of 9a3443f, alone on the machine and with one ripple run instead
-of three, took 340.2 CPU-minutes and 58 minutes, so the same decks vary by about 10 % between
-runs. Each deck prints its own run's user and system time at its end (`benches/cpu_time.sh`),
-and `.ci/run` sums these by bench (`benches/cpu_report.py`):
+The CI run above took 446.3 CPU-minutes (user and system time of every process it started, from
+the shell's own account) and 74 minutes on eight cores, alone on the machine. Each deck prints
+its own run's user and system time at its end (`benches/cpu_time.sh`), the command benches print
+that of the programs they start, and `.ci/run` sums these by bench (`benches/cpu_report.py`).
+The run of 559198b, before this round of repairs and without the model and the flow, is beside it:
 
-| Configuration and bench | Runs | CPU-minutes, 559198b | CPU-minutes, 9a3443f |
+| Configuration and bench | Runs | CPU-minutes, eec6792 | CPU-minutes, 559198b |
 |---|---|---|---|
-| lecsam cal_nominal | 1 | 10.0 | 11.1 |
-| lecsam chopper | 120 | 47.8 | 53.1 |
-| lecsam codes | 3 | 13.4 | 14.9 |
-| lecsam comparator | 3 | 2.3 | 2.1 |
-| lecsam fault unit8_polarity_line, codes | 3 | 10.7 | 12.0 |
-| lecsam gain | 3 | 35.3 | 40.4 |
+| lecsam cal_nominal | 1 | 11.3 | 10.0 |
+| lecsam chopper | 120 | 76.5 | 47.8 |
+| lecsam codes | 3 | 12.4 | 13.4 |
+| lecsam comparator | 3 | 3.0 | 2.3 |
+| lecsam fault unit8_polarity_line, codes | 3 | 12.2 | 10.7 |
+| lecsam fault unit8_plates_open, model | 3 | 38.6 | |
+| lecsam flow | 1 | 2.2 | |
+| lecsam gain | 3 | 34.3 | 35.3 |
 | lecsam logic | 1 | 0.0 | 0.0 |
-| lecsam offset | 80 | 146.3 | 165.6 |
-| lecsam ripple | 3 (1 in 9a3443f) | 16.6 | 5.9 |
-| lecsam switches | 3 | 0.4 | 0.6 |
-| lecsam trim | 3 | 17.1 | 17.5 |
-| lecsam_array array_codes | 3 | 6.8 | 7.1 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.9 | 7.4 |
-| all benches | | 313.7 | 337.6 |
-| whole CI run, every process | | 316.1 | 340.2 |
+| lecsam model | 3 | 44.2 | |
+| lecsam offset | 80 | 153.5 | 146.3 |
+| lecsam ripple | 3 | 20.0 | 16.6 |
+| lecsam switches | 6 (3 before) | 2.0 | 0.4 |
+| lecsam trim | 3 | 18.8 | 17.1 |
+| lecsam_array array_codes | 3 | 6.6 | 6.8 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.6 | 6.9 |
+| all benches | | 443.1 | 313.7 |
+| whole CI run, every process | | 446.3 | 316.1 |
 
-Both are within the 400 CPU-minutes of CI. Both are over the 240 CPU-minutes that would let CI
-pass on a machine with two cores, and that gap stays on the list of open items. The attempts to
-cut the benches' cycles are recorded in the design note on the CI's CPU budget.
+The run is within the 500 CPU-minutes budgeted for CI. The model bench and its fault simulate
+the transistor gain again at every corner (about 12 CPU-minutes a run of the 14 it takes), and
+the chopper bench grew by 60 % with its 0.05 ns step cap and wider fine ramps. The run is over
+the 240 CPU-minutes that would let CI pass on a machine with two cores, and that gap stays on
+the list of open items. The attempts to cut the benches' cycles are recorded in the design note
+on the CI's CPU budget.
 
 Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:
 an analysis pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user
@@ -316,42 +327,44 @@ and system time (`tests/cases/analysis_time.sp`, run as its first lines say).
 
 Each item below also stands in `signoff/pending`, which CI prints.
 
-- The real-number model, and with it the hr3, hr3_stretch and model_agreement rows, the logic
-  bench around the model and the second circuit fault that must move a figure of the model.
-- Synthesis of the engine to sg13g2_stdcell and the stock OpenROAD flow (flow_route, flow_setup,
-  flow_hold), and the logic fault.
+- The self-checking logic bench around the model's loop, on the RTL and on the synthesized
+  netlist, and the logic fault.
+- The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
+  `make cal-sweep`, which is too long for CI. Its tables come from commit e05c4ef, before both
+  rounds of repairs of the drawn array, and the sweep has not been run on the present circuit.
+  CI runs one nominal calibration at tt (cal_nominal), which keeps the engine in the loop on
+  transistors.
 - The project's own script for LU.b and the wide-line spacing rules, which the specification
   asks for. It is not written: the sign-off DRC runs the kit's deck, which checks both rules,
   and the project writes no second check of a rule that its sign-off checks.
 - The noise estimate from .noise, and the datasheet.
-- The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
-  `make cal-sweep`, which is too long for CI. Its tables come from commit e05c4ef, before the
-  switches, the trim plates and the output pair were repaired, and the sweep has not been run on
-  the present circuit. CI runs one nominal calibration at tt (cal_nominal), which keeps the
-  engine in the loop on transistors.
-- The sampling time constant. At slow it is 0.803 ns at vcm 0.35 V and 1.007 ns at 0.40 V
+- The sampling time constant. At slow it is 0.810 ns at vcm 0.35 V and 1.019 ns at 0.40 V
   against the architecture's 0.75 ns, after three recorded attempts at sizing (design note on the
   starved switches). At the top of the swing the NMOS is in weak inversion and the PMOS is off,
   and more width loads the 200 ohm driver with more junction than it saves. A bootstrapped
   sampling switch or a lower common mode would close the gap. The conversion gain at slow is
   -6.32 dB at vcm 0.40 V (`make crossings` on commit 9a3443f).
-- The comparator at a common mode of 0.40 V, where it takes wrong decisions at slow.
+- The share time constant at vcm 0.40 V. Timed from the share gate's own edge, it is 0.591 ns at
+  slow against 0.5 ns, for the same reason as the sampling time constant (design note on the
+  share time constant).
 - The trim step at the ends of the vcm range. It follows vcm, the trim DAC's reference, and at
   slow leaves its 1.0 to 1.2 mV at vcm 0.30 and 0.40 V (Ports, above).
-- The CPU budget of a two-core machine: CI took 316.1 and 340.2 CPU-minutes in its last two runs, against 240 (Cost, above).
+- The CPU budget of a two-core machine: CI took 446.3 CPU-minutes, against 240 (Cost, above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
-  residual to 0.75 step plus settling once the comparator has an offset, about 0.81 mV at the
-  largest tt step of 1.078 mV plus up to 0.085 step of settling, against its 1 mV, and the
-  calibration word's weighting error adds up to 0.13 mV.
-- The supply rejection at slow: 39.46 dB against the 40 dB of the own row, at the 99 MHz tone,
+  residual to 0.75 step plus settling once the comparator has an offset, about 0.80 mV at the tt
+  step of 1.070 mV plus up to 0.085 step of settling, against its 1 mV, and the calibration
+  word's weighting error adds up to 0.13 mV.
+- The supply rejection at slow: 39.56 dB against the 40 dB of the own row, at the 99 MHz tone,
   whose 1 MHz alias passes the output pair's recursion whole. Three redraws that balance the
-  extracted couplings of sp and sn to vdd and phi1 were tried, and the best gives 40.87 dB but
-  takes supply_balance under its 60 dB, so the layout is unchanged. Most of the remaining path
+  extracted couplings of sp and sn to vdd and phi1 were tried, and the best gave 40.87 dB but
+  took supply_balance under its 60 dB, so the layout was not changed. Most of the remaining path
   runs through the array's own vdd, about half through the wells of the sampling and dummy
   PMOS and half through the gating logic that drives the share gates to vdd (design note on the
   supply ripple bench).
-- The tile's output tracks. Inside each tile outn couples 7.05 fF more than outp to the unit
-  plates (0.47 fF a unit), so the totals of the output pair differ by about 8 fF.
 - The MOS count, 689 against the architecture's 680. The nine over are in the kit cells that
   load and drive the engine's bridges, and the CPU time that the budget stands for is reported
   by every CI run.
+- The routed engine's density and fill. The flow's own DRC deck, run by hand, flags the metal and
+  gate-poly density and fill rules over the die, which are left to the chip that holds the
+  block. The flow's LVS fails as installed and is not run, and the routed netlist is not yet
+  simulated with the kit's cell models (design note on the engine's flow).

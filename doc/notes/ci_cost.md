@@ -107,6 +107,19 @@ more a cycle. The six draws of attempt 5, two at a time on the same shared machi
 
 ## Where it stands
 
+The CI run of commit eec6792 ("Design review rows of the repaired array"), in a fresh clone with
+an empty HOME on a machine that ran nothing else, took 446.3 CPU-minutes and 74 minutes on eight
+cores, and exited 0. It adds the model bench and its fault (44.2 and 38.6 CPU-minutes, each run
+about 2 minutes of block run and 12 of transistor gain) and the flow (2.2) to the decks below.
+The chopper bench rose from 47.8 to 76.5 CPU-minutes with its 0.05 ns step cap and fine ramps
+over ±1.5 mV (design note on the comparator at a common mode of 0.40 V), and the offset bench
+took 153.5 for 34 cycles a draw. The budget of CI is now 500 CPU-minutes, which this run meets
+with 54 to spare, and the next addition is the calibration bench, expected at about 80. The README's
+Cost section gives the table. The gap to the 240 CPU-minutes of a two-core machine is 206.
+
+The earlier runs, before the model and the flow:
+
+
 The CI run of commit 9a3443f ("Chopper bench: coarse ramp over ±12 mV and fine ramps in 16
 steps of 125 uV"), in a fresh clone with an empty HOME on a machine that ran nothing else, took
 340.2 CPU-minutes in all and 58 minutes on eight cores, and exited 0:
@@ -134,7 +147,7 @@ figures in 316.1 CPU-minutes and 61 minutes, with the offset bench at 146.3 and 
 runs at 16.6 CPU-minutes. It shared the machine with layout runs that held up to two cores. The
 two runs show that the same decks vary by about 10 % in CPU time from run to run.
 
-Both meet the 400 CPU-minutes of CI. The run of 559198b leaves about 84 for the model, its fault
+Both met the 400 CPU-minutes that CI then had. The run of 559198b leaves about 84 for the model, its fault
 and the flow, against the 75 that they are expected to need, and meets the 330 aimed at; the
 run of 9a3443f, with two ripple runs fewer, would not, so the margin is within the spread of
 the machine. The offset bench (1.83 and 2.07 CPU-minutes a draw) is close to its aim of 160.
