@@ -78,44 +78,38 @@ takes the 1st percentile of the 500 draws (the 5th lowest). Last, the bench simu
 
 ## Results
 
-`signoff sim signoff/lecsam.toml model --corner tt` and `--corner slow,fast` (no mismatch in the
-transistor runs) on commit e598bdb gave the figures below, with HR3 at 8 input phases. The
-model's figures come from the model with the extracted array's capacitances, and the
-transistor gain comes from the whole circuit with the extracted array and the other blocks'
-schematics. The 8 phases, 45 degrees apart, missed the worst phase of the drawn array (about
-120 degrees) and read HR3 0.4 dB high, so the bench now takes 24. The HR3 columns give the
-24-phase figures: at tt from the bench itself (`signoff sim ... model --corner tt` again, with
-the same gain figures), at slow and fast from the same model binary and seeds run on the
-parameter files that those corners' bench runs wrote.
+The CI run of commit eec6792 (`signoff run signoff/lecsam.toml` in `.ci/run`, no mismatch in
+the transistor runs) gave the figures below, on the array with the output pair of 45 unit
+values that count the switch capacitance. The model's figures come from the model with the
+extracted array's capacitances, and the transistor gain comes from the whole circuit with the
+extracted array and the other blocks' schematics.
 
-| Corner | Pole | Latency | Sampling gain 10 / 29 MHz | Model gain | Transistor gain | Error | HR3, drawn array | HR3, 1st percentile | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.6942 | 1 | 1.025 / 1.010 | -6.165 dB | -6.184 dB | +0.019 dB | 34.73 dB | 34.64 dB | 695 |
-| slow | 0.6976 | 1 | 1.023 / 1.006 | -6.184 dB | -6.212 dB | +0.028 dB | 34.76 dB | 34.67 dB | 733 |
-| fast | 0.6875 | 1 | 1.010 / 0.995 | -6.283 dB | -6.306 dB | +0.023 dB | 34.72 dB | 34.63 dB | 649 |
+| Corner | Pole | Model gain | Transistor gain | Error | HR3, drawn array | HR3, 1st percentile | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7506 | -6.139 dB | -6.148 dB | +0.008 dB | 34.73 dB | 34.64 dB | 895 |
+| slow | 0.7525 | -6.245 dB | -6.255 dB | +0.010 dB | 34.76 dB | 34.66 dB | 910 |
+| fast | 0.7477 | -6.084 dB | -6.093 dB | +0.009 dB | 34.72 dB | 34.63 dB | 839 |
 
-With 8 phases the 1st percentile was 35.04, 35.08 and 35.02 dB. The worst input phase of the
-drawn array is 120 degrees at every corner. Of each run's CPU time, the block run takes 90 to
-106 s, the model under 3 s and the transistor gain 557 to 625 s.
+Latency is 1 cycle at every corner, and the worst input phase of the drawn array is 120 degrees.
+Of each run's CPU time, the block run takes 120 to 131 s, the model about 3 s and the transistor
+gain 715 to 776 s, on a machine that CI kept busy.
+
+The first cut of the bench, on the array before its output pair was enlarged (commit e598bdb,
+pole 0.687 to 0.698), gave errors of +0.019 to +0.028 dB and the same 1st percentiles within
+0.04 dB. It read HR3 at 8 input phases, 45 degrees apart, which missed the worst phase and read
+0.4 dB high, so the bench takes 24. The gain bench then still built its DDS word in floating
+point and launched word 7 at cycle 200 where the DDS gives 8, which the model does not do.
 
 ## Planted fault
 
 The planted fault `unit8_plates_open` (tests/faults/unit8_plates_open.patch) leaves out the
 TopVia1 cuts of unit 8 in the array's layout script, so both its capacitors hang unconnected
-and its plates keep 12.7 fF of switches and wiring before the capacitance the pole adds. The
-fault entry rebuilds the layout and must fail the hr3 row. On a copy of commit e598bdb with the
-patch applied and `make layout` run, `signoff sim signoff/lecsam.toml model --corner tt` and
-`--corner slow,fast` gave:
-
-| Corner | HR3, 1st percentile | Model gain | Transistor gain | Error | CPU s |
-|---|---|---|---|---|---|
-| tt | 27.28 dB | -6.323 dB | -6.316 dB | -0.008 dB | 628 |
-| slow | 27.24 dB | -6.342 dB | -6.336 dB | -0.006 dB | 739 |
-| fast | 27.43 dB | -6.441 dB | -6.447 dB | +0.005 dB | 654 |
-
-These HR3 figures are at 8 phases. The tt run with 24 phases gave 26.85 dB (686 s of CPU).
-Each is under the 28 dB of the row by 0.57 dB or more, and the model keeps following the
-transistor gain under the fault.
+and its plates keep only the capacitance of its switches and wiring. The fault entry rebuilds
+the layout and must fail the hr3 row. In the CI run of commit eec6792 it gave a 1st percentile
+of 27.03 to 27.11 dB over tt, slow and fast, under the 28 dB of the row, and the model kept
+following the transistor gain. A copy of commit d648b06 with the patch, run by hand at tt
+(`signoff sim signoff/lecsam.toml model --corner tt --samples 0`), gave 27.05 dB, a model gain
+of -6.280 dB against -6.282 dB on transistors.
 
 ## Long spectrum
 
