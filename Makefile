@@ -72,7 +72,7 @@ flow:
 # plot of the routed engine for the documentation
 flow-plot:
 	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
-	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) doc/engine_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(FLOW_GDS) doc/engine_layout.png
 
 # compile the calibration engine for d_cosim
 logic: build/logic/lecsam_cal.vvp

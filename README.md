@@ -241,6 +241,9 @@ tree, because the kit's integrated clock gate sg13g2_lgcp_1 is on the platform's
 
 ![Routed calibration engine](doc/engine_layout.png)
 
+The picture is drawn by `layout/plot_layout.py` (`make flow-plot`) from the GDS that the flow
+bench wrote in the CI run of eec6792: 421 cells in a 167.8 um square die.
+
 ## Benches
 
 | Bench | Deck | Circuit | Prints |
