@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -14,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from lecsam.measure import MeasureError, gain_db, read_wrdata, sample, tone  # noqa: E402
 from lecsam.model import (fit_block, low_percentile, model_parameters, read_capacitances,  # noqa: E402
-                          tone_amplitudes, word_weights, worst_rejection)
+                          run_model, tone_amplitudes, word_weights, worst_rejection)
 
 CLOCK_PERIOD = 10e-9
 READ_DELAY = 4e-9
@@ -114,26 +113,6 @@ def read_seeds():
     return settings
 
 
-def run_model(parameters, folder, name):
-    path = os.path.join(folder, f"{name}.par")
-    with open(path, "w", encoding="utf-8") as handle:
-        for key, value in parameters.items():
-            if isinstance(value, (list, np.ndarray)):
-                for index, item in enumerate(value):
-                    handle.write(f"{key}{index + (1 if key.startswith('unit') else 0)} {item:.12g}\n")
-            else:
-                handle.write(f"{key} {value:.12g}\n")
-    output = os.path.join(folder, f"{name}.txt")
-    result = subprocess.run([MODEL_BINARY, f"+parameters={path}", f"+output={output}"], cwd=folder,
-                            capture_output=True, text=True, check=False)
-    if result.returncode != 0:
-        raise MeasureError(f"the model stopped on {name}: {result.stdout[-400:]} {result.stderr[-400:]}")
-    values = np.fromfile(output, sep=" ")
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError(f"the model wrote no usable record to {output}")
-    return values
-
-
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -174,13 +153,13 @@ def main():
 
     # model conversion gain under the gain bench's stimulus
     start = children_cpu()
-    record = run_model(dict(parameters, mode=0, cycles=GAIN_FIRST + GAIN_WINDOW, input_amplitude=GAIN_PEAK,
+    record = run_model(MODEL_BINARY, dict(parameters, mode=0, cycles=GAIN_FIRST + GAIN_WINDOW, input_amplitude=GAIN_PEAK,
                             input_phase=0.0), folder, "gain")
     model_gain = gain_db(tone(record[GAIN_FIRST - 1:GAIN_FIRST - 1 + GAIN_WINDOW], 1)[0], GAIN_PEAK)
 
     # HR3 over the drawn array and the mismatch draws, at every input phase
     seeds = read_seeds()
-    records = run_model(dict(parameters, mode=1, cycles=HR3_CYCLES, window=HR3_WINDOW, draws=seeds["draws"],
+    records = run_model(MODEL_BINARY, dict(parameters, mode=1, cycles=HR3_CYCLES, window=HR3_WINDOW, draws=seeds["draws"],
                              phases=seeds["phases"], seed=seeds["base"], unit_sigma=caps["unit_sigma"],
                              pair_sigma=caps["pair_sigma"], input_amplitude=1.0, input_phase=0.0), folder, "hr3")
     expected = (seeds["draws"] + 1) * seeds["phases"] * 2 * HR3_WINDOW

@@ -2,7 +2,6 @@
 """Long output spectrum of the real-number model"""
 
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -13,6 +12,10 @@ import numpy as np  # noqa: E402
 from scipy import signal  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from lecsam.measure import MeasureError  # noqa: E402
+from lecsam.model import run_model  # noqa: E402
+
 MODEL_BINARY = os.path.join(ROOT, "build", "model", "Vlecsam_model_tb")
 CLOCK_PERIOD = 10e-9
 CYCLES = 2 ** 16
@@ -45,12 +48,10 @@ def run_record(parameters, frequency, offsets, folder):
         settings["sampling_phase"] = settings["harmonic_sampling_phase"]
     if not offsets:
         settings.update(unit_offset="0", fixed_offset="0", trim_code="16", vcm="0")
-    path = os.path.join(folder, f"tone_{frequency:.0f}.par")
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.writelines(f"{key} {value}\n" for key, value in settings.items())
-    output = os.path.join(folder, f"tone_{frequency:.0f}.txt")
-    subprocess.run([MODEL_BINARY, f"+parameters={path}", f"+output={output}"], check=True, capture_output=True)
-    record = np.fromfile(output, sep=" ")
+    try:
+        record = run_model(MODEL_BINARY, settings, folder, f"tone_{frequency:.0f}")
+    except MeasureError as error:
+        sys.exit(f"model_spectrum: {error}")
     if record.size != CYCLES:
         sys.exit(f"model_spectrum: the model wrote {record.size} samples, not {CYCLES}")
     return record

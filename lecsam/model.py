@@ -1,6 +1,8 @@
 """LECSAM model parameters and figures"""
 
+import os
 import re
+import subprocess
 
 import numpy as np
 
@@ -302,3 +304,32 @@ def model_parameters(caps, fit, tone_peak, vcm, trim_code=16):
         "sampling_gain": gains[0][0], "sampling_phase": gains[0][1],
         "harmonic_sampling_gain": gains[1][0], "harmonic_sampling_phase": gains[1][1],
     }, {"unit_extra": unit_extra, "trim_level": trim_level}
+
+
+# Model runs
+
+def run_model(binary, parameters, folder, name):
+    """Run the model binary on a parameter file written from parameters, and read its record.
+
+    Lists are written one value a line, unit plates counted from 1 and trim bits from 0; text
+    values are written as they are. The record is the model's output file, read as numbers.
+    """
+    path = os.path.join(folder, f"{name}.par")
+    with open(path, "w", encoding="utf-8") as handle:
+        for key, value in parameters.items():
+            if isinstance(value, (list, np.ndarray)):
+                for index, item in enumerate(value):
+                    handle.write(f"{key}{index + (1 if key.startswith('unit') else 0)} {item:.12g}\n")
+            elif isinstance(value, str):
+                handle.write(f"{key} {value}\n")
+            else:
+                handle.write(f"{key} {value:.12g}\n")
+    output = os.path.join(folder, f"{name}.txt")
+    result = subprocess.run([binary, f"+parameters={path}", f"+output={output}"], cwd=folder,
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise MeasureError(f"the model stopped on {name}: {result.stdout[-400:]} {result.stderr[-400:]}")
+    values = np.fromfile(output, sep=" ")
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"the model wrote no usable record to {output}")
+    return values
