@@ -1,6 +1,7 @@
 """Offset bench reading on synthetic waveforms"""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -14,12 +15,23 @@ PERIOD = 10e-9
 SUPPLY = 1.08
 COMMON_MODE = 0.343
 
-# schedule of benches/offset.sp: ramp with strobes, then nine idle shares at code 16
-RAMP = [31, 29, 27, 25, 24, 23, 22, 20, 18, 16, 14, 12, 10, 8, 6, 4, 2] + [0] * 8
-CYCLES = len(RAMP) + 9
+
+# Read the schedule and the pair's start from the deck itself, so the test follows it
+def deck_schedule():
+    with open(os.path.join(ROOT, "benches", "offset.sp"), encoding="utf-8") as handle:
+        deck = handle.read()
+    ramp = re.search(r"^compose ramp_codes values ([\d ]+)$", deck, re.MULTILINE)
+    idle = re.search(r"^let cycles = ramp_cycles \+ (\d+)$", deck, re.MULTILINE)
+    start = re.search(r"^\.ic v\(outp\)=(\S+) v\(outn\)=(\S+)$", deck, re.MULTILINE)
+    assert ramp and idle and start, "benches/offset.sp has no ramp, idle shares or .ic line"
+    codes = [int(code) for code in ramp.group(1).split()]
+    return codes, len(codes) + int(idle.group(1)), float(start.group(1)) - float(start.group(2))
 
 
-def write_record(folder, total, step=1.0214e-3, pole=0.75, level16=2.0e-3, start=24e-3, ripple=50e-6):
+RAMP, CYCLES, START = deck_schedule()
+
+
+def write_record(folder, total, step=1.0214e-3, pole=0.75, level16=2.0e-3, start=START, ripple=50e-6):
     """offset.txt of a pair that settles as a first-order recursion, seen by a comparator
     whose threshold lies at level16 - total"""
     codes = RAMP + [16] * (CYCLES - len(RAMP))
