@@ -27,13 +27,31 @@ module lecsam_model;
   real share_residue = 0.0;
   int  latency = 1;
   int  trim_code = 16;
-  logic force_calibration = 1'b0;
+
+  // calibration word lines of the engine: word 8, word 7, or the DDS word when both are low
+  logic force8 = 1'b0;
+  logic force7 = 1'b0;
 
   // offsets: a unit's sampled charge (as a differential input voltage), the fixed charge of the
   // switches and the trim (as a settled output level), the comparator behind the chopper
   real unit_offset = 0.0;
   real fixed_offset = 0.0;
   real comparator_offset = 0.0;
+
+  // comparator seen through the chopper (V, s): its thresholds on outp - outn in each chopper
+  // state, its regeneration, the engine's reading window and the kicks it leaves on the pair
+  real threshold_0 = 0.0;
+  real threshold_1 = 0.0;
+  real decision_1mv = 0.0;
+  real decision_tau = 0.0;
+  real window = 1.0;
+  real kick_strobe_0 = 0.0;
+  real kick_strobe_1 = 0.0;
+  real kick_chop = 0.0;
+
+  // outp - outn at the reset release; unset means the settled level at code 16 under word 8
+  real release_level = 0.0;
+  bit  release_given = 1'b0;
 
   // input tone
   real input_amplitude = 0.2;
@@ -61,7 +79,7 @@ module lecsam_model;
   endtask
 
   // Set one plate: kind 0 and 1 are the units' p and n plates, 2 and 3 the trim bits' a and b
-  task automatic set_capacitance(input int kind, input int index, input real value);
+  function automatic void set_capacitance(input int kind, input int index, input real value);
     case (kind)
       0: unit_p[index] = value;
       1: unit_n[index] = value;
@@ -69,7 +87,7 @@ module lecsam_model;
       3: trim_b[index] = value;
       default: $fatal(1, "lecsam_model: no plate kind %0d", kind);
     endcase
-  endtask
+  endfunction
 
   // Keep the drawn capacitances as the base of the mismatch draws
   task automatic keep_drawn();
@@ -124,7 +142,7 @@ module lecsam_model;
     // word acting in this cycle
     for (int stage = 7; stage > 0; stage--) word_line[stage] = word_line[stage-1];
     word_line[0] = launched_word;
-    word = force_calibration ? ((cycle % 2 == 0) ? 8 : 7) : word_line[latency];
+    word = force8 ? 8 : force7 ? 7 : word_line[latency];
 
     // units sample in phase 1
     input_half = 0.5 * (sampled_input() + unit_offset);
@@ -175,9 +193,107 @@ module lecsam_model;
     cycle++;
   endtask
 
-  // Comparator decision on the held outputs; the chopper turns its offset round
-  function automatic logic decision(input logic chop);
-    return (differential() + (chop ? -comparator_offset : comparator_offset)) > 0.0;
+  // Threshold of the comparator on outp - outn. Its own input offset is turned round by the
+  // chopper: straight it decides on v + offset, swapped on -v + offset.
+  function automatic real threshold(input logic chop);
+    return chop ? threshold_1 + comparator_offset : threshold_0 - comparator_offset;
   endfunction
+
+  // Decision on the held outputs: high when v > threshold straight, when v < threshold swapped
+  function automatic logic decision(input logic chop);
+    return chop ? differential() < threshold(chop) : differential() > threshold(chop);
+  endfunction
+
+  // Strobe to latched decision: t = t1mV + tau ln(1 mV / |v - threshold|)
+  function automatic real decision_delay(input logic chop);
+    real overdrive;
+    overdrive = differential() - threshold(chop);
+    if (overdrive < 0.0) overdrive = -overdrive;
+    if (overdrive == 0.0) return 1.0e30;
+    return decision_1mv + decision_tau * $ln(1.0e-3 / overdrive);
+  endfunction
+
+  // Step of outp - outn, split between the two sides
+  task automatic kick(input real step);
+    vout_p += 0.5 * step;
+    vout_n -= 0.5 * step;
+  endtask
+
+  // Set outp - outn about vcm
+  task automatic hold(input real level);
+    vout_p = vcm + 0.5 * level;
+    vout_n = vcm - 0.5 * level;
+  endtask
+
+  // Names that are not the model's own, left for the testbench that reads the file
+  string other_names [$];
+  real   other_values [$];
+
+  // Set one model parameter by its name in a parameter file; 0 when the name is not the model's
+  function automatic bit set_parameter(input string key, input real number);
+    string prefix, suffix;
+    int index;
+    prefix = "";
+    index = 0;
+    if (key.len() > 6) begin
+      prefix = key.substr(0, 5);
+      suffix = key.substr(6, key.len() - 1);
+      index = suffix.atoi();
+    end
+    case (prefix)
+      "unit_p": begin set_capacitance(0, index, number); return 1'b1; end
+      "unit_n": begin set_capacitance(1, index, number); return 1'b1; end
+      "trim_a": begin set_capacitance(2, index, number); return 1'b1; end
+      "trim_b": begin set_capacitance(3, index, number); return 1'b1; end
+      default: ;
+    endcase
+    case (key)
+      "pair_p": pair_p = number;
+      "pair_n": pair_n = number;
+      "load_p": load_p = number;
+      "load_n": load_n = number;
+      "vcm": vcm = number;
+      "share_residue": share_residue = number;
+      "latency": latency = int'(number);
+      "trim_code": trim_code = int'(number);
+      "unit_offset": unit_offset = number;
+      "fixed_offset": fixed_offset = number;
+      "comparator_offset": comparator_offset = number;
+      "input_amplitude": input_amplitude = number;
+      "input_phase": input_phase = number;
+      "threshold_0_mv": threshold_0 = 1e-3 * number;
+      "threshold_1_mv": threshold_1 = 1e-3 * number;
+      "decision_1mv_ns": decision_1mv = 1e-9 * number;
+      "decision_tau_ns": decision_tau = 1e-9 * number;
+      "window_ns": window = 1e-9 * number;
+      "kick_strobe_0_mv": kick_strobe_0 = 1e-3 * number;
+      "kick_strobe_1_mv": kick_strobe_1 = 1e-3 * number;
+      "kick_chop_mv": kick_chop = 1e-3 * number;
+      "release_mv": begin release_level = 1e-3 * number; release_given = 1'b1; end
+      default: return 1'b0;
+    endcase
+    return 1'b1;
+  endfunction
+
+  // Read a "name value" file into the model; other names go to other_names and other_values
+  task automatic read_parameters(input string path);
+    int fd, status;
+    string name;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "lecsam_model: cannot open %s", path);
+    while (!$feof(fd)) begin
+      status = $fscanf(fd, "%s %f\n", name, value);
+      if (status == 2) begin
+        if (!set_parameter(name, value)) begin
+          other_names.push_back(name);
+          other_values.push_back(value);
+        end
+      end else if (status > 0 || !$feof(fd)) begin
+        $fatal(1, "lecsam_model: unreadable line in %s", path);
+      end
+    end
+    $fclose(fd);
+  endtask
 
 endmodule

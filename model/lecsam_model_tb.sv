@@ -5,9 +5,7 @@ module lecsam_model_tb;
   lecsam_model model ();
 
   string parameter_file, output_file;
-  int    fd, out, status;
-  string name;
-  real   value;
+  int    out;
 
   // record settings
   int  mode = 0;
@@ -43,54 +41,30 @@ module lecsam_model_tb;
     end
   endtask
 
-  // Read one "name value" pair into the model or the record settings
-  task automatic set_parameter(input string key, input real number);
-    int index;
-    string prefix, suffix;
-    prefix = "";
-    index = 0;
-    if (key.len() > 6) begin
-      prefix = key.substr(0, 5);
-      suffix = key.substr(6, key.len() - 1);
-      index = suffix.atoi();
-    end
-    if (prefix == "unit_p") model.set_capacitance(0, index, number);
-    else if (prefix == "unit_n") model.set_capacitance(1, index, number);
-    else if (prefix == "trim_a") model.set_capacitance(2, index, number);
-    else if (prefix == "trim_b") model.set_capacitance(3, index, number);
-    else if (key == "pair_p") model.pair_p = number;
-    else if (key == "pair_n") model.pair_n = number;
-    else if (key == "load_p") model.load_p = number;
-    else if (key == "load_n") model.load_n = number;
-    else if (key == "vcm") model.vcm = number;
-    else if (key == "share_residue") model.share_residue = number;
-    else if (key == "latency") model.latency = int'(number);
-    else if (key == "trim_code") model.trim_code = int'(number);
-    else if (key == "unit_offset") model.unit_offset = number;
-    else if (key == "fixed_offset") model.fixed_offset = number;
-    else if (key == "comparator_offset") model.comparator_offset = number;
-    else if (key == "input_amplitude") model.input_amplitude = number;
-    else if (key == "input_phase") model.input_phase = number;
-    else if (key == "mode") mode = int'(number);
-    else if (key == "cycles") cycles = int'(number);
-    else if (key == "window") window = int'(number);
-    else if (key == "draws") draws = int'(number);
-    else if (key == "phases") phases = int'(number);
-    else if (key == "seed") seed = longint'(number);
-    else if (key == "unit_sigma") unit_sigma = number;
-    else if (key == "pair_sigma") pair_sigma = number;
-    else if (key == "word_periods") word_periods = int'(number);
-    else if (key == "word_cycles") word_cycles = int'(number);
-    else if (key == "frequency") frequencies[0] = number;
-    else if (key == "sampling_gain") gains[0] = number;
-    else if (key == "sampling_phase") gain_phases[0] = number;
-    else if (key == "harmonic_frequency") frequencies[1] = number;
-    else if (key == "harmonic_sampling_gain") gains[1] = number;
-    else if (key == "harmonic_sampling_phase") gain_phases[1] = number;
-    else begin
-      $display("lecsam_model_tb: unknown parameter %s", key);
-      $fatal(1);
-    end
+  // Take one record setting from the parameter file
+  task automatic set_setting(input string key, input real number);
+    case (key)
+      "mode": mode = int'(number);
+      "cycles": cycles = int'(number);
+      "window": window = int'(number);
+      "draws": draws = int'(number);
+      "phases": phases = int'(number);
+      "seed": seed = longint'(number);
+      "unit_sigma": unit_sigma = number;
+      "pair_sigma": pair_sigma = number;
+      "word_periods": word_periods = int'(number);
+      "word_cycles": word_cycles = int'(number);
+      "frequency": frequencies[0] = number;
+      "sampling_gain": gains[0] = number;
+      "sampling_phase": gain_phases[0] = number;
+      "harmonic_frequency": frequencies[1] = number;
+      "harmonic_sampling_gain": gains[1] = number;
+      "harmonic_sampling_phase": gain_phases[1] = number;
+      default: begin
+        $display("lecsam_model_tb: unknown parameter %s", key);
+        $fatal(1);
+      end
+    endcase
   endtask
 
   initial begin
@@ -100,20 +74,9 @@ module lecsam_model_tb;
     end
 
     // read the parameters
-    fd = $fopen(parameter_file, "r");
-    if (fd == 0) begin
-      $display("lecsam_model_tb: cannot open %s", parameter_file);
-      $fatal(1);
-    end
-    while (!$feof(fd)) begin
-      status = $fscanf(fd, "%s %f\n", name, value);
-      if (status == 2) set_parameter(name, value);
-      else if (status > 0 || !$feof(fd)) begin
-        $display("lecsam_model_tb: unreadable line in %s", parameter_file);
-        $fatal(1);
-      end
-    end
-    $fclose(fd);
+    model.read_parameters(parameter_file);
+    for (int index = 0; index < model.other_names.size(); index++)
+      set_setting(model.other_names[index], model.other_values[index]);
     model.keep_drawn();
 
     out = $fopen(output_file, "w");
