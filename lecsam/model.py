@@ -333,3 +333,79 @@ def run_model(binary, parameters, folder, name):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError(f"the model wrote no usable record to {output}")
     return values
+
+
+# Calibration loop
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOOP_SOURCES = ["rtl/lecsam_cal.sv", "model/lecsam_model.sv", "rtl/tb/lecsam_cal_loop_tb.sv"]
+LOOP_FIGURES = {"cycles": int, "code1": int, "code2": int, "final_code": int, "residual_mv": float,
+                "level16_mv": float, "failures": int}
+LOOP_WAIT = 400
+
+
+def write_parameters(parameters, path):
+    """Write parameters as "name value" lines, lists one value a line (units from 1, trim bits from 0)"""
+    with open(path, "w", encoding="utf-8") as handle:
+        for key, value in parameters.items():
+            if isinstance(value, (list, np.ndarray)):
+                for index, item in enumerate(value):
+                    handle.write(f"{key}{index + (1 if key.startswith('unit') else 0)} {item:.12g}\n")
+            elif isinstance(value, str):
+                handle.write(f"{key} {value}\n")
+            else:
+                handle.write(f"{key} {value:.12g}\n")
+
+
+def read_figures(text, kinds):
+    """Figures printed as "name = number", each exactly once, converted by kinds[name]"""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in kinds:
+            continue
+        name, number = match.groups()
+        if name in figures:
+            raise MeasureError(f"{name} is printed twice")
+        try:
+            figures[name] = kinds[name](number)
+        except ValueError as error:
+            raise MeasureError(f"{name} = {number} is not a number of its kind") from error
+        if not np.isfinite(figures[name]):
+            raise MeasureError(f"{name} = {number} is not finite")
+    missing = sorted(set(kinds) - set(figures))
+    if missing:
+        raise MeasureError(f"no figure {', '.join(missing)}")
+    return figures
+
+
+def run_cal_loop(parameters, folder, name):
+    """One calibration of the engine's RTL around the model, in Icarus.
+
+    Writes the parameters to folder/name.par and returns the figures of the loop testbench:
+    cycles, code1, code2, final_code, residual_mv, level16_mv and failures. The testbench is
+    compiled once into folder.
+    """
+    os.makedirs(folder, exist_ok=True)
+    binary = os.path.join(folder, "lecsam_cal_loop.vvp")
+    if not os.path.exists(binary):
+        result = subprocess.run(["iverilog", "-g2012", "-s", "lecsam_cal_loop_tb", "-o", binary]
+                                + [os.path.join(ROOT, source) for source in LOOP_SOURCES],
+                                capture_output=True, text=True, check=False)
+        if result.returncode != 0:
+            raise MeasureError(f"the loop testbench did not compile: {result.stdout[-400:]} {result.stderr[-400:]}")
+    path = os.path.join(folder, f"{name}.par")
+    output = os.path.join(folder, f"{name}.loop")
+    write_parameters(parameters, path)
+    if os.path.exists(output):
+        os.remove(output)
+    result = subprocess.run(["vvp", "-n", binary, f"+calibrate={path}", f"+output={output}"], cwd=folder,
+                            capture_output=True, text=True, check=False)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in log.upper() or not os.path.exists(output):
+        raise MeasureError(f"the loop stopped on {name}: {log[-400:]}")
+    with open(output, encoding="utf-8") as handle:
+        figures = read_figures(handle.read(), LOOP_FIGURES)
+    if figures["cycles"] > LOOP_WAIT:
+        raise MeasureError(f"ready rose after {figures['cycles']} cycles")
+    return figures

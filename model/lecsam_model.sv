@@ -240,60 +240,64 @@ module lecsam_model;
       suffix = key.substr(6, key.len() - 1);
       index = suffix.atoi();
     end
-    case (prefix)
-      "unit_p": begin set_capacitance(0, index, number); return 1'b1; end
-      "unit_n": begin set_capacitance(1, index, number); return 1'b1; end
-      "trim_a": begin set_capacitance(2, index, number); return 1'b1; end
-      "trim_b": begin set_capacitance(3, index, number); return 1'b1; end
-      default: ;
-    endcase
-    case (key)
-      "pair_p": pair_p = number;
-      "pair_n": pair_n = number;
-      "load_p": load_p = number;
-      "load_n": load_n = number;
-      "vcm": vcm = number;
-      "share_residue": share_residue = number;
-      "latency": latency = int'(number);
-      "trim_code": trim_code = int'(number);
-      "unit_offset": unit_offset = number;
-      "fixed_offset": fixed_offset = number;
-      "comparator_offset": comparator_offset = number;
-      "input_amplitude": input_amplitude = number;
-      "input_phase": input_phase = number;
-      "threshold_0_mv": threshold_0 = 1e-3 * number;
-      "threshold_1_mv": threshold_1 = 1e-3 * number;
-      "decision_1mv_ns": decision_1mv = 1e-9 * number;
-      "decision_tau_ns": decision_tau = 1e-9 * number;
-      "window_ns": window = 1e-9 * number;
-      "kick_strobe_0_mv": kick_strobe_0 = 1e-3 * number;
-      "kick_strobe_1_mv": kick_strobe_1 = 1e-3 * number;
-      "kick_chop_mv": kick_chop = 1e-3 * number;
-      "release_mv": begin release_level = 1e-3 * number; release_given = 1'b1; end
-      default: return 1'b0;
-    endcase
+    if (prefix == "unit_p") set_capacitance(0, index, number);
+    else if (prefix == "unit_n") set_capacitance(1, index, number);
+    else if (prefix == "trim_a") set_capacitance(2, index, number);
+    else if (prefix == "trim_b") set_capacitance(3, index, number);
+    else if (key == "pair_p") pair_p = number;
+    else if (key == "pair_n") pair_n = number;
+    else if (key == "load_p") load_p = number;
+    else if (key == "load_n") load_n = number;
+    else if (key == "vcm") vcm = number;
+    else if (key == "share_residue") share_residue = number;
+    else if (key == "latency") latency = int'(number);
+    else if (key == "trim_code") trim_code = int'(number);
+    else if (key == "unit_offset") unit_offset = number;
+    else if (key == "fixed_offset") fixed_offset = number;
+    else if (key == "comparator_offset") comparator_offset = number;
+    else if (key == "input_amplitude") input_amplitude = number;
+    else if (key == "input_phase") input_phase = number;
+    else if (key == "threshold_0_mv") threshold_0 = 1e-3 * number;
+    else if (key == "threshold_1_mv") threshold_1 = 1e-3 * number;
+    else if (key == "decision_1mv_ns") decision_1mv = 1e-9 * number;
+    else if (key == "decision_tau_ns") decision_tau = 1e-9 * number;
+    else if (key == "window_ns") window = 1e-9 * number;
+    else if (key == "kick_strobe_0_mv") kick_strobe_0 = 1e-3 * number;
+    else if (key == "kick_strobe_1_mv") kick_strobe_1 = 1e-3 * number;
+    else if (key == "kick_chop_mv") kick_chop = 1e-3 * number;
+    else if (key == "release_mv") begin release_level = 1e-3 * number; release_given = 1'b1; end
+    else return 1'b0;
     return 1'b1;
   endfunction
 
-  // Read a "name value" file into the model; other names go to other_names and other_values
+  // Read a "name value" file into the model; other names go to other_names and other_values.
+  // Lines that begin with # are comments.
   task automatic read_parameters(input string path);
     int fd, status;
-    string name;
+    string line, name;
     real value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "lecsam_model: cannot open %s", path);
-    while (!$feof(fd)) begin
-      status = $fscanf(fd, "%s %f\n", name, value);
-      if (status == 2) begin
-        if (!set_parameter(name, value)) begin
-          other_names.push_back(name);
-          other_values.push_back(value);
-        end
-      end else if (status > 0 || !$feof(fd)) begin
-        $fatal(1, "lecsam_model: unreadable line in %s", path);
+    while ($fgets(line, fd) > 0) begin
+      if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+      status = $sscanf(line, "%s %f", name, value);
+      if (status != 2) $fatal(1, "lecsam_model: unreadable line in %s: %s", path, line);
+      if (!set_parameter(name, value)) begin
+        other_names.push_back(name);
+        other_values.push_back(value);
       end
     end
     $fclose(fd);
   endtask
+
+  // DDS word launched in cycle k, from phase 0. The phase is reduced to one word period in
+  // integers, so that long records repeat exactly and every simulator rounds alike.
+  function automatic int dds_word(input int k, input int periods, input int length);
+    int  step;
+    real phase;
+    step = (k % length) * periods % length;
+    phase = 2.0 * PI * step / length;
+    return int'($floor(8.0 + 7.5 * $sin(phase)));
+  endfunction
 
 endmodule

@@ -22,14 +22,8 @@ module lecsam_model_tb;
   real gains [0:1];
   real gain_phases [0:1];
 
-  // DDS word launched in cycle k, from phase 0. The phase is reduced to one word period in
-  // integers, so that long records repeat exactly and every simulator rounds alike.
   function automatic int dds_word(input int k);
-    int  step;
-    real phase;
-    step = (k % word_cycles) * word_periods % word_cycles;
-    phase = 2.0 * model.PI * step / word_cycles;
-    return int'($floor(8.0 + 7.5 * $sin(phase)));
+    return model.dds_word(k, word_periods, word_cycles);
   endfunction
 
   // Settle, then write the differential output of the last `window` cycles
@@ -43,28 +37,26 @@ module lecsam_model_tb;
 
   // Take one record setting from the parameter file
   task automatic set_setting(input string key, input real number);
-    case (key)
-      "mode": mode = int'(number);
-      "cycles": cycles = int'(number);
-      "window": window = int'(number);
-      "draws": draws = int'(number);
-      "phases": phases = int'(number);
-      "seed": seed = longint'(number);
-      "unit_sigma": unit_sigma = number;
-      "pair_sigma": pair_sigma = number;
-      "word_periods": word_periods = int'(number);
-      "word_cycles": word_cycles = int'(number);
-      "frequency": frequencies[0] = number;
-      "sampling_gain": gains[0] = number;
-      "sampling_phase": gain_phases[0] = number;
-      "harmonic_frequency": frequencies[1] = number;
-      "harmonic_sampling_gain": gains[1] = number;
-      "harmonic_sampling_phase": gain_phases[1] = number;
-      default: begin
-        $display("lecsam_model_tb: unknown parameter %s", key);
-        $fatal(1);
-      end
-    endcase
+    if (key == "mode") mode = int'(number);
+    else if (key == "cycles") cycles = int'(number);
+    else if (key == "window") window = int'(number);
+    else if (key == "draws") draws = int'(number);
+    else if (key == "phases") phases = int'(number);
+    else if (key == "seed") seed = longint'(number);
+    else if (key == "unit_sigma") unit_sigma = number;
+    else if (key == "pair_sigma") pair_sigma = number;
+    else if (key == "word_periods") word_periods = int'(number);
+    else if (key == "word_cycles") word_cycles = int'(number);
+    else if (key == "frequency") frequencies[0] = number;
+    else if (key == "sampling_gain") gains[0] = number;
+    else if (key == "sampling_phase") gain_phases[0] = number;
+    else if (key == "harmonic_frequency") frequencies[1] = number;
+    else if (key == "harmonic_sampling_gain") gains[1] = number;
+    else if (key == "harmonic_sampling_phase") gain_phases[1] = number;
+    else begin
+      $display("lecsam_model_tb: unknown parameter %s", key);
+      $fatal(1);
+    end
   endtask
 
   initial begin
