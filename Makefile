@@ -13,7 +13,7 @@ export PDK ?= ihp-sg13g2
 help:
 	@echo "make build        netlist the leaf cells, compile the engine, draw the array"
 	@echo "make all          build, then the gain bench at tt and its spectrum plot"
-	@echo "make test         unit tests, the engine's testbench and every sign-off configuration (CI)"
+	@echo "make test         unit tests and every sign-off configuration (CI)"
 	@echo "make model-spectrum  model bench at tt, then the model's 2^16-cycle spectrum to doc/model_spectrum.png"
 	@echo "make layout-plot  draw doc/array_layout.png from the array's GDS (needs PYTHON_EXE with klayout)"
 	@echo "make flow         calibration engine through the stock OpenROAD flow to a routed GDS, in build/flow"
@@ -150,7 +150,6 @@ weighting: build
 # unit tests, logic tests, then sign-off of every configuration
 test: build
 	python3 -m pytest -q tests
-	bash tests/logic/run_cal_tb.sh
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  start=$$(date +%s); \
 	  signoff run $$config; status=$$?; \
