@@ -26,7 +26,8 @@ LOOP_CASES = ["+parameters=" + os.path.join(ROOT, "tests/cases/loop_model_tt.par
               "+poles=" + os.path.join(ROOT, "tests/cases/output_pole.par"), "+quiet"]
 
 LOOP_FIGURES = {"checks": int, "failures": int, "stretch_misses": int, "calibrations": int,
-                "worst_cycles": int, "worst_residual_mv": float, "worst_code_error": float,
+                "worst_cycles": int, "worst_residual_mv": float, "worst_rule_residual_mv": float,
+                "worst_code_error": float,
                 "worst_settling_step": float}
 RESET_FIGURES = {"unknown_outputs": int}
 

@@ -24,7 +24,7 @@ module lecsam_cal_loop_tb;
 
   // Residual bounds of the final-code rule in steps, before settling and DNL
   localparam real RULE_BOUND = 0.75;
-  localparam real RULE_BOUND_CHOPPED = 0.5;
+  localparam real RULE_BOUND_NO_OFFSET = 0.5;
 
   lecsam_model model ();
 
@@ -143,30 +143,30 @@ module lecsam_cal_loop_tb;
   wire strobe = phi1 & comp_en;
 
   always @(posedge strobe) begin
-      real delay;
-      logic decided;
-      logic [4:0] least;
-      least = cycle_codes[0];
-      for (int share = 1; share < 5; share++) if (cycle_codes[share] < least) least = cycle_codes[share];
-      if (strobes < 16) begin
-        strobe_levels[strobes] = model.differential();
-        strobe_codes[strobes] = least;
-        strobe_words[strobes] = last_word;
-        strobe_chop[strobes] = chop;
-      end
-      strobes++;
-      reading = 1'b1;
-      decided = model.decision(chop);
-      delay = 1e9 * model.decision_delay(chop);
-      if (delay <= 1e9 * model.window) begin
-        if (delay <= 0.0) q_latch = decided;
-        else fork
-          #(delay) q_latch = decided;
-        join_none
-      end
-      model.kick(chop ? model.kick_strobe_1 : model.kick_strobe_0);
-      note_change();
+    real delay;
+    logic decided;
+    logic [4:0] least;
+    least = cycle_codes[0];
+    for (int share = 1; share < 5; share++) if (cycle_codes[share] < least) least = cycle_codes[share];
+    if (strobes < 16) begin
+      strobe_levels[strobes] = model.differential();
+      strobe_codes[strobes] = least;
+      strobe_words[strobes] = last_word;
+      strobe_chop[strobes] = chop;
     end
+    strobes++;
+    reading = 1'b1;
+    decided = model.decision(chop);
+    delay = 1e9 * model.decision_delay(chop);
+    if (delay <= 1e9 * model.window) begin
+      if (delay <= 0.0) q_latch = decided;
+      else fork
+        #(delay) q_latch = decided;
+      join_none
+    end
+    model.kick(chop ? model.kick_strobe_1 : model.kick_strobe_0);
+    note_change();
+  end
 
   always @(posedge comp_rst) q_latch = 1'b0;
 
@@ -322,7 +322,7 @@ module lecsam_cal_loop_tb;
 
   // One calibration from a reset; the model holds the offsets and the comparator
   task automatic calibrate(input real release_level);
-    int         failures_before, edges_at_ready;
+    int         failures_before, strobes_at_ready;
     logic [11:0] outputs_at_ready;
     failures_before = failures;
     apply_reset();
@@ -359,14 +359,14 @@ module lecsam_cal_loop_tb;
       check(cal_final == ((cal_code1 + cal_code2 + 2) >> 1 > 31 ? 31 : (cal_code1 + cal_code2 + 2) >> 1),
             $sformatf("final code %0d from passes %0d and %0d", cal_final, cal_code1, cal_code2));
     outputs_at_ready = outputs;
-    edges_at_ready = strobes;
+    strobes_at_ready = strobes;
     for (int cycle = 0; cycle < 10; cycle++) begin
       @(posedge clk);
       q_upset = ~q_upset;
     end
     #1;
     q_upset = 1'b0;
-    check(outputs == outputs_at_ready && strobes == edges_at_ready,
+    check(outputs == outputs_at_ready && strobes == strobes_at_ready,
           "outputs and strobes hold after ready while q moves");
 
     // residual
@@ -394,6 +394,7 @@ module lecsam_cal_loop_tb;
 
   // Worst figures
   real worst_residual = 0.0;
+  real worst_rule_residual = 0.0;
   real worst_settle = 0.0;
   real worst_code_error = 0.0;
   int  worst_cycles = 0;
@@ -431,10 +432,13 @@ module lecsam_cal_loop_tb;
     end
 
     if (in_rule) begin
-      bound = (offset == 0.0 ? RULE_BOUND_CHOPPED : RULE_BOUND) + SETTLE_BOUND + dnl;
+      bound = (offset == 0.0 ? RULE_BOUND_NO_OFFSET : RULE_BOUND) + SETTLE_BOUND + dnl;
       error = cal_final - center;
       if (error < 0.0) error = -error;
       if (error > worst_code_error) worst_code_error = error;
+      magnitude = cal_residual - residue;
+      if (magnitude < 0.0) magnitude = -magnitude;
+      if (magnitude > worst_rule_residual) worst_rule_residual = magnitude;
       check(error <= bound, $sformatf("%s: final code %0d lies %0.3f codes from the null at %0.3f",
                                       tag, cal_final, error, center));
     end
@@ -722,6 +726,7 @@ module lecsam_cal_loop_tb;
     $display("calibrations = %0d", calibrations);
     $display("worst_cycles = %0d", worst_cycles);
     $display("worst_residual_mv = %.4f", 1e3 * worst_residual);
+    $display("worst_rule_residual_mv = %.4f", 1e3 * worst_rule_residual);
     $display("worst_code_error = %.4f", worst_code_error);
     $display("worst_settling_step = %.4f", worst_settle);
     $display("stretch_misses = %0d", stretch_misses);

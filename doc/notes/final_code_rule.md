@@ -66,6 +66,9 @@ rule still lands on 15 or 16, so their residuals stay near ±0.5 step.
 
 ## Check
 
+The checks below were made with the older engine testbench. The loop testbench around the
+model now holds them (Calibration loop and logic bench, section Self-checking sweep).
+
 `bash tests/logic/run_cal_tb.sh` runs the engine against a behavioural output with a = 0.75 and a
 comparator whose offset reverses with the chopper. It fails when a residual exceeds 0.75 step
 plus 0.085 step of settling, or 0.5 step plus settling with no comparator offset. The case above

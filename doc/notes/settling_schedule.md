@@ -60,6 +60,9 @@ last decision of pass 1 is read at the 88th rising edge after release (the 96th 
 
 ## Check
 
+The checks below were made with the older engine testbench. The loop testbench around the
+model now holds them (Calibration loop and logic bench, section Self-checking sweep).
+
 `bash tests/logic/run_cal_tb.sh` runs the engine against a behavioural output with a = 0.75 and a
 start 6 or 120 steps off the code-16 level either way, and fails when a strobe sees a level more
 than 0.085 step from its settled target (0.08 step plus the 0.003 step of the half-step pattern).
