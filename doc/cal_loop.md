@@ -128,7 +128,7 @@ passes lie inside the trim's range. 78 of 18596 checks failed on the RTL and 78 
 netlist (156 in all), with 129 stretch misses each. The failures are of two kinds, each with
 its design note:
 
-- 72 residuals of 2.2 to 5.0 mV, where a comparator offset of +5.1 or ±9 mV pushes the
+- 72 residuals of 2.2 to 5.1 mV, where a comparator offset of +5.1 or ±9 mV pushes the
   second pass beyond the trim's range (design note on the trim range against the comparator
   offset);
 - 6 totals beyond the bottom of the range, which end at code 1 rather than 0 (design note on

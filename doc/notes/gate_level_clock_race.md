@@ -7,8 +7,8 @@ early and took the wrong cal_mode around the release.
 
 The first run of the loop testbench on the netlist of the flow's synthesis step counted 172
 cycles to ready against 173 on the RTL, and failed 12 checks where cal_mode changed 5 ns or
-0.5 ns before the edge that raises the synchronised reset. A change to load mode loaded code 18
-or nothing, and a change to calibration did not calibrate.
+0.5 ns before the edge that raises the synchronised reset. A change to load mode was missed (the
+trim lines showed code 18 of a search), and a change to calibration did not calibrate.
 
 ## Cause
 

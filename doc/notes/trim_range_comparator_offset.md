@@ -7,7 +7,7 @@ reach the threshold that one of the two passes searches for.
 ## What was seen
 
 `signoff sim signoff/lecsam.toml logic` (loop around the model, trim step 0.947 mV, codes 0 to 31
-about ±15.1 mV around code 16) left residuals of 2.2 to 5.0 mV in these cases, at all three
+about ±15.1 mV around code 16) left residuals of 2.2 to 5.1 mV in these cases, at all three
 poles, on the RTL and on the netlist alike:
 
 | Comparator offset | Totals that fail | Pass results | Residual |
@@ -34,7 +34,7 @@ only tells that the threshold lies beyond the range.
 The residual holds within ±2 mV wherever |L16| + |y| stays within the trim's range. The worst
 residual found where both passes lie inside the range is 0.698 mV. The transistor figures are
 far from the failing corner (totals of -2.63 to +3.44 mV, comparator sigma 1.37 to 2.42 mV), but
-a draw with a 3-sigma comparator offset at fast (7.3 mV) and a total above about +1 mV of the
+a draw with a 3-sigma comparator offset at fast (7.3 mV) and a total above about +3 mV of the
 same sign would fail. Meeting the whole of the issue's grid needs about twice the trim range,
 for example a sixth trim bit, or a comparator offset limited to about ±0.5 mV at the row's
 totals. The check stays as the issue gives it, and the row logic_bench stays open on these 72
