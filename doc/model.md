@@ -42,6 +42,19 @@ Unit plates are found by their switches (the NMOS gated by phi1 from sp or sn, a
 polarity line that gates their share switches), not by name, because an array extracted
 under a layout fault keeps only the names of its pins.
 
+## The model in the calibration loop
+
+The model also runs around the calibration engine. The engine's force8 and force7 lines select
+word 8 or word 7, and the DDS word acts when both are low. The comparator is seen through the
+chopper as a threshold on outp - outn in each chopper state, with a regeneration time, a window
+at the engine's reading edge and the kicks of the strobe and of the chopper swap. The model reads
+its parameters with its own reader (`read_parameters`), which both testbenches use and which
+hands them the names that are not the model's. The loop, its checks and the `run_cal_loop`
+runner are described in Calibration loop and logic bench. The record modes and their figures
+are unchanged: a record of the gain bench's stimulus and an HR3 set of three draws, each with
+the parameters of the model bench at tt in the CI run of eec6792, came out bit for bit as
+before.
+
 ## The model bench
 
 `signoff sim signoff/lecsam.toml model --corner CORNER` runs `benches/model_bench.py` at each
