@@ -207,6 +207,7 @@ module lecsam_model;
   // Strobe to latched decision: t = t1mV + tau ln(1 mV / |v - threshold|)
   function automatic real decision_delay(input logic chop);
     real overdrive;
+    if (decision_tau == 0.0) return decision_1mv;
     overdrive = differential() - threshold(chop);
     if (overdrive < 0.0) overdrive = -overdrive;
     if (overdrive == 0.0) return 1.0e30;
