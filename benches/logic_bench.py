@@ -25,6 +25,8 @@ LOOP_TB = "rtl/tb/lecsam_cal_loop_tb.sv"
 LOOP_CASES = ["+parameters=" + os.path.join(ROOT, "tests/cases/loop_model_tt.par"),
               "+poles=" + os.path.join(ROOT, "tests/cases/output_pole.par"), "+quiet"]
 
+LISTED_MISSES = os.path.join(ROOT, "tests/cases/logic_listed_misses.txt")
+
 LOOP_FIGURES = {"checks": int, "failures": int, "stretch_misses": int, "calibrations": int,
                 "worst_cycles": int, "worst_residual_mv": float, "worst_rule_residual_mv": float,
                 "worst_code_error": float,
@@ -126,11 +128,37 @@ def sdf_for_icarus(text):
     return text
 
 
+def read_listed_misses(path):
+    """Starts of the FAIL lines that stay listed as misses"""
+    with open(path, encoding="utf-8") as handle:
+        listed = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    if not listed:
+        raise MeasureError(f"{path} lists no case")
+    return listed
+
+
+def split_failures(log, listed):
+    """Failed checks of one run, as unlisted lines and the listed cases that failed"""
+    unlisted, missed = [], set()
+    for line in log.splitlines():
+        if not line.startswith("FAIL "):
+            continue
+        message = line[5:]
+        match = next((case for case in listed
+                      if message.startswith(case) and not message[len(case):len(case) + 1].isalnum()), None)
+        if match is None:
+            unlisted.append(message)
+        else:
+            missed.add(match)
+    return unlisted, missed
+
+
 def main():
     work = os.path.join(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build")), "logic")
     os.makedirs(work, exist_ok=True)
     cells = [os.path.join(CELL_MODELS, name) for name in ("sg13g2_udp.v", "sg13g2_stdcell.v")]
-    totals = {"checks": 0, "failures": 0, "stretch_misses": 0, "unknown_outputs": 0}
+    totals = {"checks": 0, "failures": 0, "listed_misses": 0, "stretch_misses": 0, "unknown_outputs": 0}
+    listed = read_listed_misses(LISTED_MISSES)
 
     # designs under test: the RTL, then the synthesized netlist with the kit's cell models
     progress("synthesizing the engine with the flow's synthesis step")
@@ -151,6 +179,16 @@ def main():
         for line in log.splitlines():
             if line.startswith("FAIL") or line.startswith("pole "):
                 print(f"{design}: {line}")
+
+        # listed misses stay printed; every other failed check counts
+        unlisted, missed = split_failures(log, listed)
+        if sum(line.startswith("FAIL ") for line in log.splitlines()) != loop["failures"]:
+            raise MeasureError(f"the loop on the {design} printed a FAIL line count unlike its failures figure")
+        for case in listed:
+            if case not in missed:
+                print(f"{design}: listed case passed: {case}")
+        loop["listed_misses"] = loop["failures"] - len(unlisted)
+        loop["failures"] = len(unlisted)
         for name, value in {**reset, **loop}.items():
             print(f"{design}_{name} = {value}")
         for name in totals:

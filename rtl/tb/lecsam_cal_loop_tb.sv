@@ -68,7 +68,7 @@ module lecsam_cal_loop_tb;
     checks++;
     if (!ok) begin
       failures++;
-      if (failures <= 200) $display("FAIL %s", what);
+      $display("FAIL %s", what);
     end
   endtask
 

@@ -24,4 +24,5 @@ Releasing code 0 when both passes end at 0 would meet the check beyond the range
 leave up to one step inside the range for nulls between 0.5 and 1. Telling the two apart needs
 one more trial at code 0 in pass 2 (two cycles and a state) or a trim range that never puts the
 null within a step of code 0. The engine is left as it is, and the check stays as the issue
-gives it.
+gives it. Its six cases are listed misses of the loop bench
+(tests/cases/logic_listed_misses.txt), printed in each run and kept on the open list.
