@@ -1,9 +1,7 @@
 Stand-in comparator for the cal comparator bench's reading
-* Behavioural nodes with the names and timing that the bench's control block reads, for
-* tests/test_cal_comparator.py, which appends that control block. The comparator decides
-* q = 1 above threshold_0 with the chopper straight and below threshold_1 with it swapped,
-* after decision_1mv + tau ln(1 mV / overdrive), and the pair steps by kick_above or
-* kick_below once it has decided, and by -chop_share times its level when the chopper swaps.
+* Behavioural nodes under the names that the bench's control block reads. q rises when the
+* level is above threshold_0 (chopper straight) or below threshold_1 (swapped), after
+* decision_1mv + tau ln(1 mV / overdrive).
 
 .param level = 0
 .param chopped = 0
