@@ -106,8 +106,8 @@ bench in the CI run of eec6792.
 At the ends of the vcm range the decision slows as the comparator note on a common mode of
 0.40 V describes. `signoff sim signoff/lecsam.toml cal_comparator --corner slow --samples 0 --at
 vcm=0.30,0.40 -j 1` on commit b3c1871 gives decision_1mv_ns of 1.99 and 2.79 ns and
-decision_tau_ns of 0.098 and 0.096 ns, against a strobe of 4.43 ns, with both thresholds of the
-nominal circuit at -0.023 mV.
+decision_tau_ns of 0.098 and 0.096 ns, against a strobe of 4.43 ns, and threshold_0_mv of the
+nominal circuit is -0.023 mV at both.
 
 ## Cost
 
