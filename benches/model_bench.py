@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -11,6 +10,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from lecsam.decks import children_cpu, environment, own_cpu, run_ngspice  # noqa: E402
 from lecsam.measure import MeasureError, gain_db, read_wrdata, sample, tone  # noqa: E402
 from lecsam.model import (fit_block, low_percentile, model_parameters, read_capacitances,  # noqa: E402
                           run_model, tone_amplitudes, word_weights, worst_rejection)
@@ -28,68 +28,6 @@ SEED_FILE = os.path.join(ROOT, "tests", "cases", "model_seeds.txt")
 
 def progress(message):
     print(f"model bench: {message}", file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench from signoff")
-    return value
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-# Deck assembly: the sign-off header and cells, the kit's standard cells, then the deck
-# itself with its project includes made absolute. Files that name $ROOT are copied with the
-# path written out, since ngspice does not expand it.
-def assemble(deck, folder, header, netlist):
-    with open(header, encoding="utf-8") as handle:
-        header_text = handle.read()
-    kit = re.search(r"^\.lib\s+(\S+)/libs\.tech/", header_text, re.MULTILINE)
-    if not kit:
-        raise MeasureError(f"{header} names no kit model library")
-    stdcells = os.path.join(kit.group(1), "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    with open(os.path.join(ROOT, deck), encoding="utf-8") as handle:
-        lines = handle.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        words = line.split()
-        if words[:1] == [".include"] and words[1].startswith("build/netlist/"):
-            continue
-        if words[:1] == [".include"]:
-            source = os.path.join(ROOT, words[1])
-            with open(source, encoding="utf-8") as handle:
-                text = handle.read()
-            if "$ROOT" in text:
-                source = os.path.join(folder, os.path.basename(words[1]))
-                with open(source, "w", encoding="utf-8") as handle:
-                    handle.write(text.replace("$ROOT", ROOT))
-            line = f".include {source}"
-        body.append(line)
-    path = os.path.join(folder, os.path.basename(deck))
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.write("\n".join([lines[0], header_text.rstrip(), f".include {netlist}",
-                                f".include {stdcells}"] + body) + "\n")
-    return path
-
-
-def run_ngspice(deck, name, header, netlist):
-    folder = os.path.join(environment("SIGNOFF_DIR"), name)
-    os.makedirs(folder, exist_ok=True)
-    path = assemble(deck, folder, header, netlist)
-    progress(f"simulating {deck} in {folder}")
-    with open(os.path.join(folder, "ngspice.log"), "w", encoding="utf-8") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, ROOT=ROOT), check=False)
-    with open(os.path.join(folder, "ngspice.log"), encoding="utf-8", errors="replace") as log:
-        text = log.read()
-    failed = re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*timestep too small)", text, re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}); see {folder}/ngspice.log")
-    return folder
 
 
 def deck_words(deck):
@@ -204,8 +142,7 @@ def main():
     print(f"cpu_block_s = {cpu_block:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_gain_s = {cpu_gain:.1f}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"CPU time of this run (seconds) = {children_cpu() + own.ru_utime + own.ru_stime:.2f}")
+    print(f"CPU time of this run (seconds) = {children_cpu() + own_cpu():.2f}")
 
 
 if __name__ == "__main__":

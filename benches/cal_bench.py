@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Calibration bench: comparator and mixer on transistors, engine and loop in the model"""
+
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from lecsam.calibration import (fit_mixer, loop_parameters, mixer_readings, read_schedule,  # noqa: E402
+                                word_error)
+from lecsam.decks import children_cpu, environment, own_cpu, run_ngspice  # noqa: E402
+from lecsam.measure import MeasureError, read_wrdata  # noqa: E402
+from lecsam.model import read_capacitances  # noqa: E402
+
+COMPARATOR_DECK = "benches/cal_comparator.sp"
+MIXER_DECK = "benches/cal_mixer.sp"
+MIXER_NAMES = ["outp", "outn", "t0", "t1", "t2", "t3", "t4", "q", "strobeb", "comp_en", "chop_n", "vdd"]
+COMPARATOR_FIGURES = ("threshold_0_mv", "threshold_1_mv", "decision_1mv_ns", "decision_tau_ns", "window_ns",
+                      "offset_mv", "residue_mv")
+COMPARATOR_KICKS = ("kick_strobe_0_mv", "kick_strobe_1_mv", "kick_chop_mv")
+
+SOURCES = """figure sources of this run:
+  cycles, residual_mv, code1, code2, final_code, loop_*   model: the engine's RTL in Icarus around the real-number model
+  mixer_*                                                 transistors: benches/cal_mixer.sp on this draw
+  comparator_*                                            transistors: benches/cal_comparator.sp on this draw
+  word_error_mv                                           transistors: nominal circuit at this corner, weighting bench
+  residual_mv = loop_residual_mv + word_error_mv, since the draw's own weighting of the calibration word is not simulated"""
+
+
+def progress(message):
+    print(f"cal bench: {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def deck_figures(folder):
+    """The "name = number" lines that a deck printed to its log"""
+    with open(os.path.join(folder, "ngspice.log"), encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+    figures = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        try:
+            figures[name] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{folder}/ngspice.log prints {name} = {value}, not a number") from error
+    return figures
+
+
+def comparator_step(header, netlist):
+    """Step 1: thresholds, regeneration and window of the comparator behind its chopper"""
+    folder = run_ngspice(COMPARATOR_DECK, "comparator", header, netlist)
+    figures = deck_figures(folder)
+    missing = [name for name in COMPARATOR_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{COMPARATOR_DECK} printed no {', '.join(missing)}")
+    return {name: figures[name] for name in COMPARATOR_FIGURES + COMPARATOR_KICKS if name in figures}
+
+
+def mixer_step(header, netlist):
+    """Step 2: pole, levels at code 16, trim step and kicks of the driven mixer"""
+    folder = run_ngspice(MIXER_DECK, "mixer", header, netlist)
+    waves = read_wrdata(os.path.join(folder, "cal_mixer.txt"), MIXER_NAMES)
+    schedule = read_schedule(os.path.join(ROOT, MIXER_DECK))
+    readings, decisions, delay = mixer_readings(waves, schedule)
+    for cycle, reading in enumerate(readings):
+        progress(f"mixer reading {cycle}: {reading * 1e3:.4f} mV")
+    fit = fit_mixer(readings, schedule)
+    fit["decisions"] = decisions
+    fit["strobe_delay"] = delay
+    return fit
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+    corner_cap = environment("SIGNOFF_CAP")
+    vcm = float(environment("SIGNOFF_VCM"))
+    folder = environment("SIGNOFF_DIR")
+    print(SOURCES, file=sys.stderr, flush=True)
+
+    # step 2: the driven mixer
+    start = children_cpu()
+    mixer = mixer_step(header, netlist)
+    cpu_mixer = children_cpu() - start
+    figure("mixer_pole", mixer["pole"], 5)
+    figure("mixer_level16_mv", 1e3 * mixer["level16"])
+    figure("mixer_level16_force8_mv", 1e3 * mixer["level16_force8"])
+    figure("mixer_level16_force7_mv", 1e3 * mixer["level16_force7"])
+    figure("mixer_step_mv", 1e3 * mixer["step"])
+    figure("mixer_kick_strobe_0_mv", 1e3 * mixer["kick_strobe_0"])
+    figure("mixer_kick_strobe_1_mv", 1e3 * mixer["kick_strobe_1"])
+    figure("mixer_kick_chop_mv", 1e3 * mixer["kick_chop"])
+    figure("mixer_strobe_0_decision", mixer["decisions"][0], 0)
+    figure("mixer_strobe_1_decision", mixer["decisions"][1], 0)
+    figure("mixer_noise_mv", 1e3 * mixer["noise"], 5)
+    figure("mixer_cpu_s", cpu_mixer, 1)
+
+    # step 1: the comparator behind its chopper
+    start = children_cpu()
+    comparator = comparator_step(header, netlist)
+    cpu_comparator = children_cpu() - start
+    for name, value in comparator.items():
+        figure(f"comparator_{name}", value)
+    figure("comparator_cpu_s", cpu_comparator, 1)
+
+    # step 3: the engine's RTL around the model, with this draw's figures
+    try:
+        from lecsam.model import run_cal_loop
+    except ImportError as error:
+        raise MeasureError("lecsam.model has no run_cal_loop, so the loop cannot run") from error
+    start = children_cpu()
+    caps = read_capacitances(netlist, corner_cap)
+    parameters, derived = loop_parameters(caps, mixer, comparator, vcm)
+    result = run_cal_loop(parameters, folder, "loop")
+    cpu_loop = children_cpu() - start
+    error = word_error(corner)
+    figure("loop_trim_scale", derived["trim_scale"], 5)
+    figure("loop_unit_offset_mv", 1e3 * parameters["unit_offset"])
+    figure("loop_fixed_offset_mv", 1e3 * parameters["fixed_offset"])
+    figure("loop_level16_mv", result["level16_mv"])
+    figure("loop_residual_mv", result["residual_mv"])
+    figure("loop_failures", result["failures"], 0)
+    figure("word_error_mv", error)
+    figure("code1", result["code1"], 0)
+    figure("code2", result["code2"], 0)
+    figure("final_code", result["final_code"], 0)
+    figure("cycles", result["cycles"], 0)
+    figure("residual_mv", result["residual_mv"] + error)
+    figure("loop_cpu_s", cpu_loop, 1)
+    print(f"CPU time of this run (seconds) = {children_cpu() + own_cpu():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"cal bench: {error}", file=sys.stderr)
+        sys.exit(1)
