@@ -108,11 +108,11 @@ SWEEP_JOBS := 3
 cal-sweep: $(CAL_CORNERS:%=cal-sweep-%)
 	python3 benches/sweep_record.py build/cal_sweep doc/cal_sweep.md $(CAL_CORNERS) \
 	  --title "Calibration sweep on transistors" --target cal-sweep --source "$(SWEEP_SOURCE)" \
-	  --command "signoff sim benches/cal_sweep.toml cal --samples 40 --corner CORNER"
+	  --command "signoff sim benches/cal_sweep.toml cal_transistor --samples 40 --corner CORNER"
 
 cal-sweep-%: build
 	@mkdir -p build/cal_sweep && git describe --always --dirty > build/cal_sweep/commit
-	signoff sim benches/cal_sweep.toml cal --corner $* --samples 40 -j $(SWEEP_JOBS) --out build/cal_sweep/$* \
+	signoff sim benches/cal_sweep.toml cal_transistor --corner $* --samples 40 -j $(SWEEP_JOBS) --out build/cal_sweep/$* \
 	  > build/cal_sweep/$*.log 2>&1 \
 	  || echo "signoff sim at $* exited with an error; its table is recorded as it stands"
 	tail -n 4 build/cal_sweep/$*.log

@@ -32,7 +32,7 @@ def progress(message):
     print(f"cal bench: {message}", file=sys.stderr, flush=True)
 
 
-def figure(name, value, digits=4):
+def figure(name, value, digits):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
@@ -73,27 +73,27 @@ def mixer_step(header, netlist):
     return fit
 
 
-def main():
+def calibration_steps(figure=figure):
+    """Steps 1 to 3 on the draw that signoff set up; figure(name, value, digits) prints each result"""
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     corner = environment("SIGNOFF_CORNER")
     corner_cap = environment("SIGNOFF_CAP")
     vcm = float(environment("SIGNOFF_VCM"))
     folder = environment("SIGNOFF_DIR")
-    print(SOURCES, file=sys.stderr, flush=True)
 
     # step 2: the driven mixer
     start = children_cpu()
     mixer = mixer_step(header, netlist)
     cpu_mixer = children_cpu() - start
     figure("mixer_pole", mixer["pole"], 5)
-    figure("mixer_level16_mv", 1e3 * mixer["level16"])
-    figure("mixer_level16_force8_mv", 1e3 * mixer["level16_force8"])
-    figure("mixer_level16_force7_mv", 1e3 * mixer["level16_force7"])
-    figure("mixer_step_mv", 1e3 * mixer["step"])
-    figure("mixer_kick_strobe_0_mv", 1e3 * mixer["kick_strobe_0"])
-    figure("mixer_kick_strobe_1_mv", 1e3 * mixer["kick_strobe_1"])
-    figure("mixer_kick_chop_mv", 1e3 * mixer["kick_chop"])
+    figure("mixer_level16_mv", 1e3 * mixer["level16"], 4)
+    figure("mixer_level16_force8_mv", 1e3 * mixer["level16_force8"], 4)
+    figure("mixer_level16_force7_mv", 1e3 * mixer["level16_force7"], 4)
+    figure("mixer_step_mv", 1e3 * mixer["step"], 4)
+    figure("mixer_kick_strobe_0_mv", 1e3 * mixer["kick_strobe_0"], 4)
+    figure("mixer_kick_strobe_1_mv", 1e3 * mixer["kick_strobe_1"], 4)
+    figure("mixer_kick_chop_mv", 1e3 * mixer["kick_chop"], 4)
     figure("mixer_strobe_0_decision", mixer["decisions"][0], 0)
     figure("mixer_strobe_1_decision", mixer["decisions"][1], 0)
     figure("mixer_noise_mv", 1e3 * mixer["noise"], 5)
@@ -104,7 +104,7 @@ def main():
     comparator = comparator_step(header, netlist)
     cpu_comparator = children_cpu() - start
     for name, value in comparator.items():
-        figure(f"comparator_{name}", value)
+        figure(f"comparator_{name}", value, 4)
     figure("comparator_cpu_s", cpu_comparator, 1)
 
     # step 3: the engine's RTL around the model, with this draw's figures
@@ -119,18 +119,24 @@ def main():
     cpu_loop = children_cpu() - start
     error = word_error(corner)
     figure("loop_trim_scale", derived["trim_scale"], 5)
-    figure("loop_unit_offset_mv", 1e3 * parameters["unit_offset"])
-    figure("loop_fixed_offset_mv", 1e3 * parameters["fixed_offset"])
-    figure("loop_level16_mv", result["level16_mv"])
-    figure("loop_residual_mv", result["residual_mv"])
+    figure("loop_unit_offset_mv", 1e3 * parameters["unit_offset"], 4)
+    figure("loop_fixed_offset_mv", 1e3 * parameters["fixed_offset"], 4)
+    figure("loop_level16_mv", result["level16_mv"], 4)
+    figure("loop_residual_mv", result["residual_mv"], 4)
     figure("loop_failures", result["failures"], 0)
-    figure("word_error_mv", error)
+    figure("word_error_mv", error, 4)
     figure("code1", result["code1"], 0)
     figure("code2", result["code2"], 0)
     figure("final_code", result["final_code"], 0)
     figure("cycles", result["cycles"], 0)
-    figure("residual_mv", result["residual_mv"] + error)
+    figure("residual_mv", result["residual_mv"] + error, 4)
     figure("loop_cpu_s", cpu_loop, 1)
+    return dict(result, residual_mv=result["residual_mv"] + error)
+
+
+def main():
+    print(SOURCES, file=sys.stderr, flush=True)
+    calibration_steps()
     print(f"CPU time of this run (seconds) = {children_cpu() + own_cpu():.2f}")
 
 
