@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from lecsam.calibration import (MID_CODE, fit_mixer, loop_parameters, model_level, read_schedule,
+from lecsam.calibration import (MID_CODE, fit_mixer, loop_parameters, mixer_readings, model_level, read_schedule,
                                 word_error)
 from lecsam.measure import MeasureError
 
@@ -147,3 +147,60 @@ def test_unknown_corner_fails():
     print("a corner with no recorded word error fails")
     with pytest.raises(MeasureError):
         word_error("nokit_corner")
+
+
+def test_mixer_keeps_the_offset_bench_drivers():
+    print("the mixer deck instantiates what the offset deck does, in the same order")
+
+    def instances(name):
+        with open(os.path.join(ROOT, "benches", name), encoding="utf-8") as handle:
+            netlist = handle.read().split("\n.control")[0].splitlines()
+        return [line.split()[0].lower() for line in netlist if line[:1].lower() in ("x", "v", "r", "c")]
+
+    assert instances("cal_mixer.sp") == instances("offset.sp")
+
+
+# Waveforms of the mixer deck: the pair held at each reading through phase 1 and moved by the share
+def waveforms(values, decisions, schedule=SCHEDULE, supply=1.2, delay=0.9e-9):
+    period = 10e-9
+    cycles = schedule["code"].size
+    time = np.arange(0, (cycles + 1) * period + 1.5e-9, 0.05e-9)
+    cycle = np.minimum((time // period).astype(int), cycles)
+    phase = time - cycle * period
+    shared = np.where(phase >= 6e-9, np.minimum(cycle + 1, cycles), cycle)
+    differential = np.asarray(values)[shared]
+    codes = np.append(schedule["code"], MID_CODE)[cycle]
+    strobed = np.append(schedule["strobe"], 0)[cycle] == 1
+    waves = {"time": time, "outp": 0.35 + 0.5 * differential, "outn": 0.35 - 0.5 * differential,
+             "vdd": np.full(time.size, supply)}
+    for bit in range(5):
+        waves[f"t{bit}"] = supply * ((codes >> bit) & 1)
+    waves["comp_en"] = supply * (strobed & (phase > 0.3e-9) & (phase < 5.3e-9))
+    waves["strobeb"] = supply * ~(strobed & (phase > delay) & (phase < 5.5e-9))
+    latched = np.zeros(time.size, dtype=bool)
+    for index, k in enumerate(np.nonzero(schedule["strobe"])[0]):
+        latched |= (cycle == k) & (phase > delay + 1e-9) & bool(decisions[index])
+    waves["q"] = supply * latched
+    waves["chop_n"] = supply * (1 - np.append(schedule["chop"], 1)[cycle])
+    return waves
+
+
+@pytest.mark.parametrize("decisions", [(1, 0), (0, 1)])
+def test_readings_at_the_strobe_place(decisions):
+    print(f"readings and decisions {decisions} of a synthetic mixer record")
+    values = readings(24e-3, 0.75, 1e-3, 1.1e-3, 1.07e-3, (0.02e-3, -2.1e-3), -0.6e-3)
+    found, latched, delay = mixer_readings(waveforms(values, decisions), SCHEDULE)
+    assert delay == pytest.approx(0.9e-9, abs=0.03e-9)
+    assert found == pytest.approx(values, abs=1e-12)
+    assert list(latched) == list(decisions)
+
+
+def test_unplanned_strobe_or_code_fails():
+    print("a strobe or a code where the schedule has none fails")
+    values = readings(24e-3, 0.75, 1e-3, 1.1e-3, 1.07e-3, (0.0, 0.0), 0.0)
+    other = dict(SCHEDULE, strobe=np.roll(SCHEDULE["strobe"], -1))
+    with pytest.raises(MeasureError, match="strobed"):
+        mixer_readings(waveforms(values, (1, 1), other), SCHEDULE)
+    other = dict(SCHEDULE, code=np.where(SCHEDULE["code"] == 31, 30, SCHEDULE["code"]))
+    with pytest.raises(MeasureError, match="codes"):
+        mixer_readings(waveforms(values, (1, 1), other), SCHEDULE)
