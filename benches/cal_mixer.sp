@@ -81,18 +81,21 @@ xdut inp inn vcm outp outn clk lo0 lo1 lo2 lo3 rst_n cal_mode
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
-* Start the output pair 24 mV above its common mode, differentially, so that the shares at code
-* 16 show a settling well above the simulator's noise for every level within the offset range.
-.ic v(outp)=0.355 v(outn)=0.331
+* Start the output pair 24 mV apart, so that the shares at code 16 show a settling well above
+* the simulator's noise for every level within the offset range. Its common mode starts 12 mV
+* above vcm, within 5 mV of where it settles at each corner: from 0.343 V it rose by 15 to 20 mV
+* over the first cycles, and its settling moved the differential readings by up to 18 uV.
+.ic v(outp)={vcm + 0.024} v(outn)={vcm}
 
 .control
 * Schedule, one entry a clock cycle. Four shares at code 16 give the pole and the level under
-* each forced word, a share at code 0 and one at code 31 the trim step, a strobe in chopper
-* state 0, an idle share, the chopper swap and a strobe in state 1 the kicks. The run ends at
-* the strobe place of the cycle after the last share.
-compose code values 16 16 16 16 0 31 16 16 16
-compose strobe values 0 0 0 0 0 0 1 0 1
-compose chop values 0 0 0 0 0 0 0 0 1
+* each forced word, a share at code 0 and one at code 31 the trim step, and a strobe in chopper
+* state 0, an idle share, the chopper swap and a strobe in state 1 the kicks. The swap moves the
+* pair as phi1 next rises, so it opens a cycle of its own with no strobe. The run ends at the
+* strobe place of the cycle after the last share.
+compose code values 16 16 16 16 0 31 16 16 16 16
+compose strobe values 0 0 0 0 0 0 1 0 0 1
+compose chop values 0 0 0 0 0 0 0 0 1 1
 let cycles = length(code)
 
 * Engine timing, as in benches/offset.sp: flops switch 0.29 ns after the clk source's rising
@@ -188,7 +191,7 @@ while line < 11
 end
 .endc
 
-.tran 0.5n 92n
+.tran 0.5n 102n
 .control
 save v(outp) v(outn) v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(q) v(strobeb) v(comp_en) v(chop_n) v(vdd)
 run

@@ -15,6 +15,10 @@ TOP_CODE = 31
 # settling limit). NOISE_FLOOR is the least residual assumed, since one degree of freedom can
 # come out near zero by chance.
 MAX_RESIDUAL = 20e-6
+
+# The chopper swap moves the held pair by about 2.8 mV as phi1 rises after it (0.6 to 1.5 ns
+# into the cycle at tt), so a cycle that opens with a swap is read late in phase 1.
+SWAP_READ = 4e-9
 NOISE_FLOOR = 2e-6
 SIGNAL_OVER_NOISE = 50
 
@@ -65,9 +69,14 @@ def mixer_readings(waves, schedule):
     instants = strobe_instants(time, waves["strobeb"], half, strobes, CLOCK_PERIOD)
     delay = float(np.median(instants - np.array(strobes) * CLOCK_PERIOD))
 
-    # readings, at the strobe itself where there is one
+    # readings at the strobe's place, at the strobe itself where there is one, and late in phase
+    # 1 in a cycle that opens with a chopper swap
     places = np.arange(cycles + 1) * CLOCK_PERIOD + delay
     places[strobes] = instants
+    swaps = np.nonzero(schedule["chop"][1:] != schedule["chop"][:-1])[0] + 1
+    if np.any(schedule["strobe"][swaps]):
+        raise MeasureError(f"the schedule strobes a cycle that opens with a chopper swap ({swaps.tolist()})")
+    places[swaps] = swaps * CLOCK_PERIOD + SWAP_READ
     readings = sample(time, differential, places)
     decisions = (sample(time, waves["q"], (np.array(strobes) + 1) * CLOCK_PERIOD - 1e-9) > half).astype(int)
     return readings, decisions, delay
@@ -92,7 +101,6 @@ def fit_mixer(readings, schedule):
     swap = np.zeros(cycles + 1, dtype=bool)
     swap[1:cycles] = chop[1:] != chop[:-1]
     even = np.arange(cycles) % 2 == 0
-
     # pole and levels at code 16 under each forced word
     plain = (code == MID_CODE) & (strobe == 0) & ~swap[1:]
     rows = np.nonzero(plain)[0]

@@ -61,8 +61,8 @@ def test_noise_within_floor():
 
 
 def test_settling_under_noise_fails():
-    print("a pair that starts at its level shows no settling to read")
-    flat = readings(0.99e-3, 0.75, 0.99e-3, 0.99e-3, 1.07e-3, (0.0, 0.0), 0.0)
+    print("a pair that starts at its level and a trim that barely moves it show nothing to read")
+    flat = readings(0.99e-3, 0.75, 0.99e-3, 0.99e-3, 1e-7, (0.0, 0.0), 0.0)
     with pytest.raises(MeasureError, match="under"):
         fit_mixer(flat, SCHEDULE)
 
@@ -91,7 +91,7 @@ def test_garbled_readings_fail():
     broken[4] = np.nan
     with pytest.raises(MeasureError):
         fit_mixer(broken, SCHEDULE)
-    one_word = dict(SCHEDULE, code=np.array([16, 0, 16, 0, 0, 31, 16, 16, 16]))
+    one_word = dict(SCHEDULE, code=np.where(np.arange(SCHEDULE["code"].size) % 2 == 1, 0, SCHEDULE["code"]))
     with pytest.raises(MeasureError):
         fit_mixer(values, one_word)
 
@@ -169,6 +169,11 @@ def waveforms(values, decisions, schedule=SCHEDULE, supply=1.2, delay=0.9e-9):
     phase = time - cycle * period
     shared = np.where(phase >= 6e-9, np.minimum(cycle + 1, cycles), cycle)
     differential = np.asarray(values)[shared]
+
+    # the swap moves the pair once more as phi1 rises, and it has settled by 1.5 ns
+    chop = np.append(schedule["chop"], schedule["chop"][-1])
+    opens_swap = (cycle > 0) & (chop[cycle] != chop[np.maximum(cycle - 1, 0)])
+    differential = differential + 2.8e-3 * (opens_swap & (phase < 1.5e-9))
     codes = np.append(schedule["code"], MID_CODE)[cycle]
     strobed = np.append(schedule["strobe"], 0)[cycle] == 1
     waves = {"time": time, "outp": 0.35 + 0.5 * differential, "outn": 0.35 - 0.5 * differential,
