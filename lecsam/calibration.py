@@ -101,8 +101,11 @@ def fit_mixer(readings, schedule):
     swap = np.zeros(cycles + 1, dtype=bool)
     swap[1:cycles] = chop[1:] != chop[:-1]
     even = np.arange(cycles) % 2 == 0
-    # pole and levels at code 16 under each forced word
+    # pole and levels at code 16 under each forced word. The first share starts from the
+    # operating point and left 13 to 27 uV off the recursion in the nominal runs at the three
+    # corners, against 2.5 uV for the others, so it gives no figure.
     plain = (code == MID_CODE) & (strobe == 0) & ~swap[1:]
+    plain[0] = False
     rows = np.nonzero(plain)[0]
     if rows.size < 4 or not even[rows].any() or even[rows].all():
         raise MeasureError(f"{rows.size} plain cycles at code 16, under one word only or fewer than 4")
@@ -125,7 +128,7 @@ def fit_mixer(readings, schedule):
     # each remaining cycle gives its level, strobe kick or swap kick
     level_of = {}
     kicks = {}
-    for k in range(cycles):
+    for k in range(1, cycles):
         if plain[k]:
             continue
         word = 8 if even[k] else 7

@@ -50,6 +50,15 @@ def test_known_figures(case):
     assert fit["kick_chop"] == pytest.approx(kick_chop, abs=1e-9)
 
 
+def test_first_share_gives_no_figure():
+    print("the share from the operating point does not enter the fit")
+    values = readings(24e-3, 0.7502, 0.92e-3, 1.06e-3, 1.07e-3, (0.02e-3, -2.1e-3), -0.64e-3)
+    values[0] += 0.5e-3
+    fit = fit_mixer(values, SCHEDULE)
+    assert fit["pole"] == pytest.approx(0.7502, abs=1e-9)
+    assert fit["level16"] == pytest.approx(0.99e-3, abs=1e-9)
+
+
 def test_noise_within_floor():
     print("fitting readings with 3 uV of seeded noise")
     clean = readings(24e-3, 0.75, 1e-3, 1.1e-3, 1.07e-3, (0.0, 0.0), 0.0)
