@@ -2,7 +2,6 @@
 """Calibration bench: comparator and mixer on transistors, engine and loop in the model"""
 
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -11,7 +10,7 @@ from lecsam.calibration import (fit_mixer, loop_parameters, mixer_readings, read
                                 word_error)
 from lecsam.decks import children_cpu, environment, own_cpu, run_ngspice  # noqa: E402
 from lecsam.measure import MeasureError, read_wrdata  # noqa: E402
-from lecsam.model import read_capacitances  # noqa: E402
+from lecsam.model import read_capacitances, read_figures  # noqa: E402
 
 COMPARATOR_DECK = "benches/cal_comparator.sp"
 MIXER_DECK = "benches/cal_mixer.sp"
@@ -25,7 +24,8 @@ SOURCES = """figure sources of this run:
   mixer_*                                                 transistors: benches/cal_mixer.sp on this draw
   comparator_*                                            transistors: benches/cal_comparator.sp on this draw
   word_error_mv                                           transistors: nominal circuit at this corner, weighting bench
-  residual_mv = loop_residual_mv + word_error_mv, since the draw's own weighting of the calibration word is not simulated"""
+  residual_mv = loop_residual_mv + word_error_mv, since the draw's own weighting of the calibration word is not simulated
+  the loop takes its kicks from the driven mixer (mixer_kick_*); comparator_kick_* are printed beside them"""
 
 
 def progress(message):
@@ -36,27 +36,12 @@ def figure(name, value, digits):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-def deck_figures(folder):
-    """The "name = number" lines that a deck printed to its log"""
-    with open(os.path.join(folder, "ngspice.log"), encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    figures = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
-        try:
-            figures[name] = float(value)
-        except ValueError as error:
-            raise MeasureError(f"{folder}/ngspice.log prints {name} = {value}, not a number") from error
-    return figures
-
-
 def comparator_step(header, netlist):
     """Step 1: thresholds, regeneration and window of the comparator behind its chopper"""
     folder = run_ngspice(COMPARATOR_DECK, "comparator", header, netlist)
-    figures = deck_figures(folder)
-    missing = [name for name in COMPARATOR_FIGURES if name not in figures]
-    if missing:
-        raise MeasureError(f"{COMPARATOR_DECK} printed no {', '.join(missing)}")
-    return {name: figures[name] for name in COMPARATOR_FIGURES + COMPARATOR_KICKS if name in figures}
+    with open(os.path.join(folder, "ngspice.log"), encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+    return read_figures(text, {name: float for name in COMPARATOR_FIGURES + COMPARATOR_KICKS})
 
 
 def mixer_step(header, netlist):
@@ -118,7 +103,8 @@ def calibration_steps(figure=figure):
     result = run_cal_loop(parameters, folder, "loop")
     cpu_loop = children_cpu() - start
     error = word_error(corner)
-    figure("loop_trim_scale", derived["trim_scale"], 5)
+    figure("loop_trim_scale_top", derived["trim_scale_top"], 5)
+    figure("loop_trim_scale_low", derived["trim_scale_low"], 5)
     figure("loop_unit_offset_mv", 1e3 * parameters["unit_offset"], 4)
     figure("loop_fixed_offset_mv", 1e3 * parameters["fixed_offset"], 4)
     figure("loop_level16_mv", result["level16_mv"], 4)

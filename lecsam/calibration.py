@@ -82,12 +82,21 @@ def mixer_readings(waves, schedule):
     return readings, decisions, delay
 
 
+def word8_shares(cycles):
+    """Cycles of a mixer deck whose share takes word 8.
+
+    The deck forces word 8 in even cycles and 7 in odd ones, and the decoder registers the
+    forced word, so a share takes the word forced in the cycle before it.
+    """
+    return np.arange(cycles) % 2 == 1
+
+
 def fit_mixer(readings, schedule):
     """Pole, levels, trim step and kicks from the readings of a mixer deck.
 
     The held output follows r[k+1] = a (r[k] + s[k]) + (1 - a) L(k) + h[k+1], with L(k) the
     level of the code and word shared in cycle k, s[k] the strobe's kick and h[k+1] the
-    chopper swap's kick at the start of cycle k + 1. The word is 8 in even cycles and 7 in odd
+    chopper swap's kick at the start of cycle k + 1. The word is 8 in odd cycles and 7 in even
     ones. The cycles at code 16 without strobe or swap give a, L8 and L7 by least squares; each
     other cycle then gives its one unknown. Returns a dict in volts.
     """
@@ -100,16 +109,17 @@ def fit_mixer(readings, schedule):
         raise MeasureError("the readings are not all finite")
     swap = np.zeros(cycles + 1, dtype=bool)
     swap[1:cycles] = chop[1:] != chop[:-1]
-    even = np.arange(cycles) % 2 == 0
+    word8 = word8_shares(cycles)
+
     # pole and levels at code 16 under each forced word. The first share starts from the
     # operating point and left 13 to 27 uV off the recursion in the nominal runs at the three
     # corners, against 2.5 uV for the others, so it gives no figure.
     plain = (code == MID_CODE) & (strobe == 0) & ~swap[1:]
     plain[0] = False
     rows = np.nonzero(plain)[0]
-    if rows.size < 4 or not even[rows].any() or even[rows].all():
+    if rows.size < 4 or not word8[rows].any() or word8[rows].all():
         raise MeasureError(f"{rows.size} plain cycles at code 16, under one word only or fewer than 4")
-    matrix = np.column_stack([readings[rows], even[rows].astype(float), (~even[rows]).astype(float)])
+    matrix = np.column_stack([readings[rows], word8[rows].astype(float), (~word8[rows]).astype(float)])
     solution, *_ = np.linalg.lstsq(matrix, readings[rows + 1], rcond=None)
     residual = readings[rows + 1] - matrix @ solution
     rms = float(np.sqrt(np.mean(residual ** 2)))
@@ -131,7 +141,7 @@ def fit_mixer(readings, schedule):
     for k in range(1, cycles):
         if plain[k]:
             continue
-        word = 8 if even[k] else 7
+        word = 8 if word8[k] else 7
         start = readings[k]
         if strobe[k] and code[k] == MID_CODE and not swap[k + 1]:
             kicks[("strobe", int(chop[k]))] = (readings[k + 1] - (1 - pole) * levels[word]) / pole - start
@@ -206,30 +216,41 @@ def model_level(parameters, code, word):
     return (charge["p"] / shared["p"] + 0.5 * fixed) - (charge["n"] / shared["n"] - 0.5 * fixed)
 
 
-def loop_parameters(caps, mixer, comparator, vcm, iterations=3):
+def loop_parameters(caps, mixer, comparator, vcm, iterations=6):
     """Model and loop parameters of one draw from its capacitances and its transistor figures.
 
-    The trim plates are scaled so that the model's mean step over codes 0 to 31 equals the
-    mixer's, the output load so that the model's pole equals the mixer's, and the fixed and
-    unit offsets so that the model's levels at code 16 under words 8 and 7 equal the mixer's.
+    The trim plates are scaled so that the model's jumps from code 16 to codes 0 and 31 equal
+    the mixer's, the most significant bit by one factor and the others by another, since the
+    step at the major carry from code 16 to code 15 sets the result of a search that ends
+    there. The output load is set so that the model's pole equals the mixer's, and the fixed
+    and unit offsets so that the model's levels at code 16 under words 8 and 7 equal the mixer's.
     Returns (parameters, derived figures).
     """
     from lecsam.model import model_parameters
 
     fit = {"pole": mixer["pole"], "gains": [(1.0, 0.0), (1.0, 0.0)], "offset": 0.0, "word_offset": 0.0,
            "latency": MODEL_LATENCY}
+    target = {"top": mixer["level16_force8"] - mixer["level0"], "low": mixer["level31"] - mixer["level16_force8"]}
+    if not (target["top"] > 0 and target["low"] > 0):
+        raise MeasureError(f"the mixer's jumps from code 16 to codes 0 and 31 are {-1e3 * target['top']:.3f} and "
+                           f"{1e3 * target['low']:.3f} mV, not of the trim's signs")
+    top_bit = np.arange(len(caps["trim_a"])) == len(caps["trim_a"]) - 1
+
     # trim plates and output load; the load follows the trim plates, so both are set in turn
-    scale = 1.0
+    scale = {"top": 1.0, "low": 1.0}
     for iteration in range(iterations + 1):
-        scaled = dict(caps, trim_a=scale * caps["trim_a"], trim_b=scale * caps["trim_b"])
+        factors = np.where(top_bit, scale["top"], scale["low"])
+        scaled = dict(caps, trim_a=factors * caps["trim_a"], trim_b=factors * caps["trim_b"])
         parameters, _ = model_parameters(scaled, fit, 1.0, vcm)
         parameters.update(fixed_offset=0.0, unit_offset=0.0)
         if iteration == iterations:
             break
-        step = (model_level(parameters, TOP_CODE, 8) - model_level(parameters, 0, 8)) / TOP_CODE
-        if not step > 0:
-            raise MeasureError(f"the model's trim step at these capacitances is {step * 1e3:.4g} mV")
-        scale *= mixer["step"] / step
+        middle = model_level(parameters, MID_CODE, 8)
+        jumps = {"top": middle - model_level(parameters, 0, 8), "low": model_level(parameters, TOP_CODE, 8) - middle}
+        for part in ("top", "low"):
+            if not jumps[part] > 0:
+                raise MeasureError(f"the model's trim at these capacitances jumps {jumps[part] * 1e3:.4g} mV")
+            scale[part] *= target[part] / jumps[part]
 
     # fixed and unit offsets: the levels are linear in both
     base = {word: model_level(parameters, MID_CODE, word) for word in (8, 7)}
@@ -248,4 +269,4 @@ def loop_parameters(caps, mixer, comparator, vcm, iterations=3):
     parameters["kick_strobe_1_mv"] = 1e3 * mixer["kick_strobe_1"]
     parameters["kick_chop_mv"] = 1e3 * mixer["kick_chop"]
     parameters["release_mv"] = 1e3 * mixer["level16_force8"]
-    return parameters, {"trim_scale": scale}
+    return parameters, {"trim_scale_top": scale["top"], "trim_scale_low": scale["low"]}

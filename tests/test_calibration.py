@@ -18,7 +18,8 @@ def readings(start, pole, level8, level7, step, kick_strobe, kick_chop, schedule
     code, strobe, chop = schedule["code"], schedule["strobe"], schedule["chop"]
     values = [start]
     for k in range(code.size):
-        level = (level8 if k % 2 == 0 else level7) + (code[k] - MID_CODE) * step
+        # the deck forces word 8 in even cycles, and a share takes the word forced a cycle before
+        level = (level8 if (k - 1) % 2 == 0 else level7) + (code[k] - MID_CODE) * step
         held = values[-1] + (kick_strobe[chop[k]] if strobe[k] else 0.0)
         after = pole * held + (1 - pole) * level
         if k + 1 < code.size and chop[k + 1] != chop[k]:
@@ -128,12 +129,15 @@ COMPARATOR = {"threshold_0_mv": 1.5, "threshold_1_mv": -1.3, "decision_1mv_ns": 
 def test_loop_parameters_reproduce_the_mixer(levels):
     print(f"model levels, step and pole from the mixer figures {levels}")
     mixer = {"pole": 0.7502, "level16_force8": levels[0], "level16_force7": levels[1], "step": 1.07e-3,
+             "level0": levels[0] - 17.10e-3, "level31": levels[0] + 16.08e-3,
              "kick_strobe_0": 0.02e-3, "kick_strobe_1": -2.1e-3, "kick_chop": -0.6e-3}
     parameters, derived = loop_parameters(capacitances(), mixer, COMPARATOR, 0.35)
     assert model_level(parameters, MID_CODE, 8) == pytest.approx(levels[0], abs=1e-9)
     assert model_level(parameters, MID_CODE, 7) == pytest.approx(levels[1], abs=1e-9)
-    step = (model_level(parameters, 31, 8) - model_level(parameters, 0, 8)) / 31
-    assert step == pytest.approx(1.07e-3, rel=1e-4)
+    assert model_level(parameters, 0, 8) == pytest.approx(levels[0] - 17.10e-3, abs=1e-8)
+    assert model_level(parameters, 31, 8) == pytest.approx(levels[0] + 16.08e-3, abs=1e-8)
+    carry = model_level(parameters, MID_CODE, 8) - model_level(parameters, 15, 8)
+    assert carry == pytest.approx(17.10e-3 - 16.08e-3, abs=1e-8)
     shared = parameters["unit_p"].sum() + parameters["trim_a"].sum()
     held = parameters["pair_p"] + parameters["load_p"]
     assert held / (held + shared) == pytest.approx(0.7502, abs=1e-9)
@@ -141,13 +145,13 @@ def test_loop_parameters_reproduce_the_mixer(levels):
     assert parameters["kick_strobe_1_mv"] == pytest.approx(-2.1)
     assert parameters["release_mv"] == pytest.approx(1e3 * levels[0])
     assert parameters["input_amplitude"] == 0.0
-    assert derived["trim_scale"] > 0
+    assert derived["trim_scale_top"] > 0 and derived["trim_scale_low"] > 0
 
 
 def test_loop_parameters_need_the_comparator():
     print("a comparator figure left out fails")
     mixer = {"pole": 0.75, "level16_force8": 1e-3, "level16_force7": 1e-3, "step": 1.07e-3,
-             "kick_strobe_0": 0.0, "kick_strobe_1": 0.0, "kick_chop": 0.0}
+             "level0": -16e-3, "level31": 17e-3, "kick_strobe_0": 0.0, "kick_strobe_1": 0.0, "kick_chop": 0.0}
     with pytest.raises(KeyError):
         loop_parameters(capacitances(), mixer, {"threshold_0_mv": 0.0}, 0.35)
 

@@ -70,8 +70,9 @@ microvolt, since the 9.5 MHz word's mean weight is 0.0007.
 
 | Corner | word_error_mv |
 |---|---|
-| tt | -0.0651 |
-| slow | -0.0116 |
+| tt | -0.0175 |
+| slow | -0.0122 |
+| fast | -0.0234 |
 
 ## Figures
 
