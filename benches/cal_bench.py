@@ -24,7 +24,7 @@ SOURCES = """figure sources of this run:
   mixer_*                                                 transistors: benches/cal_mixer.sp on this draw
   comparator_*                                            transistors: benches/cal_comparator.sp on this draw
   word_error_mv                                           transistors: nominal circuit at this corner, weighting bench
-  residual_mv = loop_residual_mv + word_error_mv, since the draw's own weighting of the calibration word is not simulated
+  residual_mv is loop_residual_mv plus word_error_mv, since the draw's own weighting of the calibration word is not simulated
   the loop takes its kicks from the driven mixer (mixer_kick_*); comparator_kick_* are printed beside them"""
 
 

@@ -21,27 +21,34 @@ its decks (`lecsam/decks.py`).
 
 The mixer deck repeats the drivers of the offset bench in the same order, so every block of the
 mixer keeps the draw it has in the decks of the whole circuit. Its output pair starts 24 mV
-above its common mode and runs nine cycles:
+apart with its common mode 12 mV above vcm, near where it settles, and runs ten cycles:
 
-| Cycles | Code | Strobe | Chopper | Read |
+| Cycles | Code | Strobe | Chopper | Gives |
 |---|---|---|---|---|
-| 0 to 3 | 16 | | straight | pole and the levels at code 16 under each forced word |
+| 0 | 16 | | straight | nothing: the first share starts from the operating point |
+| 1 to 3 | 16 | | straight | pole and the levels at code 16 under words 8 and 7 |
 | 4 | 0 | | straight | level at code 0 |
 | 5 | 31 | | straight | level at code 31 |
-| 6 | 16 | straight | straight | strobe kick, chopper straight |
-| 7 | 16 | | straight | |
-| 8 | 16 | swapped | swapped from the start of the cycle | chopper swap kick, then strobe kick, chopper swapped |
+| 6 | 16 | yes | straight | strobe kick, chopper straight |
+| 7 | 16 | | straight | chopper swap kick, with the reading of cycle 8 |
+| 8 | 16 | | swapped from the start of the cycle | pole and levels, with cycles 1 to 3 |
+| 9 | 16 | yes | swapped | strobe kick, chopper swapped |
 
 The held output is read at the strobe's place in phase 1 of every cycle. It follows
 
     r[k+1] = a (r[k] + s[k]) + (1 - a) L(k) + h[k+1]
 
 where L(k) is the level of the code and word shared in cycle k, s[k] the kick of a strobe in
-cycle k and h[k+1] that of a chopper swap at the start of cycle k + 1. The word is 8 in even
-cycles and 7 in odd ones. A least-squares fit over the four plain cycles gives a, L8 and L7,
-and each other cycle then gives its own unknown. The trim step is (L31 - L0) / 31. Because each
-jump is read from one share, the step depends on the pole: an error of 0.003 in a moves the step
-by about 1.2 %.
+cycle k and h[k+1] that of a chopper swap at the start of cycle k + 1. The deck forces word 8 in
+even cycles, and the decoder registers the forced word, so the shares of odd cycles take word 8.
+A least-squares fit over the plain cycles at code 16 gives a, L8 and L7, and each other cycle
+then gives its own unknown. Because each jump is read from one share, the levels at codes 0 and
+31 depend on the pole: an error of 0.003 in a moves the mean step by about 1.2 %.
+
+The chopper swap moves the pair by 1.2 to 3.6 mV as phi1 next rises (0.6 to 1.5 ns into the
+cycle at tt), so the swap opens a cycle of its own with no strobe, read late in phase 1 (4 ns).
+In the engine the swap comes 19 shares before the next strobe, which leaves less than 0.02 mV
+of it there.
 
 The run fails when the fit at code 16 leaves more than 20 uV rms, when the settling at code 16
 or a jump spans less than 50 times the noise (the fit's residual, at least 2 uV), when the
@@ -55,11 +62,11 @@ model so that it reproduces the mixer's figures:
 
 | Model parameter | Set from |
 |---|---|
-| trim plates a and b | scaled so that the model's mean step over codes 0 to 31 equals the mixer's |
+| trim plates a and b | the top bit and the four others each scaled by one factor, so that the model's jumps from code 16 to codes 0 and 31 equal the mixer's, and with them the step at the major carry from code 16 to 15 |
 | output load | the mixer's pole (as `model_parameters` does with the block run's pole) |
 | fixed and unit offsets | the mixer's levels at code 16 under words 8 and 7 |
 | thresholds, regeneration, window | step 1 |
-| kicks | step 2 |
+| kicks | step 2, since it holds the whole mixer; step 1's kicks are printed beside them |
 | release level | the level at code 16 under word 8 (the state of reset) |
 
 The calibration word weights the units' offsets differently from the 9.5 MHz word (design
@@ -81,11 +88,11 @@ microvolt, since the 9.5 MHz word's mean weight is 0.0007.
 | cycles, code1, code2, final_code | model loop |
 | residual_mv | model loop plus word_error_mv (cal_residual, cal_residual_stretch) |
 | loop_residual_mv, loop_level16_mv, loop_failures | model loop |
-| loop_trim_scale, loop_unit_offset_mv, loop_fixed_offset_mv | model parameters of the draw |
+| loop_trim_scale_top, loop_trim_scale_low, loop_unit_offset_mv, loop_fixed_offset_mv | model parameters of the draw |
 | word_error_mv | transistors, nominal circuit of the corner, weighting bench |
 | mixer_pole, mixer_level16_mv, mixer_level16_force8_mv, mixer_level16_force7_mv, mixer_step_mv | transistors, step 2 |
 | mixer_kick_strobe_0_mv, mixer_kick_strobe_1_mv, mixer_kick_chop_mv, mixer_strobe_0_decision, mixer_strobe_1_decision, mixer_noise_mv | transistors, step 2 |
-| comparator_threshold_0_mv, comparator_threshold_1_mv, comparator_decision_1mv_ns, comparator_decision_tau_ns, comparator_window_ns | transistors, step 1 |
+| comparator_threshold_0_mv, comparator_threshold_1_mv, comparator_decision_1mv_ns, comparator_decision_tau_ns, comparator_window_ns, comparator_kick_strobe_0_mv, comparator_kick_strobe_1_mv, comparator_kick_chop_mv | transistors, step 1 |
 | comparator_offset_mv, comparator_residue_mv | transistors, step 1 (comparator_offset_sigma, chopper_residue) |
 | mixer_cpu_s, comparator_cpu_s, loop_cpu_s | CPU time of each step |
 
