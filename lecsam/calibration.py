@@ -174,11 +174,11 @@ def fit_mixer(readings, schedule):
 # Loop parameters
 
 # Output offset under the 9.5 MHz word less that under the alternating calibration word, in mV,
-# on the nominal circuit at each corner (`signoff sim benches/weighting.toml weighting --corner
-# CORNER --samples 0` on the commit "Nominal calibration at every corner beside the cal bench's
-# steps", read by the weighting bench's settled fit). The loop's draws do not simulate their own
-# units' weighting, so the bench adds the corner's value to the loop's residual. The model's own
-# part is below a microvolt, since the 9.5 MHz word's mean weight is 0.0007.
+# on the nominal circuit at each corner: `signoff sim benches/weighting.toml weighting --corner
+# CORNER --samples 0` on the present circuit, read by the weighting bench's settling fit (design
+# note on the weighting bench's window). The loop's draws do not simulate their own units'
+# weighting, so the bench adds the corner's value to the loop's residual. The model's own part
+# is below a microvolt, since the 9.5 MHz word's mean weight is 0.0007.
 WORD_ERROR_MV = {"tt": -0.0175, "slow": -0.0122, "fast": -0.0234}
 
 MODEL_LATENCY = 1
