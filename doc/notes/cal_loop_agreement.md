@@ -15,7 +15,7 @@ block fit of the whole circuit gives +1.258 mV.
 Two errors of a few tens of microvolts at the trial. The mixer fit took the share of cycle k
 under the word forced in cycle k, but the decoder registers the forced word, so a share takes
 the word forced a cycle earlier and the levels under words 8 and 7 were swapped. The level the
-engine strobes after a share of word 7 was therefore 16 uV low in the model. The trim plates were
+engine strobes after a share of word 7 was therefore about 20 uV low in the model ((1 - a) / (1 + a) of the 0.158 mV between the two levels). The trim plates were
 scaled by one factor to the mean step over codes 0 to 31, which left the step at the major carry
 from code 16 to code 15 at 1.070 mV in the model, against 1.022 mV on transistors.
 
