@@ -108,3 +108,32 @@ engine in d_cosim (`benches/cal.sp`, read by `benches/calibration_post.py`) on t
 circuit, and then steps 1 to 3 on the same circuit. Its rows ask for the transistor run within
 300 cycles and ±2 mV, for the same pass results and final code in both (code_mismatches = 0),
 and for the two residuals within 0.3 mV of each other.
+
+## Results
+
+These runs were made on this branch from the commit "Cal bench: the decoder registers the
+forced word" on, whose later commits change no figure. They are `signoff sim` runs, not a CI run.
+
+`signoff sim signoff/lecsam.toml cal_nominal --corner CORNER`, one corner at a time:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| transistor_cycles and model_cycles | 173, 173 | 173, 173 | 173, 173 |
+| transistor code1, code2, final code | 14, 14, 15 | 15, 14, 15 | 14, 14, 15 |
+| model code1, code2, final code | 14, 14, 15 | 15, 14, 15 | 14, 14, 15 |
+| transistor_residual_mv | +0.0654 | -0.0290 | +0.1607 |
+| model_residual_mv (loop, word error) | +0.0596 (+0.0771, -0.0175) | -0.0264 (-0.0142, -0.0122) | +0.1482 (+0.1716, -0.0234) |
+| residual_difference_mv | -0.0058 | +0.0026 | -0.0125 |
+| CPU seconds: transistor run, mixer, comparator | 641.9, 34.5, 10.8 | 653.2, 44.1, 12.7 | 628.7, 32.1, 10.4 |
+
+`signoff sim signoff/lecsam.toml cal --corner tt --samples 10 -j 1`, and `--samples 3` at slow
+and fast: every draw took 173 cycles and released code 15, and the residuals were
+
+| Corner | Draws | residual_mv | comparator_offset_mv, sigma | CPU seconds a draw |
+|---|---|---|---|---|
+| tt | 1 to 10 | -0.1855 to +0.2483 | 1.03 | 41.2 to 50.4 |
+| slow | 1 to 3 | -0.1270 to -0.0671 | 1.44 | 45.7 to 56.6 |
+| fast | 1 to 3 | -0.0604 to +0.2485 | 1.13 | 45.1 to 48.6 |
+
+Of each draw's CPU time the mixer deck took 30 to 44 s, the comparator deck 10 to 13 s and the
+loop less than 0.2 s. The 40 draws at each corner have not been run.
