@@ -45,6 +45,12 @@ A least-squares fit over the plain cycles at code 16 gives a, L8 and L7, and eac
 then gives its own unknown. Because each jump is read from one share, the levels at codes 0 and
 31 depend on the pole: an error of 0.003 in a moves the mean step by about 1.2 %.
 
+A strobe kick here is the whole step that the strobe leaves in the next reading: the
+regeneration pulls the pair towards its decision (-0.107 mV after a high decision in the nominal
+run at tt) and the comparator's reset at the end of phase 1 pushes it back (+0.31 mV, shared
+onward), so the net kick is a few microvolts. That net step is what the model needs, since it
+adds the kick to the held pair before its next share.
+
 The chopper swap moves the pair by 1.2 to 3.6 mV as phi1 next rises (0.6 to 1.5 ns into the
 cycle at tt), so the swap opens a cycle of its own with no strobe, read late in phase 1 (4 ns).
 In the engine the swap comes 19 shares before the next strobe, which leaves less than 0.02 mV
