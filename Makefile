@@ -21,7 +21,7 @@ help:
 	@echo "make mos-count    MOS count of every block"
 	@echo "make crossings    each block's shortest bench at the corner crossings, gain, codes, comparator and trim at slow with vcm 0.30 and 0.40 V, to doc/crossings.md (-j4 runs them side by side)"
 	@echo "make weighting    offset weighting of the calibration word, 40 draws at tt"
-	@echo "make cal-sweep    calibration rows on 40 draws at tt, slow and fast, to doc/cal_sweep.md (-j3 runs the corners side by side)"
+	@echo "make cal-sweep    calibration on transistors and on the cal bench, 40 draws at tt, slow and fast, to doc/cal_sweep.md (-j3 runs the corners side by side)"
 	@echo "make clean        remove build/"
 
 # build everything and run the typical-corner gain bench with its spectrum plot
@@ -109,13 +109,22 @@ cal-sweep: $(CAL_CORNERS:%=cal-sweep-%)
 	python3 benches/sweep_record.py build/cal_sweep doc/cal_sweep.md $(CAL_CORNERS) \
 	  --title "Calibration sweep on transistors" --target cal-sweep --source "$(SWEEP_SOURCE)" \
 	  --command "signoff sim benches/cal_sweep.toml cal_transistor --samples 40 --corner CORNER"
+	for corner in $(CAL_CORNERS); do \
+	  python3 benches/cal_compare.py build/cal_sweep/$$corner build/cal_sweep/bench_$$corner --corner $$corner \
+	    --transistor-bench cal_transistor >> doc/cal_sweep.md || exit 1; \
+	done
 
+# the transistor draws of a corner, then the cal bench on the same seeds
 cal-sweep-%: build
 	@mkdir -p build/cal_sweep && git describe --always --dirty > build/cal_sweep/commit
 	signoff sim benches/cal_sweep.toml cal_transistor --corner $* --samples 40 -j $(SWEEP_JOBS) --out build/cal_sweep/$* \
 	  > build/cal_sweep/$*.log 2>&1 \
 	  || echo "signoff sim at $* exited with an error; its table is recorded as it stands"
 	tail -n 4 build/cal_sweep/$*.log
+	signoff sim signoff/lecsam.toml cal --corner $* --samples 40 -j $(SWEEP_JOBS) --out build/cal_sweep/bench_$* \
+	  > build/cal_sweep/bench_$*.log 2>&1 \
+	  || echo "the cal bench at $* exited with an error; its draws are compared as they stand"
+	tail -n 4 build/cal_sweep/bench_$*.log
 
 # each block's shortest bench at the corner crossings, no mismatch, outside CI; gain, codes,
 # the comparator and the trim DAC also run at slow with the input common mode at both ends of its range

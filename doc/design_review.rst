@@ -447,3 +447,60 @@ test in the last column.
      - low
      - The benches count the DDS phase in whole steps of 2 pi / 200.
      - ``model_agreement``
+
+Review of the calibration loop
+------------------------------
+
+The engine was run around the model's loop (the loop bench of the logic bench) and the cal
+bench's blocks were measured on transistors. Each case below came from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A comparator offset of +9 mV with a total of +1 mV ends with code1 = 15 and code2 = 0
+       and leaves +2.5 mV. Pass 2 sees the total plus twice the comparator offset, which lies
+       beyond the trim's range of about ±15 mV. The plan's grid of totals to ±14 mV and
+       comparator offsets to ±9 mV needs about ±32 mV.
+     - high
+     - None yet. Both passes stay inside the range wherever the mixer's own offset plus the
+       comparator's stays within it, and the worst residual found there is 0.698 mV. The grid
+       needs a sixth trim bit or a comparator offset held to a few mV (design note on the trim
+       range against the comparator offset). The 72 cases are listed misses of the loop bench
+       and stand on the open list.
+     - Loop bench, ``tests/cases/logic_listed_misses.txt``; ``cal_residual`` on every draw
+   * - C2
+     - Totals of +25 and +40 mV, beyond the bottom of the range, end at code 1 and not 0.
+     - low
+     - None yet. Passes at 0 and 0 cannot tell a null below half a step from one above it, and
+       releasing 0 would cost up to a step inside the range (design note on the final code at
+       the bottom of the range). The 6 cases are listed misses.
+     - Loop bench
+   * - C3
+     - With the kit's cell models at zero delay, the synthesized netlist ran a cycle early and
+       missed cal_mode changes 5 and 0.5 ns before the release edge.
+     - low
+     - The netlist runs with the cells' typical delays from an SDF that OpenSTA writes (design
+       note on the gate-level clock race). The RTL was right.
+     - Loop bench on the netlist (``logic_bench``)
+   * - C4
+     - The chopper's straight and crossed switches conduct together for about 0.6 ns at a swap,
+       which moves the held pair by 1.2 to 3.6 mV.
+     - low
+     - None needed: 19 shares follow the swap before pass 2's first strobe, which leaves less
+       than 0.02 mV of it. The cal bench measures the kick and the model carries it.
+     - ``cal_nominal_codes`` and ``cal_nominal_agreement`` at tt, slow and fast
+   * - C5
+     - The weighting bench averaged its levels while the output pair was still settling from
+       its state at release (64.8 mV at tt, 415 mV at fast), and read -0.300 mV at fast where a
+       settling fit gives -0.023 mV.
+     - medium
+     - The reading fits the settling (design note on the weighting window). `make weighting`
+       was not rerun, so its 40-draw record is from the old reading.
+     - ``tests/test_weighting_reading.py``
