@@ -69,7 +69,7 @@ def main():
     seeds = sorted(set(transistor) | set(bench))
     print(f"cal_compare: {len(transistor)} transistor runs, {len(bench)} cal bench runs", file=sys.stderr)
 
-    # one row a seed, a run without figures shown as failed
+    # one row a seed; a run that lacks any of the four figures is a failed draw
     lines = ["| Draw | code1 (tr / cal) | code2 (tr / cal) | final (tr / cal) | residual mV (tr / cal) |",
              "|---|---|---|---|---|"]
     columns = {"transistors": [[], [], [], []], "cal bench": [[], [], [], []]}
@@ -78,7 +78,8 @@ def main():
         for index in range(4):
             pair = []
             for label, runs in (("transistors", transistor), ("cal bench", bench)):
-                value = runs.get(seed, [None] * 4)[index]
+                figures = runs.get(seed, [None] * 4)[:4]
+                value = None if None in figures else figures[index]
                 if value is None:
                     pair.append("failed")
                 else:
