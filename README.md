@@ -25,21 +25,23 @@ codes into the one that centres the output offset.
 ## Results
 
 The figures of the CI rows come from the CI run (`.ci/run` in a fresh clone with an empty HOME)
-of commit eec6792, "Design review rows of the repaired array", on 2026-12-25. It ended SIGNOFF
-OPEN for lecsam, with every miss on the list of open items, and SIGNOFF PASS for lecsam_array,
-and exited 0. The commits after eec6792 change documents, plots and the wording of the open
-items only. Every bench of `signoff/lecsam.toml` that holds the mixing array simulates its
-extracted netlist, with the other blocks' schematics on transistors with the kit's models; the
-comparator and chopper benches hold no array (bench table below). `signoff/lecsam_array.toml`
-simulates the extracted array alone. The model's figures come from the real-number model with
-the capacitances of the extracted array and the parameters of a block run of the whole circuit
-at the same corner. Runs without a sample number are the nominal circuit, with no mismatch.
+of commit c0bd401, "Cal sweep comparison: a draw that lacks a figure counts as failed in every
+column; tests", on 2026-12-26. It ended SIGNOFF OPEN for lecsam, with every miss on the list of
+open items, and SIGNOFF PASS for lecsam_array, and exited 0. The commits after c0bd401 change
+documents and the list of open items only. Every bench of `signoff/lecsam.toml` that holds the
+mixing array simulates its extracted netlist, with the other blocks' schematics on transistors
+with the kit's models; the comparator bench and the cal bench's comparator step hold no array
+(bench table below). `signoff/lecsam_array.toml` simulates the extracted array alone. The
+model's figures come from the real-number model with the capacitances of the extracted array
+and the parameters of a block run of the whole circuit at the same corner. Runs without a sample
+number are the nominal circuit, with no mismatch.
 
-The calibration rows are too long for CI on transistors (design note on the cost of the
-calibration rows). Their figures come from `make cal-sweep` on commit e05c4ef, which is older
-than both rounds of repairs of the drawn array, and the sweep has not been run on the present
-circuit. CI keeps the engine in the loop on transistors with one nominal calibration at tt
-(cal_nominal).
+The calibration rows are judged on every draw by the cal bench: the comparator and the mixer on
+transistors, and the engine's RTL around the model set up with their figures (Design, below).
+The cal_nominal bench runs the whole circuit's calibration with the engine at tt, slow and fast
+beside it. Outside CI, `make cal-sweep` ran the 40 transistor draws at tt on this circuit
+(`doc/cal_sweep.md`): 173 cycles in each, residuals of -0.059 to +0.956 mV, against -0.270 to
++0.248 mV from the cal bench on the same seeds.
 
 The offset bench reads the total from the settled level at code 16 less the comparator's
 threshold, which it takes from the comparator's decisions against its input at each strobe of a
@@ -59,13 +61,14 @@ window).
 | static_linearity | at most 1.5 %FS | 0.031 % tt, 0.242 % slow, 0.035 % fast | extracted array | codes, tt, slow, fast |
 | power | at most 1.0 mW at tt | 0.466 mW | extracted array | gain, tt |
 | offset_before_cal | within ±14 mV | -0.70 to +3.44 mV at -40 C, -2.63 to +3.43 mV at 85 C | extracted array | offset, tt at 1.08 V, draws 1 to 40 at each temperature |
-| cal_cycles | at most 300 | 173 in each of 120 draws | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), draws 1 to 40 at tt, slow and fast |
-| cal_residual | within ±2 mV | -0.916 to +0.207 mV tt, +0.005 to +0.125 mV slow, -0.903 to +0.293 mV fast | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
-| cal_residual_stretch | within ±1 mV | as cal_residual: -0.916 mV at the worst (tt sample 10) | extracted array, before the repairs | cal (`make -j3 cal-sweep` on commit e05c4ef), as above |
+| cal_cycles | at most 300 | 173 in each of 120 draws | model loop with the engine's RTL, figures of the extracted array and the schematics on transistors | cal, draws 1 to 40 at tt, slow and fast |
+| cal_residual | within ±2 mV | -0.270 to +0.248 mV tt, -0.224 to +0.075 mV slow, -0.613 to +0.543 mV fast | as cal_cycles | cal, as above |
+| cal_residual_stretch | within ±1 mV (stretch) | as cal_residual: -0.613 mV at the worst (fast sample 29) | as cal_cycles | cal, as above |
 | hr3 | at least 28 dB | 34.64 dB tt, 34.66 dB slow, 34.63 dB fast | model | model, 500 draws at each corner, worst of 24 input phases |
 | hr3_stretch | at least 34 dB (stretch) | as hr3 | model | as hr3 |
 | model_agreement | within ±0.5 dB | +0.008 dB tt, +0.010 dB slow, +0.009 dB fast (model -6.139, -6.245 and -6.084 dB) | model against the extracted array | model, tt, slow, fast |
-| logic_reset | 0 outputs | 0 | RTL | logic (Icarus) |
+| logic_reset | 0 outputs | 0 | RTL and synthesized netlist | logic (Icarus) |
+| logic_bench | 0 failed checks | 0 of 37190 checks, with 156 listed misses (listed) and 258 stretch misses | RTL and synthesized netlist around the model | logic (Icarus, poles of tt, slow and fast) |
 | flow_route | 0 violations | 0 | routed engine | flow (stock OpenROAD flow, slow and fast) |
 | flow_setup | at least 0 ns | 1.839 ns | routed engine | flow, worst of slow and fast with a 5 % derate |
 | flow_hold | at least 0 ns | 0.195 ns | routed engine | flow, as above |
@@ -74,21 +77,24 @@ window).
 | trim_dnl | at most 0.5 LSB | 0.050 LSB (tt, the worst) | extracted array | trim, as above |
 | trim_range | at least 15.5 mV | 16.233 mV (fast, the least) | extracted array | trim, as above |
 | comparator_decisions | 0 wrong at ±0.5 mV | 0 at tt, slow and fast (delay 1218, 2294 and 866 ps) | schematic | comparator, tt, slow, fast |
-| chopper_residue | within ±0.3 mV | -0.074 to +0.057 mV tt, -0.056 to +0.076 mV slow, -0.076 to +0.116 mV fast | schematic | chopper, draws 1 to 40 at tt, slow and fast |
-| comparator_offset_sigma | sigma at most 3 mV | 1.37 mV tt, 0.94 mV slow, 2.42 mV fast | schematic | chopper, as above |
+| chopper_residue | within ±0.3 mV | -0.037 to +0.037 mV tt, -0.037 to +0.060 mV slow, -0.061 to +0.084 mV fast | schematic | cal (step 1), draws 1 to 40 at tt, slow and fast |
+| comparator_offset_sigma | sigma at most 3 mV | 1.37 mV tt, 0.93 mV slow, 2.44 mV fast | schematic | cal (step 1), as above |
 | array_linearity | at most 1.5 %FS | 0.036 % tt, 0.208 % slow, 0.046 % fast | extracted array alone | array_codes, tt, slow, fast (`signoff/lecsam_array.toml`) |
-| cal_nominal_cycles (own) | at most 300 | 173 | extracted array | cal_nominal, tt, no mismatch (codes 14 and 14, final code 15) |
-| cal_nominal_residual (own) | within ±2 mV | +0.065 mV | extracted array | cal_nominal, as above |
+| cal_nominal_cycles (own) | at most 300 | 173 at tt, slow and fast | extracted array | cal_nominal, no mismatch (codes 14 and 14, 15 and 14, 14 and 14; final code 15 at each corner) |
+| cal_nominal_residual (own) | within ±2 mV | +0.065 mV tt, -0.029 mV slow, +0.161 mV fast | extracted array | cal_nominal, as above |
+| cal_nominal_codes (own) | 0 codes apart | 0 at tt, slow and fast | model loop against the extracted array | cal_nominal, as above |
+| cal_nominal_agreement (own) | within ±0.3 mV | -0.006 mV tt, +0.003 mV slow, -0.013 mV fast (model loop +0.060, -0.026 and +0.148 mV) | model loop against the extracted array | cal_nominal, as above |
 | output_pole (own) | 0.74 to 0.76 | 0.7502 tt, 0.7520 slow, 0.7474 fast | extracted array | codes, tt, slow, fast |
 | share_gate_gap (own) | at least 50 ps | 150.3 ps tt, 251.6 ps slow, 100.8 ps fast | extracted array | switches, tt, slow, fast |
 | supply_rejection (own) | at least 40 dB | 40.51 dB tt, 39.56 dB slow (unmet, listed), 40.45 dB fast, each at the 99 MHz tone | extracted array | ripple, tt, slow, fast |
 | supply_balance (own) | at least 60 dB | 64.32 dB tt, 63.16 dB slow, 64.63 dB fast (49 MHz tone) | extracted array | ripple, as above |
 | sampling_time_constant (own) | at most 0.75 ns at slow | 0.738 ns at vcm 0.30 V, 0.810 ns at 0.35 V, 1.019 ns at 0.40 V (unmet, listed) | extracted array | switches, slow at vcm 0.30, 0.35 and 0.40 V |
 | share_time_constant (own) | at most 0.5 ns at slow | 0.282, 0.376 and 0.591 ns at vcm 0.30, 0.35 and 0.40 V (unmet at 0.40 V, listed) | extracted array | switches, as above |
-| cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV) | schematic array, before the repairs | weighting (`make weighting` on the commit "Add make crossings and make weighting"), draws 1 to 40 at tt; not in CI |
-| logic_bench | | not built yet | | |
+| cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV), read while the pair still settled from release (listed) | schematic array, before the repairs | weighting (`make weighting` on the commit "Add make crossings and make weighting"), draws 1 to 40 at tt; not in CI |
 
-The planted faults of the same run are caught at every corner: `unit8_polarity_line` (codes,
+The planted faults of the same run are caught: `final_rounding_plus_one` (the final code
+rounded with +1 in place of +2, logic, 2316 failed checks against none) and, at every corner,
+`unit8_polarity_line` (codes,
 static_linearity 6.674 to 6.679 %FS against 1.5 %FS), `unit8_plates_open` (unit 8's plates left
 unconnected in the layout, model, hr3 27.03 to 27.11 dB against 28 dB) and
 `array_unit8_share_track` (array_codes, array_linearity 7.063 to 7.067 %FS against 1.5 %FS).
@@ -105,14 +111,6 @@ least 16.200 mV, conversion gain -6.304 to -6.177 dB and power at most 0.570 mW 
 chopper's two rows are judged over mismatch draws, so none is judged at these nominal runs; its
 nominal offset was within ±0.052 mV and its residue within ±0.051 mV there. The crossings have
 not been run on the present circuit. The vcm cases are described under Ports.
-
-The calibration rows come from `make -j3 cal-sweep` on commit e05c4ef, "Give the calibration
-sweep's draws a 60-minute run limit", which ran the cal bench on 40 mismatch draws at each of
-tt, slow and fast, on the extracted array and the other blocks' schematics, and wrote
-`doc/cal_sweep.md`. Every draw of the 120 gave a figure, and every row was met: ready rose 173
-cycles after release in each, and the residual offset, read as the mean over two LO periods with
-the 9.5 MHz word running, lay within -0.916 mV (tt sample 10) and +0.293 mV (fast sample 17).
-It ran on the circuit before the repairs of the drawn array, and its figures are that circuit's.
 
 ![Output of the gain bench at tt and its spectrum](doc/gain_spectrum.png)
 
@@ -174,7 +172,7 @@ signed off. SIGNOFF OPEN means that every miss is on the list of open items in
 | `make` | lists the targets |
 | `make build` | netlists the leaf cells, compiles the calibration engine and the model, and draws the array |
 | `make all` | builds, runs the gain bench at tt and plots its spectrum to `doc/gain_spectrum.png` |
-| `make test` | runs the unit tests of the measurement code, the engine's Icarus testbench and `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/` |
 | `make layout-plot` | draws `doc/array_layout.png` from the array's GDS (needs `PYTHON_EXE` with the klayout module) |
 | `make flow` | takes the calibration engine through the stock OpenROAD flow to a routed GDS in `build/flow` |
 | `make flow-plot` | draws `doc/engine_layout.png` from the engine's GDS (needs `PYTHON_EXE` with the klayout module) |
@@ -182,7 +180,7 @@ signed off. SIGNOFF OPEN means that every miss is on the list of open items in
 | `make mos-count` | prints the MOS count of each block |
 | `make crossings` | runs each block's shortest bench at the corner crossings, and gain and codes at slow with vcm at 0.30 and 0.40 V, and writes `doc/crossings.md` |
 | `make weighting` | runs the weighting bench of the calibration word, 40 draws at tt |
-| `make cal-sweep` | runs the cal bench on 40 draws at tt, slow and fast (about 1250 CPU-minutes) and writes `doc/cal_sweep.md` |
+| `make cal-sweep` | runs the whole circuit's calibration on 40 draws at tt, slow and fast (about 1250 CPU-minutes), then the cal bench on the same seeds, and writes `doc/cal_sweep.md` |
 
 `.ci/run` installs the Python packages, runs `make test` and prints the CPU time of each bench
 (the sum of the runs' own user and system time, which each deck prints at its end through
@@ -230,6 +228,31 @@ switches and the comparator behind the chopper. Unit mismatch is drawn from the 
 matching (1 % at 1 um², 0.123 % on the 8.16 um plate) with fixed seeds. The model bench takes HR3
 as the worst of 24 input phases for each of 500 draws and gives the 1st percentile (`doc/model.md`).
 
+The cal bench judges the calibration rows on every draw in CI (`doc/cal_bench.md`). For each
+corner and draw it measures on transistors the comparator behind its chopper (the threshold in
+each chopper state, the regeneration and the reading window) and the mixer without its engine
+for ten cycles (the pole, the levels at code 16 under words 8 and 7, the jumps to codes 0 and 31,
+and the kicks of the strobe and the chopper swap). It then runs the engine's RTL in Icarus around
+the model set up with those figures, and prints the cycles, the pass results, the final code and
+the residual under the 9.5 MHz word. The draw's own weighting of the calibration word is not
+simulated: the model carries its capacitances and the fitted unit offset, and the bench adds the
+nominal circuit's word error of the corner (-0.0175, -0.0122 and -0.0234 mV at tt, slow and
+fast) and says so in its output. ngspice assigns mismatch in instance order. The mixer deck keeps
+the instances of the whole circuit in their order, as the offset bench does, but the comparator
+deck holds fewer, so the two block runs of draw n are a fair sample of the population and not the
+whole circuit's draw n. The cal_nominal bench runs the whole circuit's calibration with the engine
+in d_cosim at each corner beside the cal bench's steps on the same circuit, and asks for the same
+pass results and final code and residuals within 0.3 mV. Outside CI, `make cal-sweep` sets the
+transistor draws beside the cal bench's on the same seeds (`doc/cal_sweep.md`).
+
+The logic bench runs the engine around the model's loop in Icarus, on the RTL and on the netlist
+of the flow's synthesis step with the kit's cell models and typical delays (`doc/cal_loop.md`):
+totals across ±14 mV in fine steps at comparator offsets up to ±9 mV and at the poles of the
+three corners, totals beyond the trim's range, cal_mode and trim_in loads, resets in the middle of
+each pass, and cal_mode and trim_in moving around the release. Failed checks listed in
+`tests/cases/logic_listed_misses.txt` are printed and counted apart as listed misses; every other
+failed check counts in logic.failures.
+
 ![Model output spectrum, 2^16 cycles](doc/model_spectrum.png)
 
 The calibration engine is synthesized to sg13g2_stdcell and placed and routed by the stock
@@ -252,16 +275,17 @@ bench wrote in the CI run of eec6792: 421 cells in a 167.8 um square die.
 | codes | `benches/codes.sp` | whole circuit with the engine | worst_deviation_pct and the weight of each code, from two cycles a code |
 | offset | `benches/offset.sp` | whole circuit, the engine's cells driven from the bench (`spice/lecsam_driven.spice`) | total_mv, level16_mv and threshold_mv from one trim ramp from code 31 to code 0 and the settled level at code 16 after it |
 | ripple | `benches/ripple.sp` | whole circuit with the engine | for 2, 49 and 99 MHz on vdd through package and bond wire: the pin ripple, the differential output at its alias per volt and in dB, supply_rejection_db |
-| cal_nominal | `benches/cal.sp` | whole circuit with the engine, once at tt with no mismatch | cycles, residual_mv, code1, code2, pre_offset_mv |
+| cal | `benches/cal_bench.py` with `benches/cal_comparator.sp` and `benches/cal_mixer.sp` | comparator and chopper, then the mixer without its engine (`spice/lecsam_driven.spice`), on transistors; the engine's RTL in Icarus around the model | cycles, residual_mv, code1, code2, final_code (model loop); the `mixer_*` and `comparator_*` figures, with comparator_offset_mv and comparator_residue_mv (transistors); word_error_mv (`doc/cal_bench.md`) |
+| cal_nominal | `benches/cal_nominal.py` with `benches/cal.sp` | whole circuit with the engine, no mismatch, beside the cal bench's steps on the same circuit | transistor_*, model_*, code_mismatches, residual_difference_mv |
 | trim | `benches/trim.sp` | array, trim, clock generator, input mux, chopper and comparator | every level of the 32 codes, step_mv, min_step_mv, max_step_mv, dnl_max, range_mv |
 | switches | `benches/switches.sp` | array, trim, clock generator, input mux, chopper and comparator | sample_tau_ns at the top of the swing (vcm + 0.1 V), share_tau_ns timed from the unit's own share gate, share_gap_ps from the share gates falling to phi1 rising |
 | comparator | `benches/comparator.sp` | clock generator, chopper and comparator, with MIM units and output pair | wrong_decisions at ±0.5 mV, delay_ps |
-| chopper | `benches/chopper.sp` | as comparator | offset_mv in each chopper state, residue_mv |
-| logic | `benches/logic_reset.sh` | engine RTL in Icarus | unknown_outputs after reset |
+| logic | `benches/logic_bench.py` | engine RTL, and its netlist from the flow's synthesis step with the kit's cell models and typical delays, in Icarus around the model's loop | failures, listed_misses, checks, stretch_misses, unknown_outputs after reset (`doc/cal_loop.md`) |
 | model | `benches/model_bench.py` with `benches/model_block.sp`, `benches/gain.sp` | the model in Verilator; the whole circuit for the block run and the transistor gain | gain_db, transistor_gain_db, gain_error_db, hr3_p1_db and the model's parameters (`doc/model.md`) |
 | flow | `flow/run_flow.sh` | engine RTL through the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns, worst of slow and fast |
 | array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | array, trim, clock generator, input mux, chopper and comparator | worst_deviation_pct, the phase edges |
-| cal | `benches/cal.sp`, in `benches/cal_sweep.toml` | whole circuit with the engine | as cal_nominal, 40 draws at each corner |
+| cal_transistor | `benches/cal.sp`, in `benches/cal_sweep.toml` | whole circuit with the engine | cycles, residual_mv, code1, code2, code_final, 40 draws at each corner |
+| chopper | `benches/chopper.sp`, in `benches/crossings.toml` | as comparator | offset_mv in each chopper state, residue_mv |
 | weighting | `benches/weighting.sp`, in `benches/weighting.toml` | whole circuit with the engine | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |
 
 Every bench that holds the array simulates its extracted netlist, from `signoff run` and `signoff
@@ -276,9 +300,9 @@ and resolve late or the wrong way at slow with vcm 0.40 V (design note on the co
 common mode of 0.40 V). The chopper bench also sets a charge tolerance of 1e-15, without which
 about one draw in 50 stopped with a time step too small. The comparator and
 chopper benches drive the comparator as the circuit does, from a retained output pair that takes
-the sampled charge each cycle, with the strobe from the clock generator. The residual of the cal
-bench is read with the 9.5 MHz word running, as the mean over two whole LO periods that start 15
-cycles after ready. The offset bench reads the comparator's threshold from its decisions against
+the sampled charge each cycle, with the strobe from the clock generator. The residual of a calibration
+is read with the 9.5 MHz word running, as the mean over two whole LO periods that start 15
+cycles after ready, on transistors and in the cal bench's model loop alike. The offset bench reads the comparator's threshold from its decisions against
 its input at each strobe of a trim ramp from code 31 to code 0, from an output pair started
 24 mV high. It fails when the ramp does not bracket the threshold, when the bracket is wider
 than 2.4 mV, or when the settled level after the ramp does not fit a first-order settling within
@@ -288,39 +312,43 @@ so far has a note in `doc/notes`.
 
 ## Cost
 
-The CI run above took 446.3 CPU-minutes (user and system time of every process it started, from
-the shell's own account) and 74 minutes on eight cores, alone on the machine. Each deck prints
+The CI run above took 441.5 CPU-minutes (user and system time of every process it started, from
+the shell's own account) and 78 minutes on eight cores, alone on the machine. Each deck prints
 its own run's user and system time at its end (`benches/cpu_time.sh`), the command benches print
 that of the programs they start, and `.ci/run` sums these by bench (`benches/cpu_report.py`).
-The run of 559198b, before this round of repairs and without the model and the flow, is beside it:
+The run of eec6792, before the cal bench, is beside it:
 
-| Configuration and bench | Runs | CPU-minutes, eec6792 | CPU-minutes, 559198b |
+| Configuration and bench | Runs | CPU-minutes, c0bd401 | CPU-minutes, eec6792 |
 |---|---|---|---|
-| lecsam cal_nominal | 1 | 11.3 | 10.0 |
-| lecsam chopper | 120 | 76.5 | 47.8 |
-| lecsam codes | 3 | 12.4 | 13.4 |
-| lecsam comparator | 3 | 3.0 | 2.3 |
-| lecsam fault unit8_polarity_line, codes | 3 | 12.2 | 10.7 |
-| lecsam fault unit8_plates_open, model | 3 | 38.6 | |
-| lecsam flow | 1 | 2.2 | |
-| lecsam gain | 3 | 34.3 | 35.3 |
-| lecsam logic | 1 | 0.0 | 0.0 |
-| lecsam model | 3 | 44.2 | |
-| lecsam offset | 80 | 153.5 | 146.3 |
-| lecsam ripple | 3 | 20.0 | 16.6 |
-| lecsam switches | 6 (3 before) | 2.0 | 0.4 |
-| lecsam trim | 3 | 18.8 | 17.1 |
-| lecsam_array array_codes | 3 | 6.6 | 6.8 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 7.6 | 6.9 |
-| all benches | | 443.1 | 313.7 |
-| whole CI run, every process | | 446.3 | 316.1 |
+| lecsam cal | 120 | 94.7 | |
+| lecsam cal_nominal | 3 (1 before) | 31.8 | 11.3 |
+| lecsam chopper | 0 (120 before) | | 76.5 |
+| lecsam codes | 3 | 11.3 | 12.4 |
+| lecsam comparator | 3 | 2.7 | 3.0 |
+| lecsam fault final_rounding_plus_one, logic | 1 | 1.1 | |
+| lecsam fault unit8_plates_open, model | 3 | 34.4 | 38.6 |
+| lecsam fault unit8_polarity_line, codes | 3 | 10.6 | 12.2 |
+| lecsam flow | 1 | 2.0 | 2.2 |
+| lecsam gain | 3 | 31.0 | 34.3 |
+| lecsam logic | 1 | 1.1 | 0.0 |
+| lecsam model | 3 | 37.6 | 44.2 |
+| lecsam offset | 80 | 134.6 | 153.5 |
+| lecsam ripple | 3 | 16.2 | 20.0 |
+| lecsam switches | 6 | 1.7 | 2.0 |
+| lecsam trim | 3 | 15.1 | 18.8 |
+| lecsam_array array_codes | 3 | 6.1 | 6.6 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.1 | 7.6 |
+| all benches | | 438.1 | 443.1 |
+| whole CI run, every process | | 441.5 | 446.3 |
 
-The run is within the 500 CPU-minutes budgeted for CI. The model bench and its fault simulate
-the transistor gain again at every corner (about 12 CPU-minutes a run of the 14 it takes), and
-the chopper bench grew by 60 % with its 0.05 ns step cap and wider fine ramps. The run is over
-the 240 CPU-minutes that would let CI pass on a machine with two cores, and that gap stays on
-the list of open items. The attempts to cut the benches' cycles are recorded in the design note
-on the CI's CPU budget.
+The run is within the 500 CPU-minutes budgeted for CI. The cal bench's 120 draws cost 45 to
+51 CPU-seconds each, 34 to 38 of them in the driven mixer's ten cycles and 10 to 12 in the
+comparator's single-strobe runs; the chopper bench, whose rows the cal bench now carries, is gone
+from CI. The benches that did not change took 8 to 12 % less than in the run of eec6792, so part
+of the difference between the two runs is the machine and not the benches. The run is over the
+240 CPU-minutes that would let CI pass on a machine with two cores, and that gap stays on the
+list of open items. The attempts to cut the benches' cycles are recorded in the design note on
+the CI's CPU budget.
 
 Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:
 an analysis pinned to a core that a busy loop also held printed 102.4 s against 51.2 s of user
@@ -330,13 +358,19 @@ and system time (`tests/cases/analysis_time.sp`, run as its first lines say).
 
 Each item below also stands in `signoff/pending`, which CI prints.
 
-- The self-checking logic bench around the model's loop, on the RTL and on the synthesized
-  netlist, and the logic fault.
-- The calibration rows in CI. cal_cycles and cal_residual are judged on 120 transistor draws in
-  `make cal-sweep`, which is too long for CI. Its tables come from commit e05c4ef, before both
-  rounds of repairs of the drawn array, and the sweep has not been run on the present circuit.
-  CI runs one nominal calibration at tt (cal_nominal), which keeps the engine in the loop on
-  transistors.
+- The loop bench's listed misses (`tests/cases/logic_listed_misses.txt`), which stay in the bench
+  and are printed in each run but do not count in logic.failures. In 72 cases a comparator
+  offset of +5.1 or ±9 mV, with a total of the same sign, puts pass 2 beyond the trim's range,
+  since pass 2 sees the total plus twice the comparator offset; the residual is then 2.2 to
+  5.1 mV. The specification's totals of ±14 mV with comparator offsets of ±9 mV need about twice
+  the trim range (design note on the trim range against the comparator offset). In 6 cases a
+  total beyond the bottom of the range ends at code 1 and not 0 (design note on the final code at
+  the bottom of the range). Each appears once on the RTL and once on the netlist.
+- The transistor sweep of the calibration at slow and fast. `make cal-sweep` ran at tt alone on
+  the present circuit (`doc/cal_sweep.md`), where one draw of 40 left +0.956 mV, a tail that the
+  cal bench does not give (design note on the cal bench against the transistor sweep).
+- The 40-draw record of `make weighting`, read before its reading was repaired (design note on
+  the weighting window), and not rerun.
 - The project's own script for LU.b and the wide-line spacing rules, which the specification
   asks for. It is not written: the sign-off DRC runs the kit's deck, which checks both rules,
   and the project writes no second check of a rule that its sign-off checks.
@@ -352,7 +386,7 @@ Each item below also stands in `signoff/pending`, which CI prints.
   share time constant).
 - The trim step at the ends of the vcm range. It follows vcm, the trim DAC's reference, and at
   slow leaves its 1.0 to 1.2 mV at vcm 0.30 and 0.40 V (Ports, above).
-- The CPU budget of a two-core machine: CI took 446.3 CPU-minutes, against 240 (Cost, above).
+- The CPU budget of a two-core machine: CI took 441.5 CPU-minutes, against 240 (Cost, above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.80 mV at the tt
   step of 1.070 mV plus up to 0.085 step of settling, against its 1 mV, and the calibration

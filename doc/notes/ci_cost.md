@@ -107,6 +107,14 @@ more a cycle. The six draws of attempt 5, two at a time on the same shared machi
 
 ## Where it stands
 
+The CI run of commit c0bd401, with the cal bench, in a fresh clone with an empty HOME on a
+machine that ran nothing else, took 441.5 CPU-minutes and 78 minutes on eight cores, and exited
+0. The cal bench took 94.7 CPU-minutes for its 120 draws and the nominal calibrations at three
+corners 31.8, while the chopper bench (76.5) and the single nominal calibration at tt (11.3) left
+CI. The benches that did not change took 8 to 12 % less than in the run of eec6792 below, so the
+two runs differ by the machine as well. The README's Cost section gives the table. The gap to the
+240 CPU-minutes of a two-core machine is 202.
+
 The CI run of commit eec6792 ("Design review rows of the repaired array"), in a fresh clone with
 an empty HOME on a machine that ran nothing else, took 446.3 CPU-minutes and 74 minutes on eight
 cores, and exited 0. It adds the model bench and its fault (44.2 and 38.6 CPU-minutes, each run
