@@ -309,21 +309,9 @@ def model_parameters(caps, fit, tone_peak, vcm, trim_code=16):
 # Model runs
 
 def run_model(binary, parameters, folder, name):
-    """Run the model binary on a parameter file written from parameters, and read its record.
-
-    Lists are written one value a line, unit plates counted from 1 and trim bits from 0; text
-    values are written as they are. The record is the model's output file, read as numbers.
-    """
+    """Run the model binary on a parameter file written from parameters, and read its record"""
     path = os.path.join(folder, f"{name}.par")
-    with open(path, "w", encoding="utf-8") as handle:
-        for key, value in parameters.items():
-            if isinstance(value, (list, np.ndarray)):
-                for index, item in enumerate(value):
-                    handle.write(f"{key}{index + (1 if key.startswith('unit') else 0)} {item:.12g}\n")
-            elif isinstance(value, str):
-                handle.write(f"{key} {value}\n")
-            else:
-                handle.write(f"{key} {value:.12g}\n")
+    write_parameters(parameters, path)
     output = os.path.join(folder, f"{name}.txt")
     result = subprocess.run([binary, f"+parameters={path}", f"+output={output}"], cwd=folder,
                             capture_output=True, text=True, check=False)
