@@ -10,7 +10,7 @@ from lecsam.calibration import (fit_mixer, loop_parameters, mixer_readings, read
                                 word_error)
 from lecsam.decks import children_cpu, environment, own_cpu, run_ngspice  # noqa: E402
 from lecsam.measure import MeasureError, read_wrdata  # noqa: E402
-from lecsam.model import read_capacitances, read_figures  # noqa: E402
+from lecsam.model import read_capacitances, read_figures, run_cal_loop  # noqa: E402
 
 COMPARATOR_DECK = "benches/cal_comparator.sp"
 MIXER_DECK = "benches/cal_mixer.sp"
@@ -93,10 +93,6 @@ def calibration_steps(figure=figure):
     figure("comparator_cpu_s", cpu_comparator, 1)
 
     # step 3: the engine's RTL around the model, with this draw's figures
-    try:
-        from lecsam.model import run_cal_loop
-    except ImportError as error:
-        raise MeasureError("lecsam.model has no run_cal_loop, so the loop cannot run") from error
     start = children_cpu()
     caps = read_capacitances(netlist, corner_cap)
     parameters, derived = loop_parameters(caps, mixer, comparator, vcm)
