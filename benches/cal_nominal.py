@@ -2,7 +2,6 @@
 """Nominal calibration on transistors against the cal bench's steps on the same circuit"""
 
 import os
-import re
 import subprocess
 import sys
 
@@ -12,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from cal_bench import calibration_steps  # noqa: E402
 from lecsam.decks import children_cpu, environment, own_cpu, run_ngspice  # noqa: E402
 from lecsam.measure import MeasureError  # noqa: E402
+from lecsam.model import read_figures  # noqa: E402
 
 TRANSISTOR_FIGURES = ("cycles", "residual_mv", "code1", "code2", "code_final")
 MODEL_NAMES = {"cycles": "model_cycles", "residual_mv": "model_residual_mv", "code1": "model_code1",
@@ -42,13 +42,7 @@ def transistor_calibration(header, netlist):
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"calibration_post failed: {result.stderr.strip()[-400:]}")
-    figures = {}
-    for name in TRANSISTOR_FIGURES:
-        match = re.search(rf"^{name} = (\S+)$", result.stdout, re.MULTILINE)
-        if not match:
-            raise MeasureError(f"calibration_post printed no {name}")
-        figures[name] = float(match.group(1))
-    return figures
+    return read_figures(result.stdout, {name: float for name in TRANSISTOR_FIGURES})
 
 
 def main():

@@ -15,12 +15,12 @@ TOP_CODE = 31
 # settling limit). NOISE_FLOOR is the least residual assumed, since one degree of freedom can
 # come out near zero by chance.
 MAX_RESIDUAL = 20e-6
+NOISE_FLOOR = 2e-6
+SIGNAL_OVER_NOISE = 50
 
 # The chopper swap moves the held pair by about 2.8 mV as phi1 rises after it (0.6 to 1.5 ns
 # into the cycle at tt), so a cycle that opens with a swap is read late in phase 1.
 SWAP_READ = 4e-9
-NOISE_FLOOR = 2e-6
-SIGNAL_OVER_NOISE = 50
 
 
 def read_schedule(path):
