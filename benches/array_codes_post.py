@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Static code weights of the mixing array against the ideal weight line"""
+"""Static code weights of the mixing array against the ideal weights scaled by their least-squares gain"""
 
 import os
 import sys

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Static code weights against the ideal weight line"""
+"""Static code weights against the ideal weights scaled by their least-squares gain"""
 
 import os
 import sys

@@ -363,6 +363,12 @@ runs at slow. Each case below was worked through with those runs.
        ``supply_balance`` to 59.65 dB. The rest of the path runs through the PMOS wells and the
        gating logic of the array (design note on the supply ripple bench). Listed as unmet.
      - ``supply_rejection`` and ``supply_balance``, now at tt, slow and fast in CI
+   * - A13
+     - The README quoted static_linearity and array_linearity as deviations from the ideal
+       weights, but the benches first fit a least-squares gain.
+     - low
+     - The README states the reading; the gain error shows in the conversion gain.
+     - Reading of the README
 
 Review of the repaired array
 ----------------------------

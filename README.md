@@ -92,6 +92,10 @@ window).
 | share_time_constant (own) | at most 0.5 ns at slow | 0.282, 0.376 and 0.591 ns at vcm 0.30, 0.35 and 0.40 V (unmet at 0.40 V, listed) | extracted array | switches, as above |
 | cal_word_error (own) | sigma at most 0.12 mV | 0.038 mV (mean -0.066 mV), read while the pair still settled from release (listed) | schematic array, before the repairs | weighting (`make weighting` on the commit "Add make crossings and make weighting"), draws 1 to 40 at tt; not in CI |
 
+static_linearity and array_linearity are the worst deviation of the 16 code weights from the ideal
+weights scaled by their least-squares gain (line_gain), in % of the scaled span, so the static gain
+error is not in them and shows in the conversion gain.
+
 The planted faults of the same run are caught: `final_rounding_plus_one` (the final code
 rounded with +1 in place of +2, logic, 2316 failed checks against none) and, at every corner,
 `unit8_polarity_line` (codes,
@@ -144,7 +148,8 @@ supply ripple reaches both outputs alike (design note on the drawn mixing array)
 Every row is judged with vcm at 0.35 V. The benches at slow with vcm at 0.30 and 0.40 V
 (`make crossings` on commit 9a3443f, before the output pair and the comparator's latch were
 redrawn) bound the range around it, as the table of the crossings shows. The conversion gain
-(-6.168 and -6.322 dB) and the static codes (0.177 and 0.359 %FS) hold at both ends. The
+(-6.168 and -6.322 dB) and the static codes (0.177 and 0.359 %FS against the ideal weights scaled
+by their least-squares gain) hold at both ends. The
 sampling time constant meets its 0.75 ns budget only up to 0.32 V, and the share time constant
 its 0.5 ns budget only up to about 0.38 V (0.591 ns at 0.40 V, switches bench on commit 1e2aa9c),
 both listed. The comparator decides within its strobe at 0.40 V since its NOR latch was widened
@@ -272,7 +277,7 @@ bench wrote in the CI run of eec6792: 421 cells in a 167.8 um square die.
 | Bench | Deck | Circuit | Prints |
 |---|---|---|---|
 | gain | `benches/gain.sp` | whole circuit with the engine | conv_gain_db, power_mw |
-| codes | `benches/codes.sp` | whole circuit with the engine | worst_deviation_pct and the weight of each code, from two cycles a code |
+| codes | `benches/codes.sp` | whole circuit with the engine | worst_deviation_pct against the ideal weights scaled by their least-squares gain, line_gain and the weight of each code, from two cycles a code |
 | offset | `benches/offset.sp` | whole circuit, the engine's cells driven from the bench (`spice/lecsam_driven.spice`) | total_mv, level16_mv and threshold_mv from one trim ramp from code 31 to code 0 and the settled level at code 16 after it |
 | ripple | `benches/ripple.sp` | whole circuit with the engine | for 2, 49 and 99 MHz on vdd through package and bond wire: the pin ripple, the differential output at its alias per volt and in dB, supply_rejection_db |
 | cal | `benches/cal_bench.py` with `benches/cal_comparator.sp` and `benches/cal_mixer.sp` | comparator and chopper, then the mixer without its engine (`spice/lecsam_driven.spice`), on transistors; the engine's RTL in Icarus around the model | cycles, residual_mv, code1, code2, final_code (model loop); the `mixer_*` and `comparator_*` figures, with comparator_offset_mv and comparator_residue_mv (transistors); word_error_mv (`doc/cal_bench.md`) |
@@ -283,7 +288,7 @@ bench wrote in the CI run of eec6792: 421 cells in a 167.8 um square die.
 | logic | `benches/logic_bench.py` | engine RTL, and its netlist from the flow's synthesis step with the kit's cell models and typical delays, in Icarus around the model's loop | failures, listed_misses, checks, stretch_misses, unknown_outputs after reset (`doc/cal_loop.md`) |
 | model | `benches/model_bench.py` with `benches/model_block.sp`, `benches/gain.sp` | the model in Verilator; the whole circuit for the block run and the transistor gain | gain_db, transistor_gain_db, gain_error_db, hr3_p1_db and the model's parameters (`doc/model.md`) |
 | flow | `flow/run_flow.sh` | engine RTL through the stock OpenROAD flow | route_violations, setup_slack_ns, hold_slack_ns, worst of slow and fast |
-| array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | array, trim, clock generator, input mux, chopper and comparator | worst_deviation_pct, the phase edges |
+| array_codes | `benches/array_codes.sp`, in `signoff/lecsam_array.toml` | array, trim, clock generator, input mux, chopper and comparator | worst_deviation_pct against the ideal weights scaled by their least-squares gain, line_gain, the phase edges |
 | cal_transistor | `benches/cal.sp`, in `benches/cal_sweep.toml` | whole circuit with the engine | cycles, residual_mv, code1, code2, code_final, 40 draws at each corner |
 | chopper | `benches/chopper.sp`, in `benches/crossings.toml` | as comparator | offset_mv in each chopper state, residue_mv |
 | weighting | `benches/weighting.sp`, in `benches/weighting.toml` | whole circuit with the engine | error_mv, the output offset under the 9.5 MHz word less that under the calibration word |

@@ -177,7 +177,9 @@ the settling pole of the output pair there (0.750 at tt with the present output 
 takes each two-cycle code's final value from that pole, using the sample before the code as well. The two estimates of a
 code differ by at most 0.089 %FS at tt, 1.044 %FS at slow and 0.121 %FS at fast
 (settle_spread_pct). The bench costs 78 clock cycles, 131 s of CPU at tt, 158 s at slow and
-137 s at fast.
+137 s at fast. array_linearity, like static_linearity of the codes bench, is the worst deviation
+of the 16 code weights from the ideal weights scaled by their least-squares gain (line gain), in
+% of the scaled span, so the static gain error is not in it.
 
 ## Clock phases on the drawn load
 

@@ -37,8 +37,8 @@ bench now runs 91 cycles at 288 to 301 s a draw. Every wait of pass 1 is the lea
 settling bound, so no shorter schedule is left.
 
 Attempt 3 keeps the figure within the bench's own spread: static_linearity at tt reads 0.0389 %FS
-from 86 cycles with the extracted array, and the estimates of each two-cycle code agree within
-0.024 %FS. The planted circuit fault reruns the same bench, so it gains as much again.
+(against the ideal weights scaled by their least-squares gain) from 86 cycles with the extracted
+array, and the estimates of each two-cycle code agree within 0.024 %FS. The planted circuit fault reruns the same bench, so it gains as much again.
 
 Attempt 7 moves the chopper's figures by less than one fine step (62.5 uV): at fast, draws 1 to
 4 gave offsets of -1.283, 0.230, 0.719 and 2.905 mV with the old ramps and -1.280, 0.244, 0.751

@@ -49,6 +49,8 @@ array (the circuits of commit 1e2aa9c) gave:
 | slow | 0.7520 | 0.494 step | 0.2423 |
 | fast | 0.7474 | 0.500 step | 0.0353 |
 
+worst_deviation_pct is taken against the ideal weights scaled by their least-squares gain.
+
 The row output_pole (0.74 to 0.76 at every corner) holds the pole from now on. A first cut with
 28.66 um plates gave 0.7474, 0.7493 and 0.7446, and the plates were enlarged by 0.8 % to centre
 the pole. The trim step is the trim charge over the capacitance that the units reset each cycle,

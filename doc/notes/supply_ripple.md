@@ -251,7 +251,7 @@ The other checks were run on A and B together only, and all of them hold:
 
 | Check | Command | Result |
 |---|---|---|
-| array_linearity | `signoff sim signoff/lecsam_array.toml array_codes --corner tt,slow,fast -j 2` | 0.1267, 0.2671, 0.1205 %FS at tt, slow, fast |
+| array_linearity | `signoff sim signoff/lecsam_array.toml array_codes --corner tt,slow,fast -j 2` | 0.1267, 0.2671, 0.1205 %FS at tt, slow, fast, against the ideal weights scaled by their least-squares gain (line gain, next row) |
 | line gain | same run | 0.9749, 0.9722, 0.9605 |
 | sampling_time_constant | `signoff sim signoff/lecsam.toml switches --corner slow -j 2` | 0.729, 0.800, 1.004 ns at vcm 0.30, 0.35, 0.40 V |
 | share_time_constant | same run | 0.106, 0.186, 0.400 ns |
