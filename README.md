@@ -28,7 +28,10 @@ The figures of the CI rows come from the CI run (`.ci/run` in a fresh clone with
 of commit c0bd401, "Cal sweep comparison: a draw that lacks a figure counts as failed in every
 column; tests", on 2026-12-26. It ended SIGNOFF OPEN for lecsam, with every miss on the list of
 open items, and SIGNOFF PASS for lecsam_array, and exited 0. The commits after c0bd401 change
-documents and the list of open items only. Every bench of `signoff/lecsam.toml` that holds the
+documents, the list of open items, and how the model, cal and cal_nominal benches' runners write
+and read their figures; the CI run of f21c364, "State how static_linearity and array_linearity
+are read", on 2026-12-26 gave the same figures as this table at every digit it gives, the same
+fault figures and the same verdicts, and exited 0, in more CPU time (Cost, below). Every bench of `signoff/lecsam.toml` that holds the
 mixing array simulates its extracted netlist, with the other blocks' schematics on transistors
 with the kit's models; the comparator bench and the cal bench's comparator step hold no array
 (bench table below). `signoff/lecsam_array.toml` simulates the extracted array alone. The
@@ -321,37 +324,44 @@ The CI run above took 441.5 CPU-minutes (user and system time of every process i
 the shell's own account) and 78 minutes on eight cores, alone on the machine. Each deck prints
 its own run's user and system time at its end (`benches/cpu_time.sh`), the command benches print
 that of the programs they start, and `.ci/run` sums these by bench (`benches/cpu_report.py`).
-The run of eec6792, before the cal bench, is beside it:
+The runs of f21c364 (same decks) and eec6792 (before the cal bench) are beside it:
 
-| Configuration and bench | Runs | CPU-minutes, c0bd401 | CPU-minutes, eec6792 |
-|---|---|---|---|
-| lecsam cal | 120 | 94.7 | |
-| lecsam cal_nominal | 3 (1 before) | 31.8 | 11.3 |
-| lecsam chopper | 0 (120 before) | | 76.5 |
-| lecsam codes | 3 | 11.3 | 12.4 |
-| lecsam comparator | 3 | 2.7 | 3.0 |
-| lecsam fault final_rounding_plus_one, logic | 1 | 1.1 | |
-| lecsam fault unit8_plates_open, model | 3 | 34.4 | 38.6 |
-| lecsam fault unit8_polarity_line, codes | 3 | 10.6 | 12.2 |
-| lecsam flow | 1 | 2.0 | 2.2 |
-| lecsam gain | 3 | 31.0 | 34.3 |
-| lecsam logic | 1 | 1.1 | 0.0 |
-| lecsam model | 3 | 37.6 | 44.2 |
-| lecsam offset | 80 | 134.6 | 153.5 |
-| lecsam ripple | 3 | 16.2 | 20.0 |
-| lecsam switches | 6 | 1.7 | 2.0 |
-| lecsam trim | 3 | 15.1 | 18.8 |
-| lecsam_array array_codes | 3 | 6.1 | 6.6 |
-| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.1 | 7.6 |
-| all benches | | 438.1 | 443.1 |
-| whole CI run, every process | | 441.5 | 446.3 |
+| Configuration and bench | Runs | CPU-minutes, c0bd401 | CPU-minutes, f21c364 | CPU-minutes, eec6792 |
+|---|---|---|---|---|
+| lecsam cal | 120 | 94.7 | 107.4 | |
+| lecsam cal_nominal | 3 (1 before) | 31.8 | 40.8 | 11.3 |
+| lecsam chopper | 0 (120 before) | | | 76.5 |
+| lecsam codes | 3 | 11.3 | 15.0 | 12.4 |
+| lecsam comparator | 3 | 2.7 | 2.9 | 3.0 |
+| lecsam fault final_rounding_plus_one, logic | 1 | 1.1 | 1.1 | |
+| lecsam fault unit8_plates_open, model | 3 | 34.4 | 45.7 | 38.6 |
+| lecsam fault unit8_polarity_line, codes | 3 | 10.6 | 14.7 | 12.2 |
+| lecsam flow | 1 | 2.0 | 2.2 | 2.2 |
+| lecsam gain | 3 | 31.0 | 40.0 | 34.3 |
+| lecsam logic | 1 | 1.1 | 1.1 | 0.0 |
+| lecsam model | 3 | 37.6 | 47.8 | 44.2 |
+| lecsam offset | 80 | 134.6 | 182.9 | 153.5 |
+| lecsam ripple | 3 | 16.2 | 20.7 | 20.0 |
+| lecsam switches | 6 | 1.7 | 2.2 | 2.0 |
+| lecsam trim | 3 | 15.1 | 19.2 | 18.8 |
+| lecsam_array array_codes | 3 | 6.1 | 7.7 | 6.6 |
+| lecsam_array fault array_unit8_share_track, array_codes | 3 | 6.1 | 7.8 | 7.6 |
+| all benches | | 438.1 | 559.2 | 443.1 |
+| whole CI run, every process | | 441.5 | 564.2 | 446.3 |
 
-The run is within the 500 CPU-minutes budgeted for CI. The cal bench's 120 draws cost 45 to
+The run of c0bd401 is within the 500 CPU-minutes budgeted for CI. The run of f21c364, with the
+same decks, circuits and figures, took 564.2 CPU-minutes and 100 minutes on eight cores, alone on
+the machine, which is over that budget. Against the run of c0bd401 the logic bench took as long,
+the comparator 7 % more, the flow 10 %, the cal bench 13 % and the others 26 to 39 %. Run alone
+afterwards, `signoff sim signoff/lecsam.toml codes --corner tt -j 1` took 286.8 CPU-seconds
+against 312.7 for the same run within that CI run, so running beside the other runs of CI added
+9 % to it, against the 33 % by which the codes bench rose. The decks did not change, and the rest
+of the rise was not traced. In the run of c0bd401 the cal bench's 120 draws cost 45 to
 51 CPU-seconds each, 34 to 38 of them in the driven mixer's ten cycles and 10 to 12 in the
 comparator's single-strobe runs; the chopper bench, whose rows the cal bench now carries, is gone
-from CI. The benches that did not change took 8 to 12 % less than in the run of eec6792, so part
-of the difference between the two runs is the machine and not the benches. The run is over the
-240 CPU-minutes that would let CI pass on a machine with two cores, and that gap stays on the
+from CI. There the benches that did not change took 8 to 12 % less than in the run of eec6792,
+so part of the difference between those two runs is the machine and not the benches. Every run
+is over the 240 CPU-minutes that would let CI pass on a machine with two cores, and that gap stays on the
 list of open items. The attempts to cut the benches' cycles are recorded in the design note on
 the CI's CPU budget.
 
@@ -391,7 +401,8 @@ Each item below also stands in `signoff/pending`, which CI prints.
   share time constant).
 - The trim step at the ends of the vcm range. It follows vcm, the trim DAC's reference, and at
   slow leaves its 1.0 to 1.2 mV at vcm 0.30 and 0.40 V (Ports, above).
-- The CPU budget of a two-core machine: CI took 441.5 CPU-minutes, against 240 (Cost, above).
+- The CPU budget: CI took 564.2 CPU-minutes on f21c364 and 441.5 on c0bd401 with the same decks,
+  against the 500 of CI and the 240 of a two-core machine (Cost, above).
 - The residual bound of the stretch row. Two search passes of whole-step resolution bound the
   residual to 0.75 step plus settling once the comparator has an offset, about 0.80 mV at the tt
   step of 1.070 mV plus up to 0.085 step of settling, against its 1 mV, and the calibration

@@ -107,6 +107,15 @@ more a cycle. The six draws of attempt 5, two at a time on the same shared machi
 
 ## Where it stands
 
+The CI run of commit f21c364, "State how static_linearity and array_linearity are read", in a
+fresh clone with an empty HOME on a machine that ran nothing else, took 564.2 CPU-minutes and
+100 minutes on eight cores, and exited 0, over the 500 CPU-minutes of CI. Its decks and circuits
+are those of c0bd401 and it gave the same figures, yet the logic bench took as long, the
+comparator 7 % more, the flow 10 %, the cal bench 13 % and the other benches 26 to 39 %. The codes
+bench at tt took 312.7 CPU-seconds within that run and 286.8 run alone afterwards, so contention
+between the runs accounts for a part of the rise only; the rest was not traced. No bench was cut
+under this run, and the item stays on the list of open items (ci_cpu_budget).
+
 The CI run of commit c0bd401, with the cal bench, in a fresh clone with an empty HOME on a
 machine that ran nothing else, took 441.5 CPU-minutes and 78 minutes on eight cores, and exited
 0. The cal bench took 94.7 CPU-minutes for its 120 draws and the nominal calibrations at three
