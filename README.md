@@ -31,13 +31,13 @@ open items, and SIGNOFF PASS for lecsam_array, and exited 0. The commits after c
 documents, the list of open items, and how the model, cal and cal_nominal benches' runners write
 and read their figures; the CI run of f21c364, "State how static_linearity and array_linearity
 are read", on 2026-12-26 gave the same figures as this table at every digit it gives, the same
-fault figures and the same verdicts, and exited 0, in more CPU time (Cost, below). Every bench of `signoff/lecsam.toml` that holds the
-mixing array simulates its extracted netlist, with the other blocks' schematics on transistors
-with the kit's models; the comparator bench and the cal bench's comparator step hold no array
-(bench table below). `signoff/lecsam_array.toml` simulates the extracted array alone. The
-model's figures come from the real-number model with the capacitances of the extracted array
-and the parameters of a block run of the whole circuit at the same corner. Runs without a sample
-number are the nominal circuit, with no mismatch.
+fault figures and the same verdicts, and exited 0, in more CPU time (Cost, below). Every bench of
+`signoff/lecsam.toml` that holds the mixing array simulates its extracted netlist, with the other
+blocks' schematics on transistors with the kit's models; the comparator bench and the cal bench's
+comparator step hold no array (bench table below). `signoff/lecsam_array.toml` simulates the
+extracted array alone. The model's figures come from the real-number model with the capacitances of
+the extracted array and the parameters of a block run of the whole circuit at the same corner. Runs
+without a sample number are the nominal circuit, with no mismatch.
 
 The calibration rows are judged on every draw by the cal bench: the comparator and the mixer on
 transistors, and the engine's RTL around the model set up with their figures (Design, below).
@@ -152,16 +152,16 @@ Every row is judged with vcm at 0.35 V. The benches at slow with vcm at 0.30 and
 (`make crossings` on commit 9a3443f, before the output pair and the comparator's latch were
 redrawn) bound the range around it, as the table of the crossings shows. The conversion gain
 (-6.168 and -6.322 dB) and the static codes (0.177 and 0.359 %FS against the ideal weights scaled
-by their least-squares gain) hold at both ends. The
-sampling time constant meets its 0.75 ns budget only up to 0.32 V, and the share time constant
-its 0.5 ns budget only up to about 0.38 V (0.591 ns at 0.40 V, switches bench on commit 1e2aa9c),
-both listed. The comparator decides within its strobe at 0.40 V since its NOR latch was widened
-(0 wrong decisions, 2835 ps, and 2047 ps at 0.30 V, `signoff sim benches/crossings.toml
-comparator` on commit b929efb). The trim step follows vcm: at slow it was 0.936 mV at 0.30 V,
-1.092 mV at 0.35 V and 1.245 mV at 0.40 V, so it leaves its 1.0 to 1.2 mV window below about
-0.32 V and above about 0.385 V, and at fast, where it was 1.021 mV at 0.35 V (1.047 mV with the
-larger output pair), it falls under 1.0 mV below about 0.343 V. These runs therefore support
-vcm from about 0.345 V to about 0.38 V, and only 0.35 V is judged at every corner.
+by their least-squares gain) hold at both ends. The sampling time constant meets its 0.75 ns budget
+only up to 0.32 V, and the share time constant its 0.5 ns budget only up to about 0.38 V (0.591 ns
+at 0.40 V, switches bench on commit 1e2aa9c), both listed. The comparator decides within its strobe
+at 0.40 V since its NOR latch was widened (0 wrong decisions, 2835 ps, and 2047 ps at 0.30 V,
+`signoff sim benches/crossings.toml comparator` on commit b929efb). The trim step follows vcm: at
+slow it was 0.936 mV at 0.30 V, 1.092 mV at 0.35 V and 1.245 mV at 0.40 V, so it leaves its 1.0 to
+1.2 mV window below about 0.32 V and above about 0.385 V, and at fast, where it was 1.021 mV at
+0.35 V (1.047 mV with the larger output pair), it falls under 1.0 mV below about 0.343 V. These
+runs therefore support vcm from about 0.345 V to about 0.38 V, and only 0.35 V is judged at every
+corner.
 
 The engine reads cal_mode and trim_in while its synchronised reset is low, that is until the
 second rising clk edge after the release, and ignores them afterwards.
@@ -353,16 +353,16 @@ The run of c0bd401 is within the 500 CPU-minutes budgeted for CI. The run of f21
 same decks, circuits and figures, took 564.2 CPU-minutes and 100 minutes on eight cores, alone on
 the machine, which is over that budget. Against the run of c0bd401 the logic bench took as long,
 the comparator 7 % more, the flow 10 %, the cal bench 13 % and the others 26 to 39 %. Run alone
-afterwards, `signoff sim signoff/lecsam.toml codes --corner tt -j 1` took 286.8 CPU-seconds
-against 312.7 for the same run within that CI run, so running beside the other runs of CI added
-9 % to it, against the 33 % by which the codes bench rose. The decks did not change, and the rest
-of the rise was not traced. In the run of c0bd401 the cal bench's 120 draws cost 45 to
-51 CPU-seconds each, 34 to 38 of them in the driven mixer's ten cycles and 10 to 12 in the
-comparator's single-strobe runs; the chopper bench, whose rows the cal bench now carries, is gone
-from CI. There the benches that did not change took 8 to 12 % less than in the run of eec6792,
-so part of the difference between those two runs is the machine and not the benches. Every run
-is over the 240 CPU-minutes that would let CI pass on a machine with two cores, and that gap stays on the
-list of open items. The attempts to cut the benches' cycles are recorded in the design note on
+afterwards on f21c364, `signoff sim signoff/lecsam.toml codes --corner tt -j 1` took
+286.8 CPU-seconds against 312.7 for the same run within that CI run, so running beside the other
+runs of CI added 9 % to it, against the 33 % by which the codes bench rose. The decks did not
+change, and the rest of the rise was not traced. In the run of c0bd401 the cal bench's 120 draws
+cost 45 to 51 CPU-seconds each, 34 to 38 of them in the driven mixer's ten cycles and 10 to 12 in
+the comparator's single-strobe runs; the chopper bench, whose rows the cal bench now carries, is
+gone from CI. There the benches that did not change took 8 to 12 % less than in the run of eec6792,
+so part of the difference between those two runs is the machine and not the benches. Every run is
+over the 240 CPU-minutes that would let CI pass on a machine with two cores, and that gap stays on
+the list of open items. The attempts to cut the benches' cycles are recorded in the design note on
 the CI's CPU budget.
 
 Earlier runs summed ngspice's "Total analysis time", which this ngspice counts as elapsed time:

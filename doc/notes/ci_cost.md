@@ -38,7 +38,8 @@ settling bound, so no shorter schedule is left.
 
 Attempt 3 keeps the figure within the bench's own spread: static_linearity at tt reads 0.0389 %FS
 (against the ideal weights scaled by their least-squares gain) from 86 cycles with the extracted
-array, and the estimates of each two-cycle code agree within 0.024 %FS. The planted circuit fault reruns the same bench, so it gains as much again.
+array, and the estimates of each two-cycle code agree within 0.024 %FS. The planted circuit
+fault reruns the same bench, so it gains as much again.
 
 Attempt 7 moves the chopper's figures by less than one fine step (62.5 uV): at fast, draws 1 to
 4 gave offsets of -1.283, 0.230, 0.719 and 2.905 mV with the old ramps and -1.280, 0.244, 0.751
@@ -112,9 +113,10 @@ fresh clone with an empty HOME on a machine that ran nothing else, took 564.2 CP
 100 minutes on eight cores, and exited 0, over the 500 CPU-minutes of CI. Its decks and circuits
 are those of c0bd401 and it gave the same figures, yet the logic bench took as long, the
 comparator 7 % more, the flow 10 %, the cal bench 13 % and the other benches 26 to 39 %. The codes
-bench at tt took 312.7 CPU-seconds within that run and 286.8 run alone afterwards, so contention
-between the runs accounts for a part of the rise only; the rest was not traced. No bench was cut
-under this run, and the item stays on the list of open items (ci_cpu_budget).
+bench at tt took 312.7 CPU-seconds within that run and 286.8 run alone afterwards on the same
+commit, so contention between the runs accounts for a part of the rise only; the rest was not
+traced. No bench was cut under this run, and the item stays on the list of open items
+(ci_cpu_budget).
 
 The CI run of commit c0bd401, with the cal bench, in a fresh clone with an empty HOME on a
 machine that ran nothing else, took 441.5 CPU-minutes and 78 minutes on eight cores, and exited
